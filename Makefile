@@ -1,0 +1,51 @@
+# Taulis build and bench targets
+
+SHELL := /bin/bash
+BUILD := build
+VENV := $(BUILD)/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+CORNER ?= tt
+VDD ?=
+TEMP ?=
+JOBS ?= 8
+OUT ?= $(BUILD)/signoff/make
+
+# map a process name onto the locked corner of that process
+corner_name = $(if $(filter ss,$(CORNER)),ss_hot,$(if $(filter ff,$(CORNER)),ff_hot,$(CORNER)))
+at_args = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+
+.PHONY: all venv rtl tb wake testmode pytest check clean
+
+all: venv rtl
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3.11 -m venv $(VENV) || /usr/bin/python3.11 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+rtl: $(BUILD)/rtl/taulis_sequencer.vvp
+
+$(BUILD)/rtl/taulis_sequencer.vvp: rtl/taulis_sequencer.sv rtl/taulis_sequencer_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s taulis_sequencer_cosim $^
+
+tb: all
+	signoff sim signoff/taulis.toml tb --corner $(corner_name) $(at_args) -j $(JOBS) --out $(OUT)
+
+wake: all
+	signoff sim signoff/taulis.toml wake -j $(JOBS) --out $(OUT)
+
+testmode: all
+	signoff sim signoff/taulis.toml testmode -j $(JOBS) --out $(OUT)
+
+pytest: venv
+	python3 -m pytest -q tests
+
+check: all pytest
+	signoff run signoff/taulis.toml -j $(JOBS)
+
+clean:
+	rm -rf $(BUILD)

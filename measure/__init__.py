@@ -1,0 +1,1 @@
+"""Measurements of the held samples and the test pin."""
