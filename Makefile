@@ -45,7 +45,11 @@ pytest: venv
 	python3 -m pytest -q tests
 
 check: all pytest
-	signoff run signoff/taulis.toml -j $(JOBS)
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending
+	status=0; signoff run signoff/taulis.toml -j $(JOBS) || status=$$?; \
+	python3 tools/bench_times.py $(BUILD)/signoff/taulis/spec; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,29 @@
+* Taulis sampling core
+.include taulis_switch.spice
+.include taulis_driver.spice
+.include taulis_array.spice
+
+.subckt taulis_core vdd vss inp inn topp topn
++ botp6 botp5 botp4 botp3 botp2 botp1 botp0
++ botn6 botn5 botn4 botn3 botn2 botn1 botn0
++ clk en track_en clk_seq
+
+* drive both sides from one turn-off node
+Xdriver vdd vss clk en track_en off on follow late clk_seq taulis_driver
+
+* sample both inputs
+Xswitch_p vdd vss inp topp gatep off on follow late taulis_switch
+Xswitch_n vdd vss inn topn gaten off on follow late taulis_switch
+
+* hold the samples on the arrays
+Xarray_p topp botp6 botp5 botp4 botp3 botp2 botp1 botp0 vss taulis_array
+Xarray_n topn botn6 botn5 botn4 botn3 botn2 botn1 botn0 vss taulis_array
+
+* estimate: wire loads until the core is drawn
+Ctopp_wire topp vss 30f
+Ctopn_wire topn vss 30f
+Cgatep_wire gatep vss 10f
+Cgaten_wire gaten vss 10f
+Coff_wire off vss 15f
+
+.ends taulis_core

@@ -1,0 +1,48 @@
+Taulis buffer DC linearity and headroom
+
+.include ../ip/taulis_buffer.spice
+.include cmp_load.spice
+
+* supplies
+Vdd vdd 0 {vdd}
+Vcmp vcmp 0 1.8
+Vcmp_bias vcmp_bias 0 0.6
+
+* inputs through 50 ohm
+Vin in 0 0.45
+Rin in topp 50
+Vref ref 0 0.45
+Rref ref topn 50
+Ven en_src 0 {vdd}
+Ren en_src en 50
+Vbuf_en buf_en_src 0 {vdd}
+Rbuf_en buf_en_src buf_en 50
+Rpre pre 0 50
+Rsel_p sel_p 0 50
+Rsel_n sel_n 0 50
+Iibias ibias 0 5u
+
+Xbuf vdd 0 topp topn ibias atest en buf_en pre sel_p sel_n taulis_buffer
+Xload topp topn vcmp vcmp_bias 0 taulis_cmp_load
+
+.control
+set num_threads=1
+save v(vdd) v(topp) v(xbuf.srcp) @m.xbuf.xsrc_p.msky130_fd_pr__pfet_01v8[vdsat]
+dc vin 0.15 0.75 0.005
+
+* two-point fit of the follower output over the sweep
+let vin_sweep = v(topp)
+let vout = v(xbuf.srcp)
+let last = length(vout) - 1
+let slope = (vout[last] - vout[0]) / (vin_sweep[last] - vin_sweep[0])
+let line = vout[0] + slope * (vin_sweep - vin_sweep[0])
+let dc_residual_mv = vecmax(abs(vout - line)) * 1000
+print dc_residual_mv
+
+* current source margin at the top of the range
+let vdsat = @m.xbuf.xsrc_p.msky130_fd_pr__pfet_01v8[vdsat]
+let vds = v(vdd)[last] - vout[last]
+let headroom_mv = (vds - abs(vdsat[last])) * 1000
+print headroom_mv
+.endc
+.end

@@ -1,0 +1,82 @@
+Taulis full-scale sampling at 61/128 fs
+.include ../ip/taulis.spice
+.include cmp_load.spice
+
+* supplies
+Vdd vdd 0 {vdd}
+Vcmp vcmp 0 1.8
+Vbias vbias 0 0.6
+
+* full-scale differential input, 61 cycles in 128 samples
+Vinp inp_source 0 sin(0.45 0.3 95.3125meg)
+Vinn inn_source 0 sin(0.45 -0.3 95.3125meg)
+Rinp inp_source inp 50
+Rinn inn_source inn 50
+
+* sample clock, falling edge near 1.55 ns of each period
+Vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 1.4n 5n)
+Rclk clk_source clk 50
+
+* enabled, test logic idle
+Vhigh high 0 {vdd}
+Vlow low 0 0
+Ren high en 50
+Rrst high rst_n 50
+Rtest low test_en 50
+Rstart low start 50
+Rside low side 50
+Rexp2 low hold_exp2 50
+Rexp1 low hold_exp1 50
+Rexp0 low hold_exp0 50
+Ibias ibias 0 0
+Ctester atest 0 5p
+
+* macro, bottom plates held at vss
+Xdut vdd 0 inp inn topp topn 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ clk en test_en start side hold_exp2 hold_exp1 hold_exp0 rst_n busy ibias atest taulis
+
+* comparator input pair on both held nodes
+Xcmp topp topn vcmp vbias 0 taulis_cmp_load
+
+.control
+set num_threads=1
+save v(topp) v(topn) vdd#branch
+tran 10p 685n 0 10p
+
+* write the held nodes for the spectrum
+set wr_singlescale
+set wr_vecnames
+wrdata tb_wave.txt v(topp) v(topn)
+
+* average the macro's power over the sampled periods
+let idd_avg = -1
+meas tran idd_avg avg vdd#branch from=40n to=680n
+if idd_avg = -1
+  echo "tb: supply current measure failed"
+  quit 1
+end
+let power_mw = abs(idd_avg * @vdd[dc]) * 1e3
+print power_mw
+
+* find the swing of the held differential samples
+* linearize puts held on the 10 ps grid of tstep, so each read instant is an index.
+let held = v(topp) - v(topn)
+linearize held
+let held_max = -10
+let held_min = 10
+let k = 0
+while k < 128
+  let sample = held[floor(((8 + k) * 5e-9 + 4.8e-9) / 10e-12 + 0.5)]
+  if sample > held_max
+    let held_max = sample
+  end
+  if sample < held_min
+    let held_min = sample
+  end
+  let k = k + 1
+end
+let held_pp_v = held_max - held_min
+print held_pp_v
+.endc
+
+.end
