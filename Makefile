@@ -37,9 +37,11 @@ tb: all
 
 wake: all
 	signoff sim signoff/taulis.toml wake -j $(JOBS) --out $(OUT)
+	@for log in $(OUT)/spec/wake/*/run.log; do echo "$$log"; grep -E "^wake: edge|^first_settled_edge" $$log; done
 
 testmode: all
 	signoff sim signoff/taulis.toml testmode -j $(JOBS) --out $(OUT)
+	@for log in $(OUT)/spec/testmode/*/command.log; do echo "$$log"; grep -E "^(read_|side |residual_mv|first_read)" $$log; done
 
 pytest: venv
 	python3 -m pytest -q tests
@@ -47,8 +49,11 @@ pytest: venv
 check: all pytest
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
-	status=0; signoff run signoff/taulis.toml -j $(JOBS) || status=$$?; \
-	python3 tools/bench_times.py $(BUILD)/signoff/taulis/spec; \
+	set -o pipefail; status=0; \
+	signoff run signoff/taulis.toml -j $(JOBS) | tee $(BUILD)/signoff.log || status=$$?; \
+	echo "Run time of each bench:"; \
+	python3 tools/bench_times.py $(BUILD)/signoff/taulis/spec || status=1; \
+	tail -n 1 $(BUILD)/signoff.log; \
 	exit $$status
 
 clean:

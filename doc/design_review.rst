@@ -25,7 +25,9 @@ not built yet names the entry in ``signoff/pending`` that holds it open.
        plus the current source's saturation voltage under 0.15 V at ss_cold and
        a large mirror output device.
      - Bench buffer_dc at ss_cold (dc_residual_mv, headroom_mv), and the
-       testpin row at ss_cold.
+       testpin row at ss_cold. The first sweep, with a 16/0.35 follower at
+       5 uA, left a 1.56 mV residual. The final follower, 12/0.5 at 15 uA,
+       leaves 0.32 mV with 102 mV of headroom.
    * - 2
      - The follower's gate loads each top plate. Sized for 50 uA it would add
        about 0.5 pF, and its off-state capacitance varies with the held voltage.
@@ -94,6 +96,8 @@ not built yet names the entry in ``signoff/pending`` that holds it open.
        and the follower's source rising during the hold then kicks the held
        node.
      - serious
-     - A minimum delay from test_en, ibias and en being valid to start.
+     - start must follow test_en, ibias and en by at least 100 ns. The
+       follower's source settles within 1 mV 80 ns after buf_en at ss_hot, the
+       slowest corner, and a read started 30 ns after the bias was 21.6 mV off.
      - Bench testmode runs one read that starts with the buffer off and waits
-       exactly that delay.
+       exactly 100 ns (first_read_error_mv).

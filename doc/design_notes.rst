@@ -1,0 +1,119 @@
+Design notes
+============
+
+Each entry is a design failure met while building the first cut, with its
+cause and its fix. Figures are from the schematic.
+
+Switch and driver
+-----------------
+
+Turn-on device held on at the start of hold
+   When the turn-on PMOS's gate was switched by the turn-off node, the falling
+   switch gate coupled it down, so the device stayed on, dumped boost charge
+   and pulled the bottom plate and the input down at the sampling edge (about
+   45 mV of held error). The driver now has its own ``on`` phase, which falls
+   four stages ahead of the turn-off edge.
+
+Charge device overstressed while the bottom plate waits for ground
+   With the charge PMOS gated by the switch gate, the boost node at vin + vdd
+   faced a grounded gate between the sampling edge and the late phase. The
+   charge device now has a gate of its own, pulled towards the bottom plate
+   only in the late hold phase.
+
+Slow recharge of the boost capacitor
+   A 2 um charge device left a recharge time constant of about 0.9 ns. It is
+   now 6 um (about 0.3 ns, ten of them in the hold).
+
+Kit model refuses some multi-finger devices at ff and 85 C
+   nfet_01v8 at w = 6, l = 0.15 with nf = 2 or 3 fails the model's parameter
+   check ("u0 not positive") and aborts the transient. Those devices use one
+   finger, and every size was run at all four corners.
+
+Delay node kicked below vss
+   The ``off_late`` node, a small inverter driving large NOR gates, went
+   277 mV below vss at ff_hot. The second delay stage is larger now.
+
+Charge gate lagging at the start of track
+   The protection device pre-charges the switch gates, which lifted the bottom
+   plate before the charge gate could follow, so the charge device saw 2.14 V
+   and leaked boost charge into vdd. A ``follow`` phase and two more chain
+   stages fix the order.
+
+Bottom plate pulled below vss
+   With ``on`` rising ahead of the turn-off node, the gate was charged from the
+   boost capacitor alone and dragged the floating bottom plate to -0.26 V.
+   ``on`` now rises with the turn-off node.
+
+Short overshoots across the supply (open)
+   Coupling and charge-injection glitches of 40 to 110 mV lasting tens of ps
+   remain. The worst is the dip of the charge gate when the late phase falls
+   (2.09 V gate-drain at 1.98 V), and the Miller bumps of plain driver
+   inverters reach about 2.08 V. Shrinking four small devices from 1 um to
+   0.42 um moved stress_margin_mv from -157 mV to -111 mV at ff_hot. The
+   static boosted levels keep about 175 mV below vdd. The stress row stays in
+   ``signoff/pending``.
+
+Boost-capacitor fault too mild at the typical corner
+   The design's margin means that a boost capacitor at a tenth of its value
+   still gives 51.3 dB at tt, above the 50 dB row, while ss_cold drops to
+   19.3 dB. The planted fault is therefore aimed at the every-corner row
+   ``sfdr``. Nothing in the design was weakened to catch it.
+
+Arrays, top level and benches
+-----------------------------
+
+Scratch capacitance decks
+   Including only the capacitor models fails on an undefined ``sw_mm_cmim``.
+   A deck that reads the MIM model needs the global models and the corner's
+   parameter files too.
+
+Measures in a control loop
+   Every ``meas`` prints ``name = value``, and each printed name is a figure.
+   The tb reads its held samples by index after ``linearize`` on the 10 ps
+   grid, and the wake bench echoes each edge as a line of text.
+
+Runt placement in the wake bench
+   With en rising at 20.9 ns the runt track pulse settled fully, and the
+   driver's changes moved the window. en now rises at 21.35 ns, the latest
+   point that still gives a partial runt at tt and ff_hot.
+
+Simulator accuracy floor of the SFDR
+   The same tt netlist gave 92.5 dB at the default reltol and 88.4 dB at
+   reltol = 1e-4, so figures above about 85 dB are at the simulator's floor.
+
+Test buffer and sequencer
+-------------------------
+
+Follower too slow at 5 uA
+   Under the 80 fF gate limit a follower at 5 uA has a gm of 57 to 75 uS, a
+   pin time constant of 67 to 88 ns and only 3.5 to 4.6 time constants in the
+   window. A 3:1 mirror gives 15 uA a follower and a gm of at least 137 uS.
+
+Curved first DC sweep
+   The first follower, 16/0.35, gave a 1.56 mV residual at ss_cold from
+   short-channel effects in the lvt device. At 12/0.5 the residual is 0.32 mV.
+
+Transmission gate dead band at ss_cold
+   A gate of pfet_01v8 and nfet_01v8 reaches 250 kohm between 0.8 and 1.0 V.
+   An lvt PMOS of 40/0.35, with the higher source level that 15 uA gives,
+   keeps the gate under 954 ohm.
+
+Pre-charge leakage at ff_hot
+   A 40/0.15 pre-charge PMOS leaked 0.2 to 0.7 uA into the selected follower
+   and pushed the residual to 1.08 mV. At 80/0.35 with a stronger NAND the
+   residual is 0.73 mV, and a discharged pin still reaches 1.60 V in one cycle
+   at ss_cold.
+
+Sequencer outputs frozen in co-simulation
+   Without a ``timescale`` the Icarus outputs never changed in d_cosim. The
+   RTL now sets ``timescale 10ps/10ps``. A 1 ps tick made Icarus report a time
+   reversal whenever ngspice rejected a step, and a 1 ns tick delays the
+   outputs by about 0.45 ns.
+
+Double clocking in co-simulation
+   The adc_bridge reports an unknown level between its thresholds, so a slow
+   clk_seq edge read as 1, x, 0 counted as two falling edges and a k = 6 hold
+   lasted 33 cycles. The co-simulation wrapper reads an unknown input as low.
+
+Default bridge delay
+   d_cosim and the bridges default to 1 ns delays. They are set to 10 ps.
