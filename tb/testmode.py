@@ -29,6 +29,17 @@ START_DELAY = 100e-9
 # The ordinary reads wait longer, so that the start-up read has a settled reference.
 READ_DELAY = 150e-9
 
+# Macro with bottom plates at vss and the comparator load, then the control preamble
+MACRO = [
+    "Xdut vdd 0 inp inn topp topn 0 0 0 0 0 0 0 0 0 0 0 0 0 0",
+    "+ clk en test_en start side hold_exp2 hold_exp1 hold_exp0 rst_n busy ibias atest taulis",
+    "Xcmp topp topn vcmp vcmp_bias 0 taulis_cmp_load",
+    "",
+    ".control",
+    "set num_threads=1",
+    "set numdgt=10",
+]
+
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -140,13 +151,7 @@ def read_deck(env, macro, side, level, delay):
         "Ctester atest 0 5p",
         ".ic v(atest)=0",
         "",
-        "Xdut vdd 0 inp inn topp topn 0 0 0 0 0 0 0 0 0 0 0 0 0 0",
-        "+ clk en test_en start side hold_exp2 hold_exp1 hold_exp0 rst_n busy ibias atest taulis",
-        "Xcmp topp topn vcmp vcmp_bias 0 taulis_cmp_load",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set numdgt=10",
+        *MACRO,
         "save v(atest) v(busy) v(topp) v(topn)",
         f"tran 50p {stop:.4g}",
         "",
@@ -285,13 +290,7 @@ def ibias_deck(env, macro):
         "Iibias ibias 0 pwl(0 0 50n 0 50.1n 5u 350n 5u 350.1n 0)",
         "Ctester atest 0 5p",
         "",
-        "Xdut vdd 0 inp inn topp topn 0 0 0 0 0 0 0 0 0 0 0 0 0 0",
-        "+ clk en test_en start side hold_exp2 hold_exp1 hold_exp0 rst_n busy ibias atest taulis",
-        "Xcmp topp topn vcmp vcmp_bias 0 taulis_cmp_load",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set numdgt=10",
+        *MACRO,
         "save v(ibias) v(atest) vdd#branch",
         "tran 100p 450n",
         "",
