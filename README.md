@@ -1,0 +1,137 @@
+# Taulis
+
+Taulis is the sampling front end of a 7-bit, 200 MS/s top-plate-sampled SAR converter for a duty-cycled wireless receiver, built as a hard macro on SKY130. Two bootstrapped NMOS switches sample the differential input onto the top plates of two binary MIM arrays, which later serve as the converter's DAC. One driver sets the turn-off edge of both switches, so both sides sample at the same instant (common-clock bootstrapping). A PMOS source follower on each side and a transmission-gate multiplexer read the held nodes to an analog test pin, and a small SystemVerilog sequencer stretches the hold phase for a production tester.
+
+```
+ clk   en                                test_en start side hold_exp[2:0] rst_n
+  │    │                                             │
+  ▼    ▼                    clk_seq       ┌──────────▼─────────┐
+ ┌──────────────────┐ ───────────────────►│  taulis_sequencer  │ SystemVerilog
+ │  taulis_driver   │ ◄───────────────────┤  (falling edge)    │ (d_cosim in benches)
+ │  enable NAND,    │       track_en      └──┬──────────┬──────┘
+ │  tapered chain   │                 buf_en, pre   sel_p, sel_n
+ └─┬─────────────┬──┘                        │          │
+   │ phases      │ one turn-off node         ▼          ▼
+ ┌─▼───────────┐ ┌▼────────────┐      ┌────────────────────────┐
+ │taulis_switch│ │taulis_switch│      │     taulis_buffer      │──► atest (5 pF)
+ │     P       │ │     N       │      │ two PMOS followers,    │◄── ibias
+ └▲─────┬──────┘ └▲─────┬──────┘      │ mirror, pre-charge, TG │
+ inp    │ topp   inn    │ topn ──────►└────────────────────────┘
+    ┌───▼────┐      ┌───▼────┐
+    │array P │      │array N │   bottom plates botp[6:0], botn[6:0]
+    └────────┘      └────────┘   topp, topn to the comparator
+```
+
+## Getting started
+
+Taulis needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice 45 with its Icarus co-simulation library (`ivlng`), Icarus Verilog 13 built with `libvvp`, Python 3.11, GNU make, and `signoff`, the sign-off command of these machines. On a fresh machine these two commands set up the Python environment, build the sequencer's co-simulation model, and run the tests and the whole sign-off:
+
+```
+make all
+make check
+```
+
+`bash .ci/run` does the same from a clean clone, and installs the system packages and Python packages that it needs first. `make check` runs pytest, then `signoff run signoff/taulis.toml`, prints the list of open items in `signoff/pending` and the run time of each bench, and ends with the verdict line of `signoff`. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+
+## Operation
+
+The clock is high for 1.5 ns (track) and low for 3.5 ns (hold) at 200 MHz. While clk is high each switch gate sits at the input plus the boosted supply, so the on-resistance hardly depends on the signal. The falling edge of clk, through the driver's tapered chain, pulls both switch gates to ground through their protection devices. That edge is the sampling instant, about 0.5 ns after the clock pin's edge at tt and 0.7 ns at ss_hot. During hold the boost capacitors recharge to the supply and the arrays keep the sample, while the SAR converts. The bottom plates belong to the SAR's DAC drivers, which hold them at vss during tracking.
+
+In test mode the sequencer lets one sample through after start, then holds track_en low for 2^k cycles (k = hold_exp). During the first hold cycle atest is pre-charged to vdd, then the transmission gate of the requested side connects its follower to the pin, and it opens again one cycle before the hold ends. You read atest just before that instant, which is the falling edge of busy less one clock period. A valid read needs k of 6 or 7. For k below 2 the hold is stretched but no gate closes. The buffer is biased for the whole of test mode.
+
+With en low the clock stops at the enable NAND, the switches are open, the boost capacitors stay charged, the sequencer is held in reset and the buffer is off, whatever test_en says.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
+| inp, inn | analog in | 1.2 Vpp differential full scale at 0.45 V common mode (0.15 to 0.75 V a side) |
+| topp, topn | analog out | held nodes, to the comparator input pair |
+| botp6 to botp0, botn6 to botn0 | analog | bottom plates by group of 32, 16, 8, 4, 2, 1 and 1 units. The DAC drivers must hold them at vss during tracking, and at vss whenever test_en is high, and the SAR must not convert while test_en is high |
+| clk | in | 200 MHz sample clock, high is track |
+| en | in | asynchronous enable, low is power-down |
+| test_en, start, side, hold_exp2 to hold_exp0, rst_n | in | sequencer inputs from the tester. start is synchronised and must rise at least 100 ns after en, test_en and ibias are valid. The others are static during a read. side 0 reads topp |
+| busy | out | high while the hold is stretched |
+| ibias | analog in | buffer bias, about 5 uA sunk by the tester while test_en is high and 0 A otherwise |
+| atest | analog out | test pin, into the tester's 5 pF |
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| taulis_switch | ip/taulis_switch.spice | 24/0.15 sampling NMOS, 300 fF MIM boost capacitor, tie, ground, turn-on and charge devices, protection NMOS with its gate at vdd |
+| taulis_driver | ip/taulis_driver.spice | enable NAND on the clock pin, track_en gate, tapered chain to the one turn-off node, the on, follow and late phases, clk_seq |
+| taulis_array | ip/taulis_array.spice | 64 separate 1.85 x 1.85 um MIM units in binary groups, top plate common |
+| taulis_core | ip/taulis_core.spice | both switches, the driver, both arrays, estimated wire loads |
+| taulis_buffer | ip/taulis_buffer.spice | two pfet_01v8_lvt followers at 15 uA from a 3:1 mirror of ibias, pre-charge PMOS, transmission gate a side, en gating |
+| taulis_logic | ip/taulis_logic.spice | bridges and the d_cosim instance of the sequencer |
+| taulis | ip/taulis.spice | top level |
+| taulis_sequencer | rtl/taulis_sequencer.sv | hold-extend sequencer, 17 falling-edge flip-flops |
+
+Until the core is drawn, every schematic carries its estimated wire loads (top plate 30 fF, switch gate 10 fF, turn-off node 15 fF) and a bottom-plate estimate of 10% of each MIM, as plain capacitors marked as estimates.
+
+## Make targets
+
+| Target | What it does |
+|---|---|
+| `make all` | Python environment in build/venv and build/rtl/taulis_sequencer.vvp |
+| `make tb CORNER=ss VDD=1.62 TEMP=-40` | the whole macro at one condition, through `signoff sim`. CORNER is tt, ss or ff, and takes the passives of the locked corner of that process |
+| `make wake` | enable while the clock runs, at every corner, with the held value of each edge and the first settled edge |
+| `make testmode` | the test-mode reads at every corner, with each read and the fit of each side |
+| `make check` | pytest and the whole sign-off |
+
+## Results
+
+Every figure below is from the schematic (transistors with estimated wire loads, no layout yet), in the sign-off run that `.ci/run` made on a clean clone of commit a09eda7, whose netlists and benches this revision keeps. The pedestal row draws 30 fixed-seed mismatch samples at tt. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high passives at ss and low at ff.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| SFDR, fin = 61/128 fs, full scale | at least 50 dB (stretch 56) | 85.96 | 84.24 | 92.95 | 85.79 | tb |
+| SNDR (no row) | | 83.17 | 84.08 | 90.07 | 84.43 | tb |
+| Differential pedestal, mean and 3 sigma | within 4.7 mV | -0.40 to 0.40 | | | | pedestal |
+| Droop over a 32-cycle hold | at most 5 mV | | | | 0.18 | droop |
+| Third edge after enable | at most 4.7 mV | 0.0011 | 0.0007 | 0.0007 | 0.0016 | wake |
+| Test-pin residual, two-point fit | at most 3 mV | 0.13 | 0.18 | 0.11 | 0.73 | testmode |
+| Supply power, test path off | at most 2.2 mW | 0.301 | | | | tb |
+| Power-down current | at most 1 uA | 0.016 | | | | pdn |
+| Stress margin below vdd (project row) | at least 0 mV | | | | -111 (unmet) | stress |
+| Buffer DC residual (project row) | at most 3 mV | 0.34 | 0.32 | 0.17 | 0.64 | buffer_dc |
+| Buffer headroom (project row) | at least 0 mV | 465 | 102 | 282 | 811 | buffer_dc |
+| Read 100 ns after bias (project row) | at most 3 mV | 0.000 | 0.000 | 0.002 | 0.000 | testmode |
+
+The testmode bench also prints the held-node capacitance in hold, which sets every budget of its corner:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| c_hold_ff, buffer off | 581 | 700 | 696 | 479 |
+| c_hold_on_ff, buffer on | 564 | 679 | 680 | 465 |
+| c_buffer_ff, the buffer's input in its worse state | 24.5 | 34.9 | 23.8 | 19.3 |
+
+SFDR above about 85 dB is at the simulator's own accuracy floor (the tt netlist gives 92.5 dB at the default reltol and 88.4 dB at reltol = 1e-4), so read those figures as "far above the row". Both planted faults were caught in the same run: the boost capacitor at a tenth of its value drops SFDR to 19.3 dB at ss_cold (it still gives 51.3 dB at tt, so the fault is aimed at the every-corner row), and the N-side switch at 20/0.15 moves the pedestal to -7.5 mV.
+
+### Run time
+
+The same CI run took 661 s on 8 cores, including setup. The run times below are the wall time of each bench run, from its files, while all runs shared the 8 cores.
+
+| Bench | Runs | Longest run, s | Sum of runs, s |
+|---|---|---|---|
+| tb | 4 | 271 | 1068 |
+| testmode | 4 | 417 | 1634 |
+| pedestal | 30 | 54 | 908 |
+| wake | 4 | 94 | 309 |
+| droop | 1 | 84 | 84 |
+| pdn | 1 | 312 | 312 |
+| stress | 1 | 306 | 306 |
+| buffer_dc | 4 | 2 | 7 |
+
+The planted faults rerun sfdr at four corners and pedestal at 30 samples, which took 202 s of the total.
+
+## Open items
+
+`signoff/pending` holds everything that is not built or not met, and `make check` prints it. The stress row is unmet: the static boosted levels keep about 175 mV below vdd, but glitches of tens of ps cross the supply by up to 111 mV at ff_hot. Not built yet are the drawn core with its extraction and the rows rerun on it, the Python model (with make model and make sweep), the sequencer's self-checking bench, reset test and flow script (make logic), the layout and logic faults, and the runs at the crossings of the ranges.
+
+## Documents
+
+- `doc/design_review.rst` lists the cases found by reviewing the architecture, with the test or run that covers each.
+- `doc/design_notes.rst` keeps each design failure met so far, with its cause and fix.
