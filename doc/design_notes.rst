@@ -78,7 +78,8 @@ Runt placement in the wake bench
    point that still gives a partial runt at tt and ff_hot.
 
 Simulator accuracy floor of the SFDR
-   The same tt netlist gave 92.5 dB at the default reltol and 88.4 dB at
+   In a scratch run of the tb at tt on an earlier revision of the driver, the
+   same netlist gave 92.5 dB at the default reltol and 88.4 dB at
    reltol = 1e-4, so figures above about 85 dB are at the simulator's floor.
 
 Test buffer and sequencer

@@ -108,7 +108,7 @@ The testmode bench also prints the held-node capacitance in hold, which sets eve
 | c_hold_on_ff, buffer on | 564 | 679 | 680 | 465 |
 | c_buffer_ff, the buffer's input in its worse state | 24.5 | 34.9 | 23.8 | 19.3 |
 
-SFDR above about 85 dB is at the simulator's own accuracy floor (the tt netlist gives 92.5 dB at the default reltol and 88.4 dB at reltol = 1e-4), so read those figures as "far above the row". Both planted faults were caught in the same run: the boost capacitor at a tenth of its value drops SFDR to 19.3 dB at ss_cold (it still gives 51.3 dB at tt, so the fault is aimed at the every-corner row), and the N-side switch at 20/0.15 moves the pedestal to -7.5 mV.
+SFDR above about 85 dB is at the simulator's own accuracy floor, so read those figures as "far above the row". In a scratch run of the tb at tt on an earlier revision of the driver, tightening reltol from its default to 1e-4 moved SFDR from 92.5 to 88.4 dB. Both planted faults were caught in the same run: the boost capacitor at a tenth of its value drops SFDR to 19.3 dB at ss_cold (it still gives 51.3 dB at tt, so the fault is aimed at the every-corner row), and the N-side switch at 20/0.15 moves the pedestal to -7.5 mV.
 
 ### Run time
 
