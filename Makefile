@@ -15,7 +15,7 @@ OUT ?= $(BUILD)/signoff/make
 corner_name = $(if $(filter ss,$(CORNER)),ss_hot,$(if $(filter ff,$(CORNER)),ff_hot,$(CORNER)))
 at_args = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all venv rtl tb wake testmode pytest check clean
+.PHONY: all venv rtl tb wake testmode stress-deck pytest check clean
 
 all: venv rtl
 
@@ -42,6 +42,9 @@ wake: all
 testmode: all
 	signoff sim signoff/taulis.toml testmode -j $(JOBS) --out $(OUT)
 	@for log in $(OUT)/spec/testmode/*/command.log; do echo "$$log"; grep -E "^(read_|side |residual_mv|first_read)" $$log; done
+
+stress-deck:
+	python3 tools/stress_deck.py
 
 pytest: venv
 	python3 -m pytest -q tests

@@ -1,0 +1,49 @@
+"""Generator of the stress deck."""
+
+import re
+import subprocess
+
+import pytest
+
+from tools import stress_deck
+
+CELLS = stress_deck.subcircuits(stress_deck.ROOT / "ip")
+
+
+def test_committed_deck_is_current():
+    assert stress_deck.DECK.read_text() == stress_deck.deck()
+
+
+@pytest.mark.parametrize("net, node", [
+    ("in", "inp"),
+    ("vss", "0"),
+    ("vdd", "vdd"),
+    ("gate", "xdut.xcore.gatep"),
+    ("boost_top", "xdut.xcore.xswitch_p.boost_top"),
+])
+def test_nets_resolve_up_the_hierarchy(net, node):
+    assert stress_deck.resolve(CELLS, ["xdut", "xcore", "xswitch_p"], net) == node
+
+
+def test_every_device_of_the_watched_blocks_is_taken():
+    _, names, _ = stress_deck.peaks(CELLS)
+    for block, path in stress_deck.WATCHED:
+        model = stress_deck.chain(CELLS, path)[-1][0]
+        devices = {device[1:] for device, _ in CELLS[model]["devices"]}
+        taken = {re.sub(rf"^{block}_|_g[sd]$", "", name) for owner, name in names if owner == block}
+        assert taken == devices
+
+
+@pytest.mark.parametrize("first, second, name", [(1.5, 2.1, "b"), (2.1, 1.5, "a")])
+def test_worst_device_in_either_order(tmp_path, first, second, name):
+    deck = "\n".join([
+        "stress pick test", "Vdd vdd 0 1.8", "Rload vdd 0 1k", ".control",
+        f"let s_a = {first}", f"let s_b = {second}",
+        *stress_deck.worst([("block", "a"), ("block", "b")]),
+        "let stress_margin_mv = (@vdd[dc] - worst_v) * 1e3", "print stress_margin_mv",
+        "let peak_mv_$worst = worst_v * 1e3", "print peak_mv_$worst", ".endc", ".end", ""])
+    (tmp_path / "pick.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "pick.sp"], cwd=tmp_path, capture_output=True, text=True)
+    print(result.stdout)
+    assert re.search(r"stress_margin_mv = -3\.0+e\+02", result.stdout)
+    assert re.search(rf"peak_mv_{name} = 2\.10*e\+03", result.stdout)

@@ -79,6 +79,7 @@ Until the core is drawn, every schematic carries its estimated wire loads (top p
 | `make tb CORNER=ss VDD=1.62 TEMP=-40` | the whole macro at one condition, through `signoff sim`. CORNER is tt, ss or ff, and takes the passives of the locked corner of that process |
 | `make wake` | enable while the clock runs, at every corner, with the held value of each edge and the first settled edge |
 | `make testmode` | the test-mode reads at every corner, with each read and the fit of each side |
+| `make stress-deck` | regenerates tb/stress.sp from the driver and switch netlists, which you must do after changing a device there |
 | `make check` | pytest and the whole sign-off |
 
 ## Results
