@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each entry is a design failure met while building the first cut, with its
-cause and its fix. Figures are from the schematic.
+cause and its fix. Figures are from scratch runs of single blocks or benches
+on the schematic, at the corner named, made while each block was designed.
+They are not rerun in CI. The figures that CI makes are in the README.
 
 Switch and driver
 -----------------

@@ -98,6 +98,8 @@ not built yet names the entry in ``signoff/pending`` that holds it open.
      - serious
      - start must follow test_en, ibias and en by at least 100 ns. The
        follower's source settles within 1 mV 80 ns after buf_en at ss_hot, the
-       slowest corner, and a read started 30 ns after the bias was 21.6 mV off.
+       slowest corner, and a read started 30 ns after the bias was 21.6 mV off
+       (scratch transients of the buffer and of the whole macro at ss_hot,
+       made while the delay was chosen and not rerun in CI).
      - Bench testmode runs one read that starts with the buffer off and waits
        exactly 100 ns (first_read_error_mv).

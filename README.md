@@ -35,7 +35,7 @@ make check
 
 ## Operation
 
-The clock is high for 1.5 ns (track) and low for 3.5 ns (hold) at 200 MHz. While clk is high each switch gate sits at the input plus the boosted supply, so the on-resistance hardly depends on the signal. The falling edge of clk, through the driver's tapered chain, pulls both switch gates to ground through their protection devices. That edge is the sampling instant, about 0.5 ns after the clock pin's edge at tt and 0.7 ns at ss_hot. During hold the boost capacitors recharge to the supply and the arrays keep the sample, while the SAR converts. The bottom plates belong to the SAR's DAC drivers, which hold them at vss during tracking.
+The clock is high for 1.5 ns (track) and low for 3.5 ns (hold) at 200 MHz. While clk is high each switch gate sits at the input plus the boosted supply, so the on-resistance hardly depends on the signal. The falling edge of clk, through the driver's tapered chain, pulls both switch gates to ground through their protection devices. That edge is the sampling instant, about 0.5 ns after the clock pin's edge at tt and 0.7 ns at ss_hot (scratch transients of the core at those corners while the driver was designed, not rerun in CI). During hold the boost capacitors recharge to the supply and the arrays keep the sample, while the SAR converts. The bottom plates belong to the SAR's DAC drivers, which hold them at vss during tracking.
 
 In test mode the sequencer lets one sample through after start, then holds track_en low for 2^k cycles (k = hold_exp). During the first hold cycle atest is pre-charged to vdd, then the transmission gate of the requested side connects its follower to the pin, and it opens again one cycle before the hold ends. You read atest just before that instant, which is the falling edge of busy less one clock period. A valid read needs k of 6 or 7. For k below 2 the hold is stretched but no gate closes. The buffer is biased for the whole of test mode.
 
