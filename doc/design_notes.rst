@@ -83,6 +83,32 @@ Simulator accuracy floor of the SFDR
    In a scratch run of the tb at tt on an earlier revision of the driver, the
    same netlist gave 92.5 dB at the default reltol and 88.4 dB at
    reltol = 1e-4, so figures above about 85 dB are at the simulator's floor.
+   Three scratch runs of the tb at tt with the DAC driver stand-ins then gave
+   83.49 dB at the default tolerances (226 s), 86.36 dB at reltol = 1e-4
+   (292 s) and 86.79 dB at reltol = 1e-5 with a 5 ps step and tighter abstol
+   and vntol (574 s). The last step moved the figure by 0.43 dB, under the
+   1 dB aimed for, so the tb now sets reltol = 1e-4 at its 10 ps step.
+
+Bottom plates on an ideal ground
+   Every testbench held the bottom plates on node 0, while in the converter
+   they return through the DAC drivers, whose on-resistance carries the
+   array's tracking current. The port table now bounds each group's driver at
+   5 kohm divided by its unit count (40 ps with the group's capacitance), and
+   every testbench returns the bottom plates through taulis_dac_load at
+   exactly that bound at ss, 85 C and 1.62 V. Scratch runs of the tb at
+   ss_hot with reltol = 1e-4 gave 89.5 dB on an ideal ground, 84.5 dB with
+   the stand-in and 84.6 dB with plain resistors of the same value, so the
+   driver's own nonlinearity does not matter and the return resistance does.
+   Without the comparator pair on the top plates the stand-in run gave
+   101.9 dB. The cause is charge sharing at the sampling edge. The tracking
+   current holds each bottom plate about 7 mV off vss, which relaxes to vss
+   once the switch has opened, and the array's charge is then shared with the
+   top plate's nonlinear load, mostly the comparator's gate. The macro's own
+   top-plate loads are already small (the switch's drain and a buffer gate of
+   at most 35 fF), and the figure keeps more than 30 dB of margin over the
+   50 dB row, so nothing in the macro was changed for it. A SAR whose
+   comparator input capacitance varies more must keep its drivers well below
+   the bound.
 
 Test buffer and sequencer
 -------------------------

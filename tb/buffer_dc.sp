@@ -1,7 +1,7 @@
 Taulis buffer DC linearity and headroom
 
 .include ../ip/taulis_buffer.spice
-.include cmp_load.spice
+.include loads.spice
 
 * supplies
 Vdd vdd 0 {vdd}

@@ -1,7 +1,7 @@
 Taulis power-down current with the clock and input running
 
 .include ../ip/taulis.spice
-.include cmp_load.spice
+.include loads.spice
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -36,12 +36,16 @@ Rexp0 low hold_exp0 50
 Ibias ibias 0 pwl(0 0 20n 0 20.1n 5u 200n 5u 200.1n 0)
 Ctester atest 0 5p
 
-* macro, bottom plates held at vss
-Xdut vdd 0 inp inn topp topn 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+* macro, bottom plates held at vss by the DAC driver stand-ins
+Xdut vdd 0 inp inn topp topn botp6 botp5 botp4 botp3 botp2 botp1 botp0 botn6 botn5 botn4 botn3 botn2 botn1 botn0
 + clk en test_en start side hold_exp2 hold_exp1 hold_exp0 rst_n busy ibias atest taulis
 
 * comparator input pair on both held nodes
 Xcmp topp topn vcmp vcmp_bias 0 taulis_cmp_load
+
+* DAC driver stand-ins on both arrays' bottom plates
+Xdacp botp6 botp5 botp4 botp3 botp2 botp1 botp0 vdd 0 taulis_dac_load
+Xdacn botn6 botn5 botn4 botn3 botn2 botn1 botn0 vdd 0 taulis_dac_load
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 Taulis full-scale sampling at 61/128 fs
 .include ../ip/taulis.spice
-.include cmp_load.spice
+.include loads.spice
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -31,12 +31,20 @@ Rexp0 low hold_exp0 50
 Ibias ibias 0 0
 Ctester atest 0 5p
 
-* macro, bottom plates held at vss
-Xdut vdd 0 inp inn topp topn 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+* macro, bottom plates held at vss by the DAC driver stand-ins
+Xdut vdd 0 inp inn topp topn botp6 botp5 botp4 botp3 botp2 botp1 botp0 botn6 botn5 botn4 botn3 botn2 botn1 botn0
 + clk en test_en start side hold_exp2 hold_exp1 hold_exp0 rst_n busy ibias atest taulis
 
 * comparator input pair on both held nodes
 Xcmp topp topn vcmp vbias 0 taulis_cmp_load
+
+* DAC driver stand-ins on both arrays' bottom plates
+Xdacp botp6 botp5 botp4 botp3 botp2 botp1 botp0 vdd 0 taulis_dac_load
+Xdacn botn6 botn5 botn4 botn3 botn2 botn1 botn0 vdd 0 taulis_dac_load
+
+* Tighten reltol, because at the default the SFDR moved by 2.9 dB between runs that
+* differ only in tolerance, and 1e-4 is within 0.5 dB of 1e-5 with a 5 ps step.
+.option reltol=1e-4
 
 .control
 set num_threads=1

@@ -48,13 +48,25 @@ With en low the clock stops at the enable NAND, the switches are open, the boost
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
 | inp, inn | analog in | 1.2 Vpp differential full scale at 0.45 V common mode (0.15 to 0.75 V a side) |
 | topp, topn | analog out | held nodes, to the comparator input pair |
-| botp6 to botp0, botn6 to botn0 | analog | bottom plates by group of 32, 16, 8, 4, 2, 1 and 1 units. The DAC drivers must hold them at vss during tracking, and at vss whenever test_en is high, and the SAR must not convert while test_en is high |
+| botp6 to botp0, botn6 to botn0 | analog | bottom plates by group of 32, 16, 8, 4, 2, 1 and 1 units. The DAC drivers must hold them at vss during tracking and whenever test_en is high, through no more than the on-resistance in the table below, and the SAR must not convert while test_en is high |
 | clk | in | 200 MHz sample clock, high is track |
 | en | in | asynchronous enable, low is power-down |
 | test_en, start, side, hold_exp2 to hold_exp0, rst_n | in | sequencer inputs from the tester. start is synchronised and must rise at least 100 ns after en, test_en and ibias are valid. The others are static during a read. side 0 reads topp |
 | busy | out | high while the hold is stretched |
 | ibias | analog in | buffer bias, about 5 uA sunk by the tester while test_en is high and 0 A otherwise |
 | atest | analog out | test pin, into the tester's 5 pF |
+
+Each group's DAC driver carries that group's share of the tracking current, so its on-resistance while it holds the bottom plate at vss must not exceed 5 kohm divided by the group's unit count at any corner. That is a time constant of 40 ps with the group's nominal capacitance, which the SAR's own DAC settling needs anyway. Every testbench returns the bottom plates through a stand-in at exactly this limit (taulis_dac_load in tb/loads.spice), one nfet_01v8 finger of 0.42/0.256 a unit with its gate on vdd, which gives 4.996 kohm at ss, 85 C and 1.62 V and less at every other corner.
+
+| Bottom plates | Units | Largest on-resistance |
+|---|---|---|
+| botp6, botn6 | 32 | 156 ohm |
+| botp5, botn5 | 16 | 313 ohm |
+| botp4, botn4 | 8 | 625 ohm |
+| botp3, botn3 | 4 | 1.25 kohm |
+| botp2, botn2 | 2 | 2.5 kohm |
+| botp1, botn1 | 1 | 5 kohm |
+| botp0, botn0 | 1 | 5 kohm |
 
 ## Blocks
 
