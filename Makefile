@@ -10,14 +10,16 @@ VDD ?=
 TEMP ?=
 JOBS ?= 8
 OUT ?= $(BUILD)/signoff/make
+CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ss_hot_low_passives,ff_hot_high_passives
+CROSSING_BENCHES := wake buffer_dc stress tb
 
 # map a process name onto the locked corner of that process
 corner_name = $(if $(filter ss,$(CORNER)),ss_hot,$(if $(filter ff,$(CORNER)),ff_hot,$(CORNER)))
 at_args = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all venv rtl tb wake testmode stress-deck pytest check clean
+.PHONY: all venv rtl layout layout-png tb wake testmode crossings stress-deck pytest check clean
 
-all: venv rtl
+all: venv rtl layout
 
 venv: $(VENV)/.done
 
@@ -32,6 +34,15 @@ $(BUILD)/rtl/taulis_sequencer.vvp: rtl/taulis_sequencer.sv rtl/taulis_sequencer_
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s taulis_sequencer_cosim $^
 
+layout: $(BUILD)/layout/taulis_core.gds
+
+$(BUILD)/layout/taulis_core.gds: $(VENV)/.done $(wildcard layout/*.py)
+	mkdir -p $(dir $@)
+	python3 layout/taulis_core.py $@
+
+layout-png: layout
+	python3 layout/render.py $(BUILD)/layout/taulis_core.gds doc/taulis_core_layout.png
+
 tb: all
 	signoff sim signoff/taulis.toml tb --corner $(corner_name) $(at_args) -j $(JOBS) --out $(OUT)
 
@@ -42,6 +53,9 @@ wake: all
 testmode: all
 	signoff sim signoff/taulis.toml testmode -j $(JOBS) --out $(OUT)
 	@for log in $(OUT)/spec/testmode/*/command.log; do echo "$$log"; grep -E "^(read_|side |residual_mv|first_read)" $$log; done
+
+crossings: all
+	signoff sim tb/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) --out $(BUILD)/crossings | tee $(BUILD)/crossings.log
 
 stress-deck:
 	python3 tools/stress_deck.py

@@ -84,13 +84,4 @@ Xb1_00 top b1 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
 * termination, 1 unit
 Xb0_00 top b0 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
 
-* bottom-plate parasitics, estimate of 10% of each group at 8 fF a unit
-Cb6 b6 vss 25.6f
-Cb5 b5 vss 12.8f
-Cb4 b4 vss 6.4f
-Cb3 b3 vss 3.2f
-Cb2 b2 vss 1.6f
-Cb1 b1 vss 0.8f
-Cb0 b0 vss 0.8f
-
 .ends taulis_array

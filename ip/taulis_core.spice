@@ -19,11 +19,4 @@ Xswitch_n vdd vss inn topn gaten off on follow late taulis_switch
 Xarray_p topp botp6 botp5 botp4 botp3 botp2 botp1 botp0 vss taulis_array
 Xarray_n topn botn6 botn5 botn4 botn3 botn2 botn1 botn0 vss taulis_array
 
-* estimate: wire loads until the core is drawn
-Ctopp_wire topp vss 30f
-Ctopn_wire topn vss 30f
-Cgatep_wire gatep vss 10f
-Cgaten_wire gaten vss 10f
-Coff_wire off vss 15f
-
 .ends taulis_core

@@ -8,8 +8,6 @@ Xsample top gate in vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35
 * store the boost voltage, capm plate on the boosted node
 * 12.1/12.1: 300 fF, about five times the gate node
 Xboost boost_top boost_bottom sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-* estimate: bottom plate to substrate, 10% of the boost capacitor
-Cboost_bottom boost_bottom vss 30f
 
 * tie the bottom plate to the input in track
 * 4/0.15: the bottom plate follows the input within tens of ps

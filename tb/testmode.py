@@ -29,11 +29,18 @@ START_DELAY = 100e-9
 # The ordinary reads wait longer, so that the start-up read has a settled reference.
 READ_DELAY = 150e-9
 
-# Macro with bottom plates at vss and the comparator load, then the control preamble
+# DAC driver stand-ins on both arrays' bottom plates
+DAC_LOAD = [
+    "Xdacp botp6 botp5 botp4 botp3 botp2 botp1 botp0 vdd 0 taulis_dac_load",
+    "Xdacn botn6 botn5 botn4 botn3 botn2 botn1 botn0 vdd 0 taulis_dac_load",
+]
+
+# Macro with the comparator load and the DAC driver stand-ins, then the control preamble
 MACRO = [
-    "Xdut vdd 0 inp inn topp topn 0 0 0 0 0 0 0 0 0 0 0 0 0 0",
+    "Xdut vdd 0 inp inn topp topn botp6 botp5 botp4 botp3 botp2 botp1 botp0 botn6 botn5 botn4 botn3 botn2 botn1 botn0",
     "+ clk en test_en start side hold_exp2 hold_exp1 hold_exp0 rst_n busy ibias atest taulis",
     "Xcmp topp topn vcmp vcmp_bias 0 taulis_cmp_load",
+    *DAC_LOAD,
     "",
     ".control",
     "set num_threads=1",
@@ -79,6 +86,12 @@ def inline(path, given, sequencer):
 
 def write_macro(env):
     """Write the macro with sign-off's leaf cells into the run folder."""
+    # Stop when sign-off does not give the core, because the inlined schematic core would
+    # run without its wiring while the report calls it extracted.
+    given = subckt_names(Path(env["SIGNOFF_NETLIST"]).read_text())
+    if "taulis_core" not in given:
+        raise BenchError("sign-off gave no taulis_core; list it among the bench's cells")
+
     run = Path(env["SIGNOFF_DIR"])
     vvp = ROOT / "build" / "rtl" / "taulis_sequencer.vvp"
     if not vvp.is_file():
@@ -90,7 +103,6 @@ def write_macro(env):
         link.unlink()
     link.symlink_to(vvp)
 
-    given = subckt_names(Path(env["SIGNOFF_NETLIST"]).read_text())
     text = inline(ROOT / "ip" / "taulis.spice", given, "taulis_sequencer.vvp")
     macro = run / "macro.spice"
     macro.write_text(text + "\n")
@@ -103,7 +115,7 @@ def header(title, env, macro):
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {macro}" if macro else "",
-        f".include {ROOT / 'tb' / 'cmp_load.spice'}",
+        f".include {ROOT / 'tb' / 'loads.spice'}",
         "",
         "* supplies",
         "Vdd vdd 0 {vdd}",
@@ -192,9 +204,10 @@ def capacitance_deck(env):
         "Vlow low 0 0",
         "Iibias ibias 0 5u",
         "Ctester atest 0 5p",
-        "Xcore vdd 0 inp inn topp topn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clk en track_en clk_seq taulis_core",
+        "Xcore vdd 0 inp inn topp topn botp6 botp5 botp4 botp3 botp2 botp1 botp0 botn6 botn5 botn4 botn3 botn2 botn1 botn0 clk en track_en clk_seq taulis_core",
         "Xbuffer vdd 0 topp topn ibias atest en buf_en low low low taulis_buffer",
         "Xcmp topp topn vcmp vcmp_bias 0 taulis_cmp_load",
+        *DAC_LOAD,
         "",
         "* held node: biased through 1 Gohm, driven by a unit AC current",
         "Vhold hold_bias 0 0.45",

@@ -18,11 +18,11 @@ def test_committed_deck_is_current():
     ("in", "inp"),
     ("vss", "0"),
     ("vdd", "vdd"),
-    ("gate", "xdut.xcore.gatep"),
-    ("boost_top", "xdut.xcore.xswitch_p.boost_top"),
+    ("gate", "xcore.gatep"),
+    ("boost_top", "xcore.xswitch_p.boost_top"),
 ])
 def test_nets_resolve_up_the_hierarchy(net, node):
-    assert stress_deck.resolve(CELLS, ["xdut", "xcore", "xswitch_p"], net) == node
+    assert stress_deck.resolve(CELLS, ["xcore", "xswitch_p"], net) == node
 
 
 def test_every_device_of_the_watched_blocks_is_taken():

@@ -38,3 +38,11 @@ def test_figure_lines_are_read_and_garbled_ones_are_not():
     assert testmode.FIGURE.match("read_v = 1.234e+00").groups() == ("read_v", "1.234e+00")
     assert testmode.FIGURE.match("read_v = 1.2.3x") is None
     assert testmode.FIGURE.match("read_v =") is None
+
+
+def test_macro_without_the_given_core_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt taulis_buffer vdd vss\n.ends\n")
+    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_NETLIST": str(netlist)}
+    with pytest.raises(testmode.BenchError, match="taulis_core"):
+        testmode.write_macro(env)

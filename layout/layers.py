@@ -1,0 +1,32 @@
+"""SKY130 layer table"""
+
+# drawing layers (GDS layer, datatype)
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+NPC = (95, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+LVTN = (125, 44)
+HVTP = (78, 44)
+LI1 = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+
+# label layers of each conductor
+LABEL = {
+    LI1: (67, 5),
+    MET1: (68, 5),
+    MET2: (69, 5),
+    MET3: (70, 5),
+    MET4: (71, 5),
+}

@@ -1,0 +1,174 @@
+"""Taulis sampling core layout"""
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from capacitors import draw_array  # noqa: E402
+from devices import rect, via  # noqa: E402
+from driver import draw_driver  # noqa: E402
+from layers import LABEL, MET1, MET2, MET3, MET4  # noqa: E402
+from switch import draw_switch  # noqa: E402
+
+# block corners of the P half, west of the axis; the N half is its mirror image
+DRIVER_Y = 5.0
+SWITCH_ORIGIN = (-23.4, 5.0)
+ARRAY_ORIGIN = (-62.565, 0.0)
+
+# edges that face each other across the gaps
+DRIVER_WEST = -6.4
+SWITCH_EAST = -10.4
+SWITCH_WEST = -23.4
+ARRAY_EAST = -26.4
+
+# met4 columns between switch and driver, east to west, so that no wire crosses a via
+JOG_COLUMNS = {"follow": -6.9, "off": -7.6, "on": -8.3, "late": -9.0}
+WIRE = 0.34
+COLUMN = 0.3
+
+# supply links in the gaps
+VSS_COLUMN = (-25.9, -25.5)
+VDD_COLUMN = (-9.9, -9.6)
+
+
+def moved(box, dx, dy):
+    return db.DBox(box.left + dx, box.bottom + dy, box.right + dx, box.top + dy)
+
+
+def port(ports, name, layer, origin=(0.0, 0.0)):
+    """The first access shape of a block's port on one layer, in core coordinates."""
+    for shape_layer, box in ports[name]:
+        if shape_layer == layer:
+            return moved(box, *origin)
+    raise KeyError(f"no {name} on layer {layer}")
+
+
+def west_end(ports, name, layer, origin):
+    shapes = [moved(box, *origin) for shape_layer, box in ports[name] if shape_layer == layer]
+    return min(shapes, key=lambda box: box.left)
+
+
+def east_end(ports, name, layer, origin):
+    shapes = [moved(box, *origin) for shape_layer, box in ports[name] if shape_layer == layer]
+    return max(shapes, key=lambda box: box.right)
+
+
+def jog(half, net, driver_stub, switch_stub):
+    """Join a driver stub to a switch stub through a met4 column."""
+    x = JOG_COLUMNS[net]
+    low_y = driver_stub.center().y
+    high_y = switch_stub.center().y
+
+    # run west from the driver on met3
+    rect(half, MET3, x - WIRE / 2, low_y - WIRE / 2, driver_stub.left + 0.2, low_y + WIRE / 2)
+
+    # climb on met4
+    bottom, top = sorted((low_y, high_y))
+    rect(half, MET4, x - COLUMN / 2, bottom - WIRE / 2, x + COLUMN / 2, top + WIRE / 2)
+    for y in (low_y, high_y):
+        via(half, db.DBox(x - COLUMN / 2, y - WIRE / 2, x + COLUMN / 2, y + WIRE / 2), MET3, MET4,
+            joined=(MET3, MET4))
+
+    # run west into the switch on met3
+    rect(half, MET3, switch_stub.right - 0.2, high_y - WIRE / 2, x + WIRE / 2, high_y + WIRE / 2)
+
+
+def draw_half(layout, switch, switch_ports, array, array_ports, driver_ports):
+    """Draw one side: switch, array and their wiring to the driver's west edge."""
+    half = layout.create_cell("taulis_core_half")
+    half.insert(db.DCellInstArray(switch.cell_index(), db.DTrans(*SWITCH_ORIGIN)))
+    half.insert(db.DCellInstArray(array.cell_index(), db.DTrans(*ARRAY_ORIGIN)))
+    driver_origin = (0.0, DRIVER_Y)
+
+    # join the driver phases to the switch
+    for net in JOG_COLUMNS:
+        driver_stub = west_end(driver_ports, net, MET3, driver_origin)
+        switch_stub = east_end(switch_ports, net, MET3, SWITCH_ORIGIN)
+        jog(half, net, driver_stub, switch_stub)
+
+    # join the sampled node to the array's top plate spine
+    top = port(switch_ports, "top", MET4, SWITCH_ORIGIN)
+    spine = port(array_ports, "top", MET4, ARRAY_ORIGIN)
+    rect(half, MET4, spine.left, top.bottom, top.right, top.top)
+
+    # tie the switch's vss rail to the driver's and to the array's
+    switch_vss = port(switch_ports, "vss", MET1, SWITCH_ORIGIN)
+    driver_vss = port(driver_ports, "vss", MET1, driver_origin)
+    rect(half, MET1, SWITCH_EAST - 0.2, max(switch_vss.bottom, driver_vss.bottom),
+         DRIVER_WEST + 0.2, min(switch_vss.top, driver_vss.top))
+    rect(half, MET1, VSS_COLUMN[0], switch_vss.bottom, SWITCH_WEST + 0.2, switch_vss.top)
+    array_vss = port(array_ports, "vss", MET2, ARRAY_ORIGIN)
+    rect(half, MET2, array_vss.left, array_vss.bottom, VSS_COLUMN[1], array_vss.top)
+    rect(half, MET2, VSS_COLUMN[0], array_vss.bottom, VSS_COLUMN[1], switch_vss.top)
+    via(half, db.DBox(VSS_COLUMN[0], switch_vss.bottom, VSS_COLUMN[1], switch_vss.top), MET1, MET2,
+        joined=(MET1, MET2))
+
+    # tie the switch's vdd rail to both vdd rails of the driver
+    switch_vdd = port(switch_ports, "vdd", MET1, SWITCH_ORIGIN)
+    driver_rails = [moved(box, *driver_origin) for layer, box in driver_ports["vdd"] if layer == MET1]
+    rails = [switch_vdd] + driver_rails
+    rect(half, MET2, VDD_COLUMN[0], min(r.bottom for r in rails), VDD_COLUMN[1], max(r.top for r in rails))
+    rect(half, MET1, SWITCH_EAST - 0.2, switch_vdd.bottom, VDD_COLUMN[1], switch_vdd.top)
+    for rail in driver_rails:
+        rect(half, MET1, VDD_COLUMN[0], rail.bottom, DRIVER_WEST + 0.2, rail.top)
+    for rail in rails:
+        via(half, db.DBox(VDD_COLUMN[0], rail.bottom, VDD_COLUMN[1], rail.top), MET1, MET2,
+            joined=(MET1, MET2))
+    return half
+
+
+def label(top, layer, box, text, mirror=False):
+    centre = box.center()
+    x = -centre.x if mirror else centre.x
+    top.shapes(top.layout().layer(*LABEL[layer])).insert(db.DText(text, db.DTrans(x, centre.y)))
+
+
+def draw_core(layout):
+    top = layout.create_cell("taulis_core")
+    driver, driver_ports = draw_driver(layout)
+    switch, switch_ports = draw_switch(layout)
+    array, array_ports = draw_array(layout)
+
+    # place the driver on the axis and the two halves about it
+    top.insert(db.DCellInstArray(driver.cell_index(), db.DTrans(0.0, DRIVER_Y)))
+    half = draw_half(layout, switch, switch_ports, array, array_ports, driver_ports)
+    top.insert(db.DCellInstArray(half.cell_index(), db.DTrans()))
+    top.insert(db.DCellInstArray(half.cell_index(), db.DTrans(db.DTrans.M90, 0.0, 0.0)))
+
+    # label the shared ports
+    driver_origin = (0.0, DRIVER_Y)
+    for name in ("clk", "en", "track_en", "clk_seq"):
+        label(top, MET2, port(driver_ports, name, MET2, driver_origin), name)
+    label(top, MET1, port(driver_ports, "vdd", MET1, driver_origin), "vdd")
+    label(top, MET1, port(driver_ports, "vss", MET1, driver_origin), "vss")
+
+    # label each side's ports
+    for side, mirror in (("p", False), ("n", True)):
+        label(top, MET2, port(switch_ports, "in", MET2, SWITCH_ORIGIN), f"in{side}", mirror)
+        label(top, MET4, port(array_ports, "top", MET4, ARRAY_ORIGIN), f"top{side}", mirror)
+        for group in range(7):
+            box = port(array_ports, f"b{group}", MET2, ARRAY_ORIGIN)
+            label(top, MET2, box, f"bot{side}{group}", mirror)
+    return top
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: taulis_core.py OUTPUT.gds", file=sys.stderr)
+        return 2
+    out = Path(argv[1])
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = draw_core(layout)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    box = top.dbbox()
+    print(f"taulis_core: {box.width():.2f} x {box.height():.2f} um written to {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
