@@ -47,19 +47,69 @@ Bottom plate pulled below vss
    ``on`` now rises with the turn-off node.
 
 Short overshoots across the supply (open)
-   Coupling and charge-injection glitches of 40 to 110 mV lasting tens of ps
-   remain. The worst is the dip of the charge gate when the late phase falls
-   (2.09 V gate-drain at 1.98 V), and the Miller bumps of plain driver
-   inverters reach about 2.08 V. Shrinking four small devices from 1 um to
-   0.42 um moved stress_margin_mv from -157 mV to -111 mV at ff_hot. The
-   static boosted levels keep about 175 mV below vdd. The stress row stays in
-   ``signoff/pending``.
+   Coupling and Miller overshoots of 40 to 110 mV lasting tens of ps cross the
+   stress row at ff_hot, while the static boosted levels keep about 175 mV
+   below vdd. Three attempts were recorded, each a scratch run of the stress
+   bench at ff_hot.
+
+   1. Four small switch and driver devices shrunk from 1 um to 0.42 um moved
+      the margin from -157 mV to -111 mV on the schematic. This is kept.
+   2. The follow edge kicked the switches' follower gates up through the
+      overlap of their gates while the late edge kicked the charge gates down
+      (2.09 V gate-drain on the charge_on device). Follow pull-ups of 1 um
+      and a 1.5 um track-side late pull-down gave -89 mV on the schematic,
+      with SFDR within 1 dB at tt and ss_hot. On the extracted core the margin
+      went from -91.1 mV to -92.5 mV, because the wiring capacitance already
+      damps those two edges and the worst device is then the delay inverter
+      after the turn-off node (off_n at 2.07 V). It was not kept.
+   3. Attempt 2 with the clock buffer's pull-up cut from 1.26 um to 0.42 um, to
+      slow the edge behind the Miller bump of track_n, gave -90 mV on the
+      schematic, with the bump on the turn-off node taking its place. It was
+      not kept.
+
+   The remaining overshoots come from fast edges on nodes that hold the
+   sampling edge's timing, so the row stays in ``signoff/pending`` with
+   -91.1 mV on the extracted core.
 
 Boost-capacitor fault too mild at the typical corner
    The design's margin means that a boost capacitor at a tenth of its value
    still gives 51.3 dB at tt, above the 50 dB row, while ss_cold drops to
    19.3 dB. The planted fault is therefore aimed at the every-corner row
    ``sfdr``. Nothing in the design was weakened to catch it.
+
+Layout
+------
+
+Multi-finger devices in LVS
+   Magic extracts one device a finger and netgen adds the widths of parallel
+   devices without comparing nf, so a drawn 8 x 3 um nfet matches w = 24 with
+   any nf and fails w = 3 with nf = 8. The schematic's w is the total width,
+   and the finger count of each device is drawn as the schematic gives it,
+   which LVS cannot confirm.
+
+Vias beside a capm plate
+   Magic grows a via2 cut by 0.04 um and a via3 cut by 0.06 um before its capm
+   spacing checks, so a cut 0.1 um from a capm edge failed. The array's cuts
+   sit 0.14 um from the plate, which is why the pitch cannot shrink below
+   3.6 um with side tabs.
+
+Implant slivers between neighbours
+   Devices drawn 0.28 to 0.63 um apart left slivers of nsdm or psdm that broke
+   the 0.38 um implant spacing. The driver and the switch fill the implant
+   between neighbours in a row.
+
+Minimum-area pads on narrow tracks
+   A via stack stretches its met3 pad to the 0.24 um2 minimum area, which on a
+   0.3 um track left 0.015 um notches and hit nearby met3. Tracks that carry
+   vias are 0.34 um wide, and isolated stacks use a wider-than-tall pad.
+
+Input coupled to the held node through the sampling device
+   The extracted switch has 4.9 fF from in to top, 4.4 fF of it between the
+   interleaved source and drain stripes of the 24/0.15 device. That is about
+   0.9% of the held node, so the held sample follows the input during hold by
+   that fraction. The coupling is linear and leaves the SFDR row unchanged, but
+   a SAR that compares late in the hold sees it, and it is in every extracted
+   run.
 
 Arrays, top level and benches
 -----------------------------

@@ -103,3 +103,100 @@ not built yet names the entry in ``signoff/pending`` that holds it open.
        made while the delay was chosen and not rerun in CI).
      - Bench testmode runs one read that starts with the buffer off and waits
        exactly 100 ns (first_read_error_mv).
+
+Review of the first landing and of the layout plan
+--------------------------------------------------
+
+The first landing on the schematic was reviewed against the specification, and
+the layout plan, the port contract of the bottom plates and the benches that
+run on the extracted core were reviewed before the core was drawn. Rows 11 to
+13 come from the first review and rows 14 to 19 from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - Every bench held the bottom plates on an ideal vss, while in the
+       converter they return through the DAC drivers. A plain nfet per group
+       lowered SFDR from 93 to 72 dB at ss_hot and the held amplitude by up to
+       2.5%.
+     - serious
+     - The port table bounds each group's driver at 5 kohm divided by its unit
+       count, and every bench, the decks that testmode writes included,
+       returns the bottom plates through taulis_dac_load at exactly that bound
+       with its gates on vdd. The mechanism is in the design notes.
+     - Every row of the sign-off runs with the stand-in. Scratch runs of the tb
+       at ss_hot gave 89.5 dB on an ideal ground and 84.5 dB with the stand-in.
+   * - 12
+     - SFDR figures of 84 to 93 dB sat at the simulator's floor and moved by
+       4 dB between two reltol settings, so they showed neither margin nor
+       trend.
+     - minor
+     - The tb sets reltol = 1e-4, which is within 0.5 dB of reltol = 1e-5 with
+       half the time step.
+     - Scratch runs of the tb at tt at three tolerance settings, recorded in
+       the design notes.
+   * - 13
+     - The project's stress row missed by 111 mV at ff_hot on glitches of tens
+       of ps.
+     - minor
+     - Three recorded attempts, the last two on the follow and late phases and
+       on the clock buffer. The row stays in ``signoff/pending`` with its best
+       figure.
+     - Bench stress at ff_hot in CI, and at the crossings (``doc/crossings.rst``).
+   * - 14
+     - Both circuit faults escape once the core runs from its layout, because
+       the patches edited only the schematic and the faulted copy simulated the
+       unchanged GDS.
+     - serious
+     - Each circuit fault inside the core patches the schematic and the layout
+       script together and rebuilds with ``make layout``.
+     - The boost_cap_tenth and switch_width_mismatch faults, rerun by sign-off
+       on the extracted core in CI.
+   * - 15
+     - Array units packed at the capm spacing break capm.2b and Magic's
+       capm-to-met3 spacing, over 100 violations an array.
+     - serious
+     - One uniform spacing of 1.75 um between capm edges for every unit and
+       dummy (a 3.6 um pitch), bottom plates out through via2 tabs to met2, no
+       met3 between units, top plates on narrow met4 straps.
+     - Zero DRC errors in both decks in ``signoff/taulis_core.toml``.
+   * - 16
+     - The stress deck probed nested nets of the macro that the flat extracted
+       core names differently, and testmode inlined the schematic core unless
+       sign-off gave it taulis_core.
+     - serious
+     - The stress deck instantiates taulis_core itself, so that sign-off
+       renames its probes. testmode lists taulis_core among its cells and
+       stops with an error when sign-off does not give it.
+     - The stress run folder's deck probes the extracted core's nets (for
+       example ``v(xcore.xdriver_clock)``), and a pytest case checks that
+       testmode refuses a netlist without taulis_core.
+   * - 17
+     - Magic counts met4 over a unit's own plate as capacitance beside the MIM
+       model, up to 52 fF a side with full pads.
+     - minor
+     - Narrow met4 straps between the rows and one 0.33 um stub a unit.
+     - c_hold_ff from bench testmode on the extracted core.
+   * - 18
+     - testmode's own decks held the bottom plates on node 0, and a stand-in
+       whose gate sits at a fixed 1.8 V is stronger than its bound at 1.62 V.
+     - minor
+     - Every deck, generated ones included, uses taulis_dac_load with its gates
+       on vdd.
+     - The stand-in in every bench.
+   * - 19
+     - An 8 x 8 grid has no centre unit, so the single-unit groups cannot be
+       common-centroid.
+     - minor
+     - b1 and b0 take the two units beside the centre on one diagonal. Every
+       other group is placed in point-symmetric pairs, which the layout script
+       checks when it loads.
+     - The layout picture in the README, and the pedestal row on the extracted
+       core.

@@ -174,7 +174,7 @@ def draw_switch(layout):
     # join sample drains, out at the west edge on met3 and met4
     for stripe in stripes(sample)[1::2]:
         stripe_via(cell, stripe, TOP_BAND, MET3)
-    rect(cell, MET3, 0, TOP_BAND[0], stripes(sample)[7].right + 0.05, TOP_BAND[1])
+    rect(cell, MET3, 0, TOP_BAND[0], stripes(sample)[-2].right + 0.05, TOP_BAND[1])
     via(cell, db.DBox(0.05, TOP_BAND[0] + 0.05, 0.85, TOP_BAND[1] - 0.05), MET3, MET4)
     edge = rect(cell, MET4, 0, TOP_BAND[0], 0.9, TOP_BAND[1])
     ports["top"] = [(MET3, edge.dup()), (MET4, edge)]
