@@ -67,9 +67,12 @@ check: all pytest
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 	set -o pipefail; status=0; \
+	signoff run signoff/taulis_core.toml -j $(JOBS) | tee $(BUILD)/signoff_core.log || status=$$?; \
 	signoff run signoff/taulis.toml -j $(JOBS) | tee $(BUILD)/signoff.log || status=$$?; \
 	echo "Run time of each bench:"; \
+	python3 tools/bench_times.py $(BUILD)/signoff/taulis_core/spec || status=1; \
 	python3 tools/bench_times.py $(BUILD)/signoff/taulis/spec || status=1; \
+	tail -n 1 $(BUILD)/signoff_core.log; \
 	tail -n 1 $(BUILD)/signoff.log; \
 	exit $$status
 

@@ -101,6 +101,16 @@ def stub(cell, name, west):
     return [(MET3, db.DBox(WIDTH - STUB_LENGTH, snap(y - STUB / 2), WIDTH, snap(y + STUB / 2)))]
 
 
+def gate_stub(cell, ports, net, track, hold, x, reach):
+    """Join the gates of a track and hold pair and bring them out as one stub."""
+    low, high = track.gate[0], hold.gate[0]
+    rect(cell, MET1, low.left, low.bottom, low.right, high.top)
+    y = STUB_HEIGHT[net]
+    rect(cell, MET1, low.left, y - 0.13, x + reach, y + 0.13)
+    lateral_via(cell, x, y, MET1, MET3)
+    ports[net] = stub(cell, net, x - 0.2)
+
+
 def draw_switch(layout):
     cell = layout.create_cell("taulis_switch")
     ports = {}
@@ -295,21 +305,9 @@ def draw_switch(layout):
 
     # join both follow gates, out at the east edge
     # The via sits just east of the follow devices, to keep its met2 pad clear of the pass drain track.
-    low, high = follow_track.gate[0], follow_hold.gate[0]
-    rect(cell, MET1, low.left, low.bottom, low.right, high.top)
-    y = STUB_HEIGHT["follow"]
-    x = COLUMN["follow"] + span(1) + 0.18
-    rect(cell, MET1, low.left, y - 0.13, x + 0.16, y + 0.13)
-    lateral_via(cell, x, y, MET1, MET3)
-    ports["follow"] = stub(cell, "follow", x - 0.2)
+    gate_stub(cell, ports, "follow", follow_track, follow_hold, COLUMN["follow"] + span(1) + 0.18, 0.16)
 
     # join both pass gates, out at the east edge
-    low, high = pass_track.gate[0], pass_hold.gate[0]
-    rect(cell, MET1, low.left, low.bottom, low.right, high.top)
-    y = STUB_HEIGHT["on"]
-    x = COLUMN["pass"] + span(1) + 0.28
-    rect(cell, MET1, low.left, y - 0.13, x + 0.2, y + 0.13)
-    lateral_via(cell, x, y, MET1, MET3)
-    ports["on"] = stub(cell, "on", x - 0.2)
+    gate_stub(cell, ports, "on", pass_track, pass_hold, COLUMN["pass"] + span(1) + 0.28, 0.2)
 
     return cell, ports

@@ -24,14 +24,14 @@ Taulis is the sampling front end of a 7-bit, 200 MS/s top-plate-sampled SAR conv
 
 ## Getting started
 
-Taulis needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice 45 with its Icarus co-simulation library (`ivlng`), Icarus Verilog 13 built with `libvvp`, Python 3.11, GNU make, and `signoff`, the sign-off command of these machines. On a fresh machine these two commands set up the Python environment, build the sequencer's co-simulation model, and run the tests and the whole sign-off:
+Taulis needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice 45 with its Icarus co-simulation library (`ivlng`), Icarus Verilog 13 built with `libvvp`, Magic, Netgen, KLayout, Python 3.11, GNU make, and `signoff`, the sign-off command of these machines, which the project needs to judge its work. On a fresh machine these two commands set up the Python environment (with the klayout module from PyPI), build the sequencer's co-simulation model and the layout, and run the tests and the whole sign-off:
 
 ```
 make all
 make check
 ```
 
-`bash .ci/run` does the same from a clean clone, and installs the system packages and Python packages that it needs first. `make check` runs pytest, then `signoff run signoff/taulis.toml`, prints the list of open items in `signoff/pending` and the run time of each bench, and ends with the verdict line of `signoff`. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+`bash .ci/run` does the same from a clean clone, and installs the system packages and Python packages that it needs first. `make check` runs pytest, then `signoff run` on signoff/taulis_core.toml (the drawn core) and on signoff/taulis.toml (the macro), prints the list of open items in `signoff/pending` and the run time of each bench, and ends with the verdict line of each run. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 ## Operation
 
@@ -75,24 +75,43 @@ Each group's DAC driver carries that group's share of the tracking current, so i
 | taulis_switch | ip/taulis_switch.spice | 24/0.15 sampling NMOS, 300 fF MIM boost capacitor, tie, ground, turn-on and charge devices, protection NMOS with its gate at vdd |
 | taulis_driver | ip/taulis_driver.spice | enable NAND on the clock pin, track_en gate, tapered chain to the one turn-off node, the on, follow and late phases, clk_seq |
 | taulis_array | ip/taulis_array.spice | 64 separate 1.85 x 1.85 um MIM units in binary groups, top plate common |
-| taulis_core | ip/taulis_core.spice | both switches, the driver, both arrays, estimated wire loads |
+| taulis_core | ip/taulis_core.spice | both switches, the driver, both arrays (the drawn core) |
 | taulis_buffer | ip/taulis_buffer.spice | two pfet_01v8_lvt followers at 15 uA from a 3:1 mirror of ibias, pre-charge PMOS, transmission gate a side, en gating |
 | taulis_logic | ip/taulis_logic.spice | bridges and the d_cosim instance of the sequencer |
 | taulis | ip/taulis.spice | top level |
 | taulis_sequencer | rtl/taulis_sequencer.sv | hold-extend sequencer, 17 falling-edge flip-flops |
 
-Until the core is drawn, every schematic carries its estimated wire loads (top plate 30 fF, switch gate 10 fF, turn-off node 15 fF) and a bottom-plate estimate of 10% of each MIM, as plain capacitors marked as estimates.
+## Layout
+
+![Layout of the core](doc/taulis_core_layout.png)
+
+The core is drawn by layout/taulis_core.py, a klayout.db script that `make layout` runs into build/layout/taulis_core.gds. The driver sits on the axis of symmetry, each switch beside its array, and the N half is the mirror image of the P half, so the turn-off node reaches both switch gates through equal wires. Each array is an 8 x 8 common-centroid grid of its 64 units inside a ring of dummy units whose plates are tied to vss. Every unit, dummies included, sits at one 3.6 um pitch (1.75 um between capm edges), because the kit's MIM rules keep bottom plates of different nets 1.2 um apart and Magic keeps a capm 1.34 um from foreign met3. Bottom plates leave through via2 tabs to met2 group buses, and top plates join on narrow met4 straps. The single-unit groups b1 and b0 take the two units beside the centre on one diagonal, and every other group is placed in point-symmetric pairs about the centre. The core measures 125.1 x 35.1 um (4396 um2).
+
+| File | Contents |
+|---|---|
+| layout/taulis_core.py | placement, the wiring between the blocks, port labels |
+| layout/capacitors.py | the array and the boost capacitor |
+| layout/switch.py | the bootstrapped switch |
+| layout/driver.py | the driver |
+| layout/devices.py | MOS transistors, taps and via stacks |
+| layout/layers.py | the kit's layer numbers |
+| layout/render.py | the picture above (`make layout-png`) |
+
+signoff/taulis_core.toml judges the drawn core: DRC in the kit's KLayout deck and Magic's full rules, LVS against ip/taulis_core.spice, capacitance extraction, and the wake-up row on the extracted core alone (bench core_wake). signoff/taulis.toml gives the core its layout, so every bench of the macro simulates the extracted core with the buffer on its schematic.
 
 ## Make targets
 
 | Target | What it does |
 |---|---|
-| `make all` | Python environment in build/venv and build/rtl/taulis_sequencer.vvp |
+| `make all` | Python environment in build/venv, build/rtl/taulis_sequencer.vvp and the layout |
+| `make layout` | the drawn core in build/layout/taulis_core.gds |
+| `make layout-png` | the layout picture in doc/ |
 | `make tb CORNER=ss VDD=1.62 TEMP=-40` | the whole macro at one condition, through `signoff sim`. CORNER is tt, ss or ff, and takes the passives of the locked corner of that process |
 | `make wake` | enable while the clock runs, at every corner, with the held value of each edge and the first settled edge |
 | `make testmode` | the test-mode reads at every corner, with each read and the fit of each side |
+| `make crossings` | the shortest bench of each block, the stress bench and the tb at the crossings of the ranges, from tb/crossings.toml, which CI does not run (results in doc/crossings.rst) |
 | `make stress-deck` | regenerates tb/stress.sp from the driver and switch netlists, which you must do after changing a device there |
-| `make check` | pytest and the whole sign-off |
+| `make check` | pytest and the whole sign-off of both configurations |
 
 ## Results
 
