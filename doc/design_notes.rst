@@ -103,13 +103,19 @@ Minimum-area pads on narrow tracks
    0.3 um track left 0.015 um notches and hit nearby met3. Tracks that carry
    vias are 0.34 um wide, and isolated stacks use a wider-than-tall pad.
 
-Input coupled to the held node through the sampling device
-   The extracted switch has 4.9 fF from in to top, 4.4 fF of it between the
-   interleaved source and drain stripes of the 24/0.15 device. That is about
-   0.9% of the held node, so the held sample follows the input during hold by
-   that fraction. The coupling is linear and leaves the SFDR row unchanged, but
-   a SAR that compares late in the hold sees it, and it is in every extracted
-   run.
+Droop on the extracted core
+   The first sign-off run of the extracted core missed the droop row with
+   6.58 mV at ff_hot, against 0.18 mV on the schematic. The droop bench moves
+   the input by 0.6 V a side during the hold, and the extracted switch coupled
+   4.9 fF from in to top, 4.4 fF of it between the met1 source and drain
+   stripes that ran side by side, 0.17 um apart, along every finger of the
+   24/0.15 sampling device. The held node followed the input by about 1.1%.
+   The sampling device now carries met1 on its source stripes only over the
+   input band and on its drain stripes only over the top-plate band, with li1
+   along the rest of each stripe. The coupling fell to 2.3 fF and the droop to
+   3.19 mV at ff_hot (a scratch run of the droop bench on the extracted core).
+   The same coupling makes the held sample follow the input during hold by
+   about 0.5%, which is linear and leaves the SFDR row unchanged.
 
 Arrays, top level and benches
 -----------------------------

@@ -175,14 +175,16 @@ def tap(cell, kind, left, bottom, right, well=False):
     return metal, nwell
 
 
-def mos(cell, kind, w, l, nf=1, x=0.0, y=0.0, gate="top", body="bottom", well=True):
+def mos(cell, kind, w, l, nf=1, x=0.0, y=0.0, gate="top", body="bottom", well=True, spans=None):
     """Draw a transistor with vertical gates and nf fingers of w / nf each.
 
     (x, y) is the lower left corner of the diffusion. Stripes alternate from
     source on the left, so an even nf has sources on both outer stripes.
     gate is "top", "bottom" or "both" for the poly bars that join the
     fingers, body is "top", "bottom" or None for the tap row, and well=False
-    leaves the n-well of a pfet to the caller.
+    leaves the n-well of a pfet to the caller. spans, if given, maps "source"
+    and "drain" to the (bottom, top) range that their met1 may cover, so that
+    the two kinds of stripe need not run side by side on met1.
     """
     finger = snap(w / nf)
     pitch = snap(l + SD_WIDTH)
@@ -209,6 +211,9 @@ def mos(cell, kind, w, l, nf=1, x=0.0, y=0.0, gate="top", body="bottom", well=Tr
             low, high = (low + high - MIN_STRIPE) / 2, (low + high + MIN_STRIPE) / 2
         li = rect(cell, LI1, left, low, left + CONTACT, high)
         contacts = cuts(li.bottom, li.top, CONTACT, MCON_SPACE)
+        if spans:
+            low, high = spans["drain" if stripe % 2 else "source"]
+            contacts = [row for row in contacts if row >= low and row + CONTACT <= high]
         for row in contacts:
             rect(cell, MCON, left, row, left + CONTACT, row + CONTACT)
         low = contacts[0] - MCON_ENCLOSURE

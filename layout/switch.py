@@ -116,7 +116,10 @@ def draw_switch(layout):
     ports = {}
 
     # place the sampling row
-    sample = mos(cell, NFET, 24, L, 8, x=COLUMN["sample"], y=ROW_SAMPLE)
+    # Keep the source and drain met1 of the sampling device apart, each only over its own band,
+    # because met1 stripes side by side along every finger couple the input into the held node.
+    spans = {"source": (ROW_SAMPLE, IN_BAND[1] + 0.06), "drain": (TOP_BAND[0] - 0.06, TOP_BAND[1] + 0.2)}
+    sample = mos(cell, NFET, 24, L, 8, x=COLUMN["sample"], y=ROW_SAMPLE, spans=spans)
     tie = mos(cell, NFET, 4, L, 2, x=COLUMN["tie"], y=ROW_SAMPLE)
     protect = mos(cell, NFET, 12, L, 4, x=COLUMN["protect"], y=ROW_SAMPLE)
 

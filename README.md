@@ -161,9 +161,10 @@ The planted faults rerun sfdr at four corners and pedestal at 30 samples, which 
 
 ## Open items
 
-`signoff/pending` holds everything that is not built or not met, and `make check` prints it. The stress row is unmet: the static boosted levels keep about 175 mV below vdd, but glitches of tens of ps cross the supply by up to 111 mV at ff_hot. Not built yet are the drawn core with its extraction and the rows rerun on it, the Python model (with make model and make sweep), the sequencer's self-checking bench, reset test and flow script (make logic), the layout and logic faults, and the runs at the crossings of the ranges.
+`signoff/pending` holds everything that is not built or not met, and `make check` prints it. The project's stress rows are unmet. The static boosted levels keep about 175 mV below vdd, but Miller and coupling overshoots of tens of ps on the driver's inner nodes cross the supply by 91 mV at ff_hot and by 125 mV at ss with -40 C and 1.98 V, after three recorded attempts. Not built yet are the Python model (with make model and make sweep), the sequencer's self-checking bench, reset test and flow script (make logic), and the logic fault. The SAR's duty to hold the bottom plates at vss and not to convert in test mode is a contract on later work.
 
 ## Documents
 
 - `doc/design_review.rst` lists the cases found by reviewing the architecture, with the test or run that covers each.
 - `doc/design_notes.rst` keeps each design failure met so far, with its cause and fix.
+- `doc/crossings.rst` records the runs at the crossings of the supply, temperature and process ranges.
