@@ -175,6 +175,15 @@ def tap(cell, kind, left, bottom, right, well=False):
     return metal, nwell
 
 
+def stripe_span(rows, enclosure):
+    """Bottom and top of a stripe over a column of contacts, at least MIN_STRIPE long."""
+    low = rows[0] - enclosure
+    high = rows[-1] + CONTACT + enclosure
+    if high - low < MIN_STRIPE:
+        low, high = (low + high - MIN_STRIPE) / 2, (low + high + MIN_STRIPE) / 2
+    return low, high
+
+
 def mos(cell, kind, w, l, nf=1, x=0.0, y=0.0, gate="top", body="bottom", well=True, spans=None):
     """Draw a transistor with vertical gates and nf fingers of w / nf each.
 
@@ -205,10 +214,7 @@ def mos(cell, kind, w, l, nf=1, x=0.0, y=0.0, gate="top", body="bottom", well=Tr
         left = snap(centre - CONTACT / 2)
         for row in rows:
             rect(cell, LICON, left, row, left + CONTACT, row + CONTACT)
-        low = rows[0] - LI_ENCLOSURE
-        high = rows[-1] + CONTACT + LI_ENCLOSURE
-        if high - low < MIN_STRIPE:
-            low, high = (low + high - MIN_STRIPE) / 2, (low + high + MIN_STRIPE) / 2
+        low, high = stripe_span(rows, LI_ENCLOSURE)
         li = rect(cell, LI1, left, low, left + CONTACT, high)
         contacts = cuts(li.bottom, li.top, CONTACT, MCON_SPACE)
         if spans:
@@ -216,10 +222,7 @@ def mos(cell, kind, w, l, nf=1, x=0.0, y=0.0, gate="top", body="bottom", well=Tr
             contacts = [row for row in contacts if row >= low and row + CONTACT <= high]
         for row in contacts:
             rect(cell, MCON, left, row, left + CONTACT, row + CONTACT)
-        low = contacts[0] - MCON_ENCLOSURE
-        high = contacts[-1] + CONTACT + MCON_ENCLOSURE
-        if high - low < MIN_STRIPE:
-            low, high = (low + high - MIN_STRIPE) / 2, (low + high + MIN_STRIPE) / 2
+        low, high = stripe_span(contacts, MCON_ENCLOSURE)
         metal = rect(cell, MET1, centre - STRIPE_WIDTH / 2, low,
                      centre + STRIPE_WIDTH / 2, high)
         (device.drain if stripe % 2 else device.source).append(metal)
