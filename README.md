@@ -115,49 +115,52 @@ signoff/taulis_core.toml judges the drawn core: DRC in the kit's KLayout deck an
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads, no layout yet), in the sign-off run that `.ci/run` made on a clean clone of commit a09eda7, whose netlists and benches this revision keeps. The pedestal row draws 30 fixed-seed mismatch samples at tt. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high passives at ss and low at ff.
+Every figure below is from the sign-off run that `.ci/run` made on a clean clone of commit 220d0ab, whose netlists, layout and benches this revision keeps (the later commits change documents and refactor the layout code without moving a shape). In that run the core, both switches, the driver and both arrays, is the netlist that Magic extracted from its layout, with wiring capacitance, and the test buffer runs from its schematic. signoff labels such a mixed run "on the schematic" because one block has no layout, while the core-alone run of signoff/taulis_core.toml is labelled "layout". Every bench returns the bottom plates through the DAC driver stand-ins. The pedestal row draws 30 fixed-seed mismatch samples at tt. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high passives at ss and low at ff.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| SFDR, fin = 61/128 fs, full scale | at least 50 dB (stretch 56) | 85.96 | 84.24 | 92.95 | 85.79 | tb |
-| SNDR (no row) | | 83.17 | 84.08 | 90.07 | 84.43 | tb |
-| Differential pedestal, mean and 3 sigma | within 4.7 mV | -0.40 to 0.40 | | | | pedestal |
-| Droop over a 32-cycle hold | at most 5 mV | | | | 0.18 | droop |
-| Third edge after enable | at most 4.7 mV | 0.0011 | 0.0007 | 0.0007 | 0.0016 | wake |
-| Test-pin residual, two-point fit | at most 3 mV | 0.13 | 0.18 | 0.11 | 0.73 | testmode |
-| Supply power, test path off | at most 2.2 mW | 0.301 | | | | tb |
-| Power-down current | at most 1 uA | 0.016 | | | | pdn |
-| Stress margin below vdd (project row) | at least 0 mV | | | | -111 (unmet) | stress |
+| SFDR, fin = 61/128 fs, full scale | at least 50 dB (stretch 56) | 87.54 | 89.97 | 85.14 | 81.05 | tb |
+| SNDR (no row) | | 83.67 | 89.70 | 83.61 | 80.24 | tb |
+| Differential pedestal, mean and 3 sigma | within 4.7 mV | -0.53 to 0.45 | | | | pedestal |
+| Droop over a 32-cycle hold | at most 5 mV | | | | 3.19 | droop |
+| Third edge after enable | at most 4.7 mV | 0.0009 | 0.0010 | 0.0009 | 0.0009 | wake |
+| Third edge after enable, core alone | at most 4.7 mV | 0.0009 | 0.0010 | 0.0009 | 0.0009 | core_wake |
+| Test-pin residual, two-point fit | at most 3 mV | 0.11 | 0.23 | 0.16 | 0.64 | testmode |
+| Supply power, test path off | at most 2.2 mW | 0.380 | | | | tb |
+| Power-down current | at most 1 uA | 0.015 | | | | pdn |
+| Stress margin below vdd (project row) | at least 0 mV | | | | -91.2 (unmet) | stress |
+| Stress margin at 1.98 V (project row) | at least 0 mV | | -124.6 (unmet) | | | stress |
 | Buffer DC residual (project row) | at most 3 mV | 0.34 | 0.32 | 0.17 | 0.64 | buffer_dc |
 | Buffer headroom (project row) | at least 0 mV | 465 | 102 | 282 | 811 | buffer_dc |
 | Read 100 ns after bias (project row) | at most 3 mV | 0.000 | 0.000 | 0.002 | 0.000 | testmode |
 
-The testmode bench also prints the held-node capacitance in hold, which sets every budget of its corner:
+signoff/taulis_core.toml found zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match in the same run. The core measures 4396 um2, and the extraction added 448 fF of wiring capacitance in all. The testmode bench also prints the held-node capacitance in hold, which sets every budget of its corner:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| c_hold_ff, buffer off | 581 | 700 | 696 | 479 |
-| c_hold_on_ff, buffer on | 564 | 679 | 680 | 465 |
+| c_hold_ff, buffer off | 575 | 695 | 691 | 473 |
+| c_hold_on_ff, buffer on | 559 | 673 | 674 | 460 |
 | c_buffer_ff, the buffer's input in its worse state | 24.5 | 34.9 | 23.8 | 19.3 |
 
-SFDR above about 85 dB is at the simulator's own accuracy floor, so read those figures as "far above the row". In a scratch run of the tb at tt on an earlier revision of the driver, tightening reltol from its default to 1e-4 moved SFDR from 92.5 to 88.4 dB. Both planted faults were caught in the same run: the boost capacitor at a tenth of its value drops SFDR to 19.3 dB at ss_cold (it still gives 51.3 dB at tt, so the fault is aimed at the every-corner row), and the N-side switch at 20/0.15 moves the pedestal to -7.5 mV.
+The tb runs at reltol = 1e-4, where its SFDR moved by 0.43 dB against reltol = 1e-5 with half the time step (design notes, Simulator accuracy floor of the SFDR). The three planted faults were caught in the same run. The boost capacitor at a tenth of its value gives 18.2 dB at ss_cold (58.3 dB at best, so it is aimed at the every-corner row), the N-side sampling device two fingers short gives a pedestal of -10.2 mV, and an array unit without its top-plate via fails LVS.
 
 ### Run time
 
-The same CI run took 661 s on 8 cores, including setup. The run times below are the wall time of each bench run, from its files, while all runs shared the 8 cores.
+The same CI run took 1473 s on 8 cores, including setup. The run times below are the wall time of each bench run, from its files, while all runs shared the 8 cores.
 
 | Bench | Runs | Longest run, s | Sum of runs, s |
 |---|---|---|---|
-| tb | 4 | 271 | 1068 |
-| testmode | 4 | 417 | 1634 |
-| pedestal | 30 | 54 | 908 |
-| wake | 4 | 94 | 309 |
-| droop | 1 | 84 | 84 |
-| pdn | 1 | 312 | 312 |
-| stress | 1 | 306 | 306 |
+| tb | 4 | 694 | 2503 |
+| testmode | 4 | 917 | 3453 |
+| pedestal | 30 | 125 | 2540 |
+| wake | 4 | 226 | 715 |
+| droop | 1 | 175 | 175 |
+| pdn | 1 | 705 | 705 |
+| stress | 2 | 111 | 187 |
 | buffer_dc | 4 | 2 | 7 |
+| core_wake | 4 | 24 | 94 |
 
-The planted faults rerun sfdr at four corners and pedestal at 30 samples, which took 202 s of the total.
+The planted faults of the macro rerun sfdr at four corners and pedestal at 30 samples, which took 519 s of the total.
 
 ## Open items
 
