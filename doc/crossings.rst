@@ -42,7 +42,9 @@ Results
 -------
 
 Every figure is from one run of ``make crossings`` on the netlists and layout
-of commit b0c9c17, on the extracted core.
+of commit 1294407, on the extracted core. Because the stress_cold row sets the
+supply to 1.98 V, the stress bench also ran at 1.98 V at each crossing, and
+the worst of those is the ss_cold_hv figure below.
 
 .. list-table::
    :header-rows: 1
@@ -55,16 +57,16 @@ of commit b0c9c17, on the extracted core.
      - ff_hot_high_passives
    * - sfdr_db (tb)
      - at least 50 dB
-     - 86.75
-     - 87.60
-     - 84.79
-     - 79.66
+     - 86.97
+     - 88.06
+     - 83.66
+     - 79.81
    * - sndr_db (tb)
      -
-     - 85.06
-     - 84.06
-     - 82.38
-     - 79.42
+     - 85.59
+     - 84.34
+     - 81.27
+     - 79.58
    * - power_mw (tb)
      - at most 2.2 mW at tt
      - 0.454
@@ -76,7 +78,7 @@ of commit b0c9c17, on the extracted core.
      - 0.00007
      - 0.0013
      - 0.0011
-     - 0.0004
+     - 0.0005
    * - first_settled_edge (wake)
      -
      - 2
@@ -97,14 +99,14 @@ of commit b0c9c17, on the extracted core.
      - 811
    * - stress_margin_mv (stress)
      - at least 0 mV
-     - -124.5
-     - -100.3
+     - -124.6
+     - -100.4
      - -120.7
-     - -91.1
+     - -91.2
 
 Every block keeps working at every crossing, and every row of the
-specification is met there. The project's stress row is missed at every
+specification that these benches measure is met there. The project's stress row is missed at every
 crossing, as it is at the locked corners, and its worst case is slow and cold
-at the high supply (-124.5 mV, the delay inverter after the turn-off node).
+at the high supply (-124.6 mV, the delay inverter after the turn-off node).
 That case is kept as the row stress_cold (the ss_cold corner at 1.98 V), which
 stands in ``signoff/pending`` beside the stress row.
