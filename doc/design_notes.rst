@@ -69,7 +69,7 @@ Short overshoots across the supply (open)
 
    The remaining overshoots come from fast edges on nodes that hold the
    sampling edge's timing, so the row stays in ``signoff/pending`` with
-   -91.1 mV on the extracted core.
+   -91.2 mV on the extracted core in the sign-off run.
 
 Boost-capacitor fault too mild at the typical corner
    The design's margin means that a boost capacitor at a tenth of its value
