@@ -2,6 +2,7 @@
 
 import klayout.db as db
 
+from devices import rect
 from layers import CAPM, MET1, MET2, MET3, MET4, VIA1, VIA2, VIA3
 
 # group of each unit, north row first, seen from above with the switch to the east
@@ -99,10 +100,7 @@ def centre(column, row):
 
 
 def box(cell, layer, x1, y1, x2, y2):
-    shape = db.DBox(round(min(x1, x2), 3), round(min(y1, y2), 3),
-                    round(max(x1, x2), 3), round(max(y1, y2), 3))
-    cell.shapes(cell.layout().layer(*layer)).insert(shape)
-    return shape
+    return rect(cell, layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
 
 def side_box(cx, cy, side, u1, u2, v1, v2):
