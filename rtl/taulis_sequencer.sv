@@ -35,12 +35,14 @@ module taulis_sequencer (
     assign reset_n = reset_sync[1];
 
     // Synchronise start and find its rising edge
+    // Reset the stages high. A start that is still high when the reset is released
+    // is then not a rising edge, so a read never begins without one.
     logic [2:0] start_sync;
     logic       start_rise;
 
     always_ff @(negedge clk_seq or negedge reset_n)
         if (!reset_n)
-            start_sync <= 3'b000;
+            start_sync <= 3'b111;
         else
             start_sync <= {start_sync[1:0], start};
 

@@ -1,0 +1,86 @@
+// Taulis sequencer reset test
+`timescale 1ns/10ps
+
+module sequencer_reset_tb;
+
+    logic       clk_seq = 1'b1;
+    logic       rst_n;
+    logic       en;
+    logic       test_en;
+    logic       start;
+    logic       side;
+    logic [2:0] hold_exp;
+    logic       busy;
+    logic       track_en;
+    logic       buf_en;
+    logic       pre;
+    logic       sel_p;
+    logic       sel_n;
+
+    taulis_sequencer dut (
+        .clk_seq  (clk_seq),
+        .rst_n    (rst_n),
+        .en       (en),
+        .test_en  (test_en),
+        .start    (start),
+        .side     (side),
+        .hold_exp (hold_exp),
+        .busy     (busy),
+        .track_en (track_en),
+        .buf_en   (buf_en),
+        .pre      (pre),
+        .sel_p    (sel_p),
+        .sel_n    (sel_n)
+    );
+
+    always begin
+        #1.5 clk_seq = 1'b0;
+        #3.5 clk_seq = 1'b1;
+    end
+
+    int unknown_bits;
+
+    // Count unknown outputs twice a cycle
+    task automatic sample(string phase, int count);
+        logic [5:0] outputs;
+        int         found = 0;
+
+        repeat (2 * count) begin
+            #0.1;
+            outputs = {busy, track_en, buf_en, pre, sel_p, sel_n};
+            for (int i = 0; i < 6; i++)
+                if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
+                    found++;
+            #2.4;
+        end
+        unknown_bits += found;
+        $display("%-36s %0d unknown output bits", phase, found);
+    endtask
+
+    initial begin
+        // Set every input with the reset asserted, before the first clock edge
+        #0.2;
+        rst_n    = 1'b0;
+        en       = 1'b1;
+        test_en  = 1'b1;
+        start    = 1'b1;
+        side     = 1'b1;
+        hold_exp = 3'd7;
+        sample("rst_n low from power-up", 8);
+
+        rst_n = 1'b1;
+        sample("rst_n released", 8);
+
+        en = 1'b0;
+        sample("en low, rst_n high", 8);
+
+        en = 1'b1;
+        sample("en released", 8);
+
+        $display("reset_unknown_bits = %0d", unknown_bits);
+        if (unknown_bits > 0)
+            $display("FAIL: unknown outputs after reset");
+        $finish;
+    end
+
+endmodule
