@@ -10,6 +10,9 @@ VDD ?=
 TEMP ?=
 JOBS ?= 8
 OUT ?= $(BUILD)/signoff/make
+MODEL_OUT := $(BUILD)/signoff/model
+RUN ?= $(BUILD)/signoff
+RUN_NAME ?= sign-off run of commit $(shell git describe --always --dirty)
 CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ss_hot_low_passives,ff_hot_high_passives
 CROSSING_BENCHES := wake buffer_dc stress tb
 
@@ -17,7 +20,7 @@ CROSSING_BENCHES := wake buffer_dc stress tb
 corner_name = $(if $(filter ss,$(CORNER)),ss_hot,$(if $(filter ff,$(CORNER)),ff_hot,$(CORNER)))
 at_args = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all venv rtl layout layout-png tb wake testmode crossings stress-deck pytest check clean
+.PHONY: all venv rtl layout layout-png tb wake testmode model sweep logic datasheet crossings stress-deck pytest check clean
 
 all: venv rtl layout
 
@@ -53,6 +56,25 @@ wake: all
 testmode: all
 	signoff sim signoff/taulis.toml testmode -j $(JOBS) --out $(OUT)
 	@for log in $(OUT)/spec/testmode/*/command.log; do echo "$$log"; grep -E "^(read_|side |residual_mv|first_read)" $$log; done
+
+model: all
+	signoff sim signoff/taulis.toml model tb --corner $(corner_name) $(at_args) -j $(JOBS) --out $(MODEL_OUT)
+	@echo "Model beside the transistors:"
+	@grep -h -E "^(model: side|[a-z_]+_(db|ohm|ff|mv|ps|uv|pct)|bottom_share|spur_bin) " $(MODEL_OUT)/spec/model/*/command.log
+	@grep -h -E "^sfdr_db" $(MODEL_OUT)/spec/tb/*/post.log | sed 's/^/transistors, extracted core: /'
+
+sweep: all
+	signoff sim signoff/taulis.toml model --corner $(corner_name) -j $(JOBS) --out $(MODEL_OUT)
+	python3 -m model.sweep $(MODEL_OUT)/spec/model/$(corner_name)/model_parameters.json --out doc/model_sweep.csv \
+		--run-name "the model bench at $(corner_name) on commit $(shell git describe --always --dirty)"
+
+logic: venv
+	python3 tb/logic.py $(BUILD)/logic --strict
+	python3 flow/run.py $(BUILD)/flow --strict
+
+datasheet: venv
+	python3 -m tools.datasheet_table $(RUN) --run-name "$(RUN_NAME)"
+	python3 -m tools.datasheet_plots $(RUN) --run-name "$(RUN_NAME)"
 
 crossings: all
 	signoff sim tb/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) --out $(BUILD)/crossings | tee $(BUILD)/crossings.log

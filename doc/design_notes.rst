@@ -202,3 +202,35 @@ Double clocking in co-simulation
 
 Default bridge delay
    d_cosim and the bridges default to 1 ns delays. They are set to 10 ps.
+
+Start held high across a reset
+   The sequencer's testbench found that a start still high when en or rst_n
+   was released began a read three to five clock edges later, with no rising
+   edge of start, because the synchroniser reset to zero. Its three stages
+   now reset high, so only a rising start begins a read, as after test_en.
+   The original RTL gave 371 mismatches in the testbench.
+
+Model
+-----
+
+Model fitted too smoothly
+   The first fit of the model gave every measured function of the held level
+   a fourth-degree polynomial and predicted 91.57 dB at tt on the extracted
+   core, 4.0 dB above the transistors' 87.54 dB (scratch run of the model
+   bench against the tb of the sign-off run of commit 39ceaa9). The harmonics
+   that set the SFDR are 10 to 30 uV on each side, and the fourth-degree fit
+   left 8 uV of smooth structure out of the pedestal and 0.13 ps out of the
+   sampling delay, which at 0.19 V/ns is 25 uV. The same data gave 98.8 dB at
+   the second degree and 87.1 to 87.4 dB from the sixth degree up. Each
+   function now takes the lowest degree that follows its block runs to within
+   1 uV of held voltage at the fastest slope of a full-scale tone, and the
+   model gives 87.30 dB, 0.24 dB from the transistors.
+
+Ramp asymmetry
+   The openings found from rising and falling ramps differ by 0.6 to 1.5 ps
+   at every level, so the held error has a part that is even in the slope. In
+   scratch runs of the level deck at 0.15, 0.45 and 0.75 V that part was 43 to
+   66 uV at the deck's 0.15 V/ns and 2 to 14 uV at half that slope, closer to
+   the square of the slope than to its magnitude, while the odd part halved
+   exactly. What the difference of the two sides keeps of it is under 6 uV, a
+   spur under -100 dBc, so the model takes the mean of the two openings.

@@ -99,6 +99,50 @@ The core is drawn by layout/taulis_core.py, a klayout.db script that `make layou
 
 signoff/taulis_core.toml judges the drawn core: DRC in the kit's KLayout deck and Magic's full rules, LVS against ip/taulis_core.spice, capacitance extraction, and the wake-up row on the extracted core alone (bench core_wake). signoff/taulis.toml gives the core its layout, so every bench of the macro simulates the extracted core with the buffer on its schematic.
 
+## Model
+
+model/ is a Python model of the sampled differential output, held to the transistors by the model bench. For each side it integrates the tracking network during the last nanosecond before the switch opens, with the 50 ohm source, the switch's on-resistance as a function of the top-plate voltage, the held node's capacitance beside the array, and the array returned to ground through the DAC driver stand-ins:
+
+```
+i = (v_source - v_top) / (R_source + r_on(v_top))
+C_other(v_top) dv_top/dt = i - v_bottom / R_return
+dv_bottom/dt = dv_top/dt - v_bottom / (R_return C_array)
+```
+
+The switch opens at the clock's falling edge plus a delay that depends on the input level, because the falling gate reaches the input plus the threshold at a level-dependent instant. From then on the held node keeps its charge, so the value read 0.2 ns before the next track is
+
+```
+v_held = v_top - share(v) v_bottom + pedestal(v) + coupling(v) (v_source(read) - v_source(open))
+         + leak(v, v_source) (t_read - t_open) / C_total(v)
+```
+
+where share is the top plate's step for a bottom-plate step (the bottom plates relax to vss once the switch is open), pedestal is the charge injection and clock feedthrough together, coupling is the off switch's input-to-top coupling and leak is the off-state leakage. Each function is a polynomial in the held level of the lowest degree that follows the block runs to within 1 uV of held voltage at the fastest slope of a full-scale tone.
+
+The parameters come from block decks that the model bench (`python3 -m model.bench`, a command bench of signoff/taulis.toml) runs at the corner under check on the extracted core with its next stages, through sign-off's header and cells. No parameter is carried over from an earlier run.
+
+| Deck | What it measures |
+|---|---|
+| tb/model_levels.sp | at each of 13 held levels from 0.15 to 0.75 V, one run of six clock periods: the held value at DC (pedestal), 100 mV input steps in the hold (coupling), 100 uA into the tracking top plate (on-resistance), a 10 mV step of the bottom-plate return and 10 fC into the held node (share and capacitance), and 0.15 V/ns ramps up and down through the level (opening delay) |
+| tb/model_leak.sp | the current that each held node loses in hold at held levels and inputs of 0.15, 0.45 and 0.75 V, and the stand-in's return resistance |
+| tb/model_noise.sp | .noise of the tracking network at mid-scale, integrated to 1 THz, with the sampling device at its drawn size, its gate at the input plus vdd and the measured capacitances |
+
+The opening delay is what remains once the model with no delay is matched to each ramp's held value. The bench prints the model's SFDR at the tb's condition (fin = 61/128 fs, full scale) as model.sfdr_db, the fitted parameters at mid-scale and their spread as figures, the model's droop for the droop bench's condition, and the kT/C noise as noise_estimate_uv and noise_estimate_diff_uv. ngspice has no periodic noise analysis, so the noise figures are estimates from .noise and are named so.
+
+`make model CORNER=tt` runs the model bench and the tb at one corner and prints the model's figures beside the transistors' SFDR. `make sweep CORNER=tt` runs the model bench, then 4096-sample coherent spectra from the model over input frequency (0.8 to 99.6 MHz at full scale) and over amplitude (-40 to 0 dBFS at 95.26 MHz), and writes every point, failures too, to doc/model_sweep.csv, whose first lines name the generator and the run.
+
+## Sequencer verification and flow
+
+The sequencer has its own testbenches in Icarus and its own pass through the kit's stock OpenROAD flow, which `make logic` runs and signoff/taulis.toml runs as the command benches logic and flow.
+
+| File | Contents |
+|---|---|
+| tb/sequencer_tb.sv | self-checking testbench with a cycle-based reference model of its own. Directed cases for k = 0, 1, 2, 6 and 7 on both sides, start while busy, test_en falling in a hold, en falling in a hold and in the pre-charge cycle and rst_n, then 20,000 constrained-random cycles from a fixed seed. Every half cycle it compares busy, track_en, buf_en, pre, sel_p and sel_n with the model, checks that the selects are never high together or high without busy, and that each hold lasts 2^k cycles. It prints bench_failures |
+| tb/sequencer_reset_tb.sv | holds rst_n low, then en low, with the clock running, and counts every output bit that is x or z (reset_unknown_bits) |
+| tb/logic.py | compiles and runs both testbenches and prints both figures |
+| flow/run.py, flow/config.mk, flow/constraint.sdc | the stock flow on sky130hd, clocked on the falling edge of clk_seq at 200 MHz, repaired and timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate, then setup_slack_ns and hold_slack_ns (worst of both corners) and route_violations |
+
+The tester's inputs are constrained to arrive 1 ns after the falling edge, because they are static during a read or pass a synchroniser, and the outputs must settle 1 ns before the next rising edge, because track_en must reach the driver's track gate before clk rises.
+
 ## Make targets
 
 | Target | What it does |
@@ -110,6 +154,10 @@ signoff/taulis_core.toml judges the drawn core: DRC in the kit's KLayout deck an
 | `make wake` | enable while the clock runs, at every corner, with the held value of each edge and the first settled edge |
 | `make testmode` | the test-mode reads at every corner, with each read and the fit of each side |
 | `make crossings` | the shortest bench of each block, the stress bench and the tb at the crossings of the ranges, from tb/crossings.toml, which CI does not run (results in doc/crossings.rst) |
+| `make model CORNER=tt` | the model bench and the tb at one corner, with the model's figures beside the transistors' SFDR |
+| `make sweep CORNER=tt` | the model bench, then the model's 4096-sample spectra over input frequency and amplitude into doc/model_sweep.csv |
+| `make logic` | the sequencer's testbench, its reset test and its OpenROAD flow in build/flow |
+| `make datasheet RUN=build/signoff` | the datasheet's table of characteristics and its plots, from the sign-off run in RUN |
 | `make stress-deck` | regenerates tb/stress.sp from the driver and switch netlists, which you must do after changing a device there |
 | `make check` | pytest and the whole sign-off of both configurations |
 
