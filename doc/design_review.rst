@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan, and who reported faults only with a failing case.
 A second reading of the plan added the last two cases. Each row gives the case,
 its severity, the fix, and the test or run that covers it. A row whose part is
-not built yet names the entry in ``signoff/pending`` that holds it open.
+not built names the entry in ``signoff/pending`` that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -36,16 +36,16 @@ not built yet names the entry in ``signoff/pending`` that holds it open.
        (source and well at vss), and the held-node capacitance is budgeted per
        corner. Every bench loads the top plates with the buffer's input.
      - Bench testmode prints c_hold_ff, c_hold_on_ff and c_buffer_ff at every
-       corner.
+       corner, and bench model prints them at tt.
    * - 3
      - en does not reach the sequencer or the buffer, so power-down in the
        middle of a read leaves the bias flowing and the counter frozen.
      - serious
      - en low resets the sequencer (asserted at once, released on clk_seq) and
        gates buf_en, pre and both selects at the buffer.
-     - Bench pdn enters power-down in the middle of a read (pdn_current row).
-       The logic bench case that drops en during a hold is pending with the
-       logic bench.
+     - Bench pdn enters power-down in the middle of a read (pdn_current row),
+       and bench logic drops en during a hold and during the pre-charge cycle
+       (logic_bench row).
    * - 4
      - The testmode bench's CPU time was understated about five times.
      - serious
@@ -58,8 +58,8 @@ not built yet names the entry in ``signoff/pending`` that holds it open.
      - serious
      - Every k from 0 to 7 has a defined sequence, no gate closes for k below
        2, and no select stays closed once busy falls.
-     - The sequencer's sequence is built. The logic bench cases for k = 0, 1, 6
-       and 7 are pending with the logic bench.
+     - Bench logic runs k = 0, 1, 2, 6 and 7 on both sides and checks every
+       cycle that no select is high once busy falls (logic_bench row).
    * - 6
      - Budgets used 0.57 pF at every corner, while the held node spans 0.47 pF
        (ff_hot) to 0.78 pF (ss corners).
@@ -128,7 +128,7 @@ run on the extracted core were reviewed before the core was drawn. Rows 11 to
        2.5%.
      - serious
      - The port table bounds each group's driver at 5 kohm divided by its unit
-       count, and every bench, the decks that testmode writes included,
+       count, and every bench, the decks that testmode fills included,
        returns the bottom plates through taulis_dac_load at exactly that bound
        with its gates on vdd. The mechanism is in the design notes.
      - Every row of the sign-off runs with the stand-in. Scratch runs of the tb
@@ -188,8 +188,8 @@ run on the extracted core were reviewed before the core was drawn. Rows 11 to
      - testmode's own decks held the bottom plates on node 0, and a stand-in
        whose gate sits at a fixed 1.8 V is stronger than its bound at 1.62 V.
      - minor
-     - Every deck, generated ones included, uses taulis_dac_load with its gates
-       on vdd.
+     - Every deck, those that the command benches fill included, uses
+       taulis_dac_load with its gates on vdd.
      - The stand-in in every bench.
    * - 19
      - An 8 x 8 grid has no centre unit, so the single-unit groups cannot be

@@ -11,7 +11,8 @@ import numpy as np
 from model.fit import COMMON_MODE, HALF_RANGE, FitError, fit, quadratic_part, worst
 from model.parameters import SIDES, BlockParameters, ParameterError
 from model.tone import tone
-from tools.decks import ROOT, DeckError, fill, run, signoff_environment
+from tools.capacitance import BUFFER_FIGURES, capacitance
+from tools.decks import ROOT, TB, DeckError, common_values, fill, run, signoff_environment
 
 LEVELS = [round(0.15 + 0.05 * step, 2) for step in range(13)]
 WORKERS = 4
@@ -35,7 +36,7 @@ LEAK_LINE = re.compile(r"^leak: held (\S+) input (\S+) p (\S+) n (\S+)\s*$")
 
 
 def level_deck(env, level):
-    return fill(ROOT / "tb" / "model_levels.sp", env, {"level": f"{level:.3f}"})
+    return fill(TB / "model_levels.sp", common_values(env, level=f"{level:.3f}", other=f"{2 * COMMON_MODE - level:.3f}"))
 
 
 def read_level(figures, level):
@@ -85,12 +86,13 @@ def measure(env):
     folder = Path(env["SIGNOFF_DIR"])
     wanted = [f"{side}_{name}" for side in SIDES for name in LEVEL_READINGS]
     jobs = {f"levels_{level:.2f}": (level_deck(env, level), wanted) for level in LEVELS}
-    jobs["leak"] = (fill(ROOT / "tb" / "model_leak.sp", env), ["r_group6"])
+    jobs["leak"] = (fill(TB / "model_leak.sp", common_values(env)), ["r_group6"])
     print(f"model: {len(jobs)} block decks at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}", flush=True)
 
     results, failures = {}, []
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {name: pool.submit(run, name, text, folder, wanted) for name, (text, wanted) in jobs.items()}
+        futures["capacitance"] = pool.submit(capacitance, env)
         for name, future in futures.items():
             try:
                 results[name] = future.result()
@@ -112,11 +114,9 @@ def measure(env):
     c_total = np.mean([sides[side]["c_total_f"][middle] for side in SIDES])
     share = np.mean([sides[side]["share"][middle] for side in SIDES])
     switch = sampling_device()
-    noise = run("noise", fill(ROOT / "tb" / "model_noise.sp", env, {
-        **switch,
-        "c_array": f"{share * c_total:.5g}",
-        "c_other": f"{(1 - share) * c_total:.5g}",
-    }), folder, ["noise_uv"])
+    values = common_values(env, **switch, c_array=f"{share * c_total:.5g}", c_other=f"{(1 - share) * c_total:.5g}")
+    del values["netlist"]
+    noise = run("noise", fill(TB / "model_noise.sp", values), folder, ["noise_uv"])
 
     return BlockParameters(
         corner=os.environ.get("SIGNOFF_CORNER", ""),
@@ -128,6 +128,8 @@ def measure(env):
         leak_input_v=input_levels,
         leak_a=leak,
         noise_uv=noise["noise_uv"],
+        c_buffer_ff=max(results["capacitance"][name] for name in BUFFER_FIGURES),
+        c_hold_on_ff=results["capacitance"]["c_hold_on_ff"],
     )
 
 
@@ -158,6 +160,8 @@ def summary(parameters, model):
     middle = {side: model.sides[side] for side in SIDES}
     figures["c_hold_ff"] = np.mean([middle[side].c_total(COMMON_MODE) for side in SIDES]) * 1e15
     figures["c_array_ff"] = np.mean([middle[side].c_array for side in SIDES]) * 1e15
+    figures["c_hold_on_ff"] = parameters.c_hold_on_ff
+    figures["c_buffer_ff"] = parameters.c_buffer_ff
     figures["c_other_ff"] = np.mean([middle[side].c_other(COMMON_MODE) for side in SIDES]) * 1e15
     figures["r_return_ohm"] = middle["p"].r_return
     figures["bottom_share"] = np.mean([middle[side].share(COMMON_MODE) for side in SIDES])

@@ -28,7 +28,8 @@ class BlockParameters:
     leak_input_v: list
     leak_a: dict         # side -> rows over held level, columns over input
     noise_uv: float      # integrated .noise of one tracking side, an estimate
-    c_buffer_ff: float = math.nan
+    c_buffer_ff: float = math.nan   # the buffer's input in its worse state, from an AC run
+    c_hold_on_ff: float = math.nan  # held node in hold with the buffer on, from an AC run
 
     def save(self, path):
         Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")

@@ -1,7 +1,7 @@
 Taulis model block deck for hold leakage and the bottom-plate return
-.include ../ip/taulis_core.spice
-.include ../ip/taulis_buffer.spice
-.include loads.spice
+.include {header}
+.include {netlist}
+.include {loads}
 
 * supplies
 Vdd vdd 0 {vdd}

@@ -1,11 +1,11 @@
 Taulis model block deck at one held level
-.include ../ip/taulis_core.spice
-.include ../ip/taulis_buffer.spice
-.include loads.spice
+.include {header}
+.include {netlist}
+.include {loads}
 
 * held level of the P side, the N side mirrored about the common mode
-.param level = 0.45
-.param other = {0.9 - level}
+.param level = {level}
+.param other = {other}
 
 * supplies
 Vdd vdd 0 {vdd}

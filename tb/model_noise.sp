@@ -1,20 +1,17 @@
 Taulis model noise estimate of one tracking side
-.include loads.spice
+.include {header}
+.include {loads}
 
 * ngspice has no periodic noise analysis, so the sampled noise is estimated as the
 * integrated noise of the tracking network at mid-scale: 50 ohm source, the sampling
 * device with its gate held at the input plus vdd, the held node's capacitances and the
 * DAC driver stand-in. The bench fills the device size and the capacitances.
-.param width = 24
-.param length = 0.15
-.param fingers = 8
-.param c_array = 525f
-.param c_other = 50f
 
 * supplies
 Vdd vdd 0 {vdd}
 
 * source and switch in track
+.param width = {width}
 Vsource source 0 0.45 ac 1
 Rsource source in 50
 Vgate gate 0 {0.45 + vdd}

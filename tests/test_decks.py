@@ -1,39 +1,70 @@
-"""Filling and reading plain decks"""
+"""Filling, running and reading plain decks"""
+
+from pathlib import Path
 
 import pytest
 
-from tools.decks import DeckError, fill, read_figures
+from tools.decks import ERROR, FIGURE, DeckError, fill, read_figures
 
-ENV = {"SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice"}
-
-
-def write_deck(folder):
-    deck = folder / "tb" / "deck.sp"
-    deck.parent.mkdir()
-    deck.write_text("Title of the deck\n.include ../ip/taulis_core.spice\n.include loads.spice\n"
-                    ".param level = 0.45\nV1 a 0 {level}\n.end\n")
-    return deck
+CASES = Path(__file__).parent / "cases"
 
 
-def test_fill_takes_sign_off_cells_and_the_given_level(tmp_path, monkeypatch):
-    monkeypatch.setattr("tools.decks.ROOT", tmp_path)
-    text = fill(write_deck(tmp_path), ENV, {"level": "0.750"})
-    lines = text.splitlines()
-    assert lines[:3] == ["Title of the deck", ".include /run/header.spice", ".include /run/cells.spice"]
-    assert ".param level = 0.750" in lines
-    assert not any("taulis_core" in line for line in lines)
-    assert f".include {tmp_path / 'tb' / 'loads.spice'}" in lines
+def test_figure_lines_are_read_and_garbled_ones_are_not():
+    assert FIGURE.match("read_v = 1.234e+00").groups() == ("read_v", "1.234e+00")
+    assert FIGURE.match("read_v = 1.2.3x") is None
+    assert FIGURE.match("read_v =") is None
 
 
-def test_fill_refuses_a_parameter_the_deck_lacks(tmp_path, monkeypatch):
-    monkeypatch.setattr("tools.decks.ROOT", tmp_path)
-    with pytest.raises(DeckError, match="slope"):
-        fill(write_deck(tmp_path), ENV, {"level": "0.75", "slope": "1"})
+@pytest.mark.parametrize("line", [
+    "Error on line 43 or its substitute:",
+    "Fatal error: detected during BSIM4v5.5.0 parameter checking for",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-07, timestep = 1.25e-20: trouble with node",
+    "tran simulation(s) aborted",
+    "meas tran read_v find v(atest) at=5e-07 failed!",
+])
+def test_simulator_errors_are_caught(line):
+    assert ERROR.search(line)
 
 
-def test_fill_refuses_a_missing_deck(tmp_path):
+@pytest.mark.parametrize("line", [
+    "Warning: Pdibl2 = -0.000353666 is negative.",
+    "read_v = 1.2134820000e+00",
+    "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+])
+def test_ordinary_log_lines_pass(line):
+    assert not ERROR.search(line)
+
+
+def test_fields_are_filled():
+    text = fill(CASES / "deck_fields.sp", {"side": "n", "header": "/run/header.spice", "level": 0.3})
+    assert text.splitlines()[0] == "Deck with fields, side n"
+    assert ".include /run/header.spice" in text
+    assert "V1 a 0 0.3\n" in text
+    assert "print v(topn)\n" in text
+    assert "{" not in text and "}" not in text
+
+
+def test_field_without_a_value_fails():
+    with pytest.raises(DeckError, match="no value for level"):
+        fill(CASES / "deck_fields.sp", {"side": "n", "header": "/run/header.spice"})
+
+
+def test_value_without_a_field_fails():
+    values = {"side": "n", "header": "/run/header.spice", "level": 0.3, "corner": "tt"}
+    with pytest.raises(DeckError, match="no field for corner"):
+        fill(CASES / "deck_fields.sp", values)
+
+
+def test_expressions_in_braces_are_left_to_ngspice(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("Deck\n.param level = {level}\nV1 a 0 {level + 0.1}\n.end\n")
+    text = fill(deck, {"level": "0.450"})
+    assert ".param level = 0.450" in text and "{level + 0.1}" in text
+
+
+def test_missing_deck_fails(tmp_path):
     with pytest.raises(DeckError, match="missing"):
-        fill(tmp_path / "absent.sp", ENV)
+        fill(tmp_path / "absent.sp", {})
 
 
 def test_figures_are_read_once_and_finite():

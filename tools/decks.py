@@ -7,10 +7,14 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+TB = ROOT / "tb"
 
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.I)
-PARAMETER = re.compile(r"^\s*\.param\s+([a-z_][a-z0-9_]*)\s*=", re.I)
+FIELD = re.compile(r"\{(\w+)\}")
+
+# A tran that stops early can still leave measures on its first part, so its log lines
+# fail the run as an error does.
+ERROR = re.compile(r"^\s*(Error|Fatal)|failed!\s*$|Timestep too small|simulation\(s\) aborted", re.I)
 
 
 class DeckError(RuntimeError):
@@ -25,43 +29,47 @@ def signoff_environment(names=("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST
     return {name: os.environ[name] for name in names}
 
 
-def fill(path, env, parameters=None, given=()):
-    """Text of a plain deck under tb/ for one run.
+def subckt_names(text):
+    return {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)}
 
-    The deck's includes of ip/ become sign-off's header and cells, other includes get
-    absolute paths, and each named .param line takes the given value.
+
+def given_cells(env, needed):
+    """Cells that sign-off gives, failing when one of those needed is not among them."""
+    given = subckt_names(Path(env["SIGNOFF_NETLIST"]).read_text())
+    missing = sorted(set(needed) - given)
+    if missing:
+        raise DeckError(f"sign-off gave no {', '.join(missing)}; list it among the bench's cells")
+    return given
+
+
+def common_values(env, **more):
+    """Sign-off paths and supply that every deck takes, and any other fields given."""
+    return {
+        "header": env["SIGNOFF_HEADER"],
+        "netlist": env["SIGNOFF_NETLIST"],
+        "loads": TB / "loads.spice",
+        "vdd": env["SIGNOFF_VDD"],
+        **{name: value for name, value in more.items() if value is not None},
+    }
+
+
+def fill(deck, values):
+    """Text of a plain deck with each {field} replaced by its value.
+
+    An expression in braces, such as {level + 0.1}, is left to ngspice.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise DeckError(f"{path} is missing")
-    parameters = dict(parameters or {})
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise DeckError(f"{path} is empty")
-
-    filled = [lines[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
-    filled += [f".include {Path(extra).resolve()}" for extra in given]
-    used = set()
-    for line in lines[1:]:
-        include = INCLUDE.match(line)
-        if include:
-            target = (path.parent / include.group(1)).resolve()
-            if target.parent == ROOT / "ip":
-                continue
-            filled.append(f".include {target}")
-            continue
-        parameter = PARAMETER.match(line)
-        if parameter and parameter.group(1).lower() in parameters:
-            name = parameter.group(1).lower()
-            filled.append(f".param {name} = {parameters[name]}")
-            used.add(name)
-            continue
-        filled.append(line)
-
-    unused = sorted(set(parameters) - used)
+    deck = Path(deck)
+    if not deck.is_file():
+        raise DeckError(f"{deck} is missing")
+    text = deck.read_text()
+    named = set(FIELD.findall(text))
+    unfilled = sorted(named - values.keys())
+    if unfilled:
+        raise DeckError(f"{deck.name}: no value for {', '.join(unfilled)}")
+    unused = sorted(values.keys() - named)
     if unused:
-        raise DeckError(f"{path.name} has no .param line for {', '.join(unused)}")
-    return "\n".join(filled) + "\n"
+        raise DeckError(f"{deck.name}: no field for {', '.join(unused)}")
+    return FIELD.sub(lambda match: str(values[match.group(1)]), text)
 
 
 def run(name, text, folder, wanted):
@@ -75,15 +83,16 @@ def run(name, text, folder, wanted):
     log.write_text(result.stdout)
     if result.returncode != 0:
         raise DeckError(f"{name}: ngspice exited with {result.returncode}, see {log}")
-    errors = [line for line in result.stdout.splitlines()
-              if re.match(r"^\s*Error", line) or line.rstrip().endswith("failed!")]
+    errors = [line for line in result.stdout.splitlines() if ERROR.search(line)]
     if errors:
         raise DeckError(f"{name}: {errors[0].strip()} (see {log})")
-    return read_figures(result.stdout, wanted, f"{name} ({log})")
+    figures = read_figures(result.stdout, wanted, f"{name} ({log})")
+    print(f"{name}: " + ", ".join(f"{key} {figures[key]:.6g}" for key in wanted), flush=True)
+    return figures
 
 
 def read_figures(output, wanted, source):
-    """The named figures of a deck's output, each once and finite."""
+    """The named figures of a deck's output, each finite."""
     figures = {}
     for line in output.splitlines():
         match = FIGURE.match(line)

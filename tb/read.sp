@@ -1,0 +1,83 @@
+Taulis test-pin read, side {side} at {level} V
+.include {header}
+.include {netlist}
+.include {macro}
+.include {loads}
+
+* supplies
+Vdd vdd 0 {vdd}
+Vcmp vcmp 0 1.8
+Vcmp_bias vcmp_bias 0 0.6
+
+* inputs through 50 ohm
+Vinp inp_source 0 {level_p}
+Rinp inp_source inp 50
+Vinn inn_source 0 {level_n}
+Rinn inn_source inn 50
+
+* sample clock, falling edge near 1.55 ns of each period
+Vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 1.4n 5n)
+Rclk clk_source clk 50
+
+* en and test_en valid with the bias, start after the read's delay
+* Keep these steps as pwl sources. Equal pulse sources change the simulator's time
+* steps, which moved one read by 18 uV.
+Ven en_source 0 pwl(0 0 {valid} 0 {valid_end} {vdd})
+Ren en_source en 50
+Vtest_en test_en_source 0 pwl(0 0 {valid} 0 {valid_end} {vdd})
+Rtest_en test_en_source test_en 50
+Vrst_n rst_n_source 0 {vdd}
+Rrst_n rst_n_source rst_n 50
+Vstart start_source 0 pwl(0 0 {start} 0 {start_end} {vdd})
+Rstart start_source start 50
+
+* side and hold exponent
+Vside side_source 0 {side_pin}
+Rside side_source side 50
+Vhold_exp2 hold_exp2_source 0 {hold_exp2}
+Rhold_exp2 hold_exp2_source hold_exp2 50
+Vhold_exp1 hold_exp1_source 0 {hold_exp1}
+Rhold_exp1 hold_exp1_source hold_exp1 50
+Vhold_exp0 hold_exp0_source 0 {hold_exp0}
+Rhold_exp0 hold_exp0_source hold_exp0 50
+
+* tester: bias sink and pin load, pin discharged
+Iibias ibias 0 pwl(0 0 {valid} 0 {valid_end} 5u)
+Ctester atest 0 5p
+.ic v(atest)=0
+
+* macro, bottom plates held at vss by the DAC driver stand-ins
+Xdut vdd 0 inp inn topp topn botp6 botp5 botp4 botp3 botp2 botp1 botp0 botn6 botn5 botn4 botn3 botn2 botn1 botn0
++ clk en test_en start side hold_exp2 hold_exp1 hold_exp0 rst_n busy ibias atest taulis
+
+* comparator input pair on both held nodes
+Xcmp topp topn vcmp vcmp_bias 0 taulis_cmp_load
+
+* DAC driver stand-ins on both arrays' bottom plates
+Xdacp botp6 botp5 botp4 botp3 botp2 botp1 botp0 vdd 0 taulis_dac_load
+Xdacn botn6 botn5 botn4 botn3 botn2 botn1 botn0 vdd 0 taulis_dac_load
+
+.control
+set num_threads=1
+set numdgt=10
+save v(atest) v(busy) v(topp) v(topn)
+tran 50p {stop}
+
+* write the read for the timing plot
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt v(atest) v(busy) v(topp) v(topn)
+
+* read the pin 1 ns before the gate opens, one cycle before busy falls
+meas tran held_start when v(busy)=0.8 rise=last
+meas tran held_end when v(busy)=0.8 fall=last
+let read_time = held_end - 6n
+meas tran read_v find v(atest) at=$&read_time
+meas tran held_v find v(top{side}) at=$&read_time
+print held_start
+print held_end
+print read_v
+print held_v
+.endc
+
+.end
