@@ -198,3 +198,10 @@ def re_pairs(source):
         offset = 0.0 if expression == "level" else float(expression.replace("level", ""))
         pairs.append((seconds, offset))
     return pairs
+
+
+def test_sweep_refuses_a_missing_parameter_file(tmp_path):
+    from model.sweep import main
+    out = tmp_path / "sweep.csv"
+    assert main([str(tmp_path / "absent.json"), "--out", str(out), "--run-name", "none"]) == 1
+    assert not out.exists()

@@ -99,6 +99,25 @@ The core is drawn by layout/taulis_core.py, a klayout.db script that `make layou
 
 signoff/taulis_core.toml judges the drawn core: DRC in the kit's KLayout deck and Magic's full rules, LVS against ip/taulis_core.spice, capacitance extraction, and the wake-up row on the extracted core alone (bench core_wake). signoff/taulis.toml gives the core its layout, so every bench of the macro simulates the extracted core with the buffer on its schematic.
 
+## Testbenches
+
+Every testbench is a plain ngspice deck under tb/ with the comparator pair on the held nodes and the DAC driver stand-ins on the bottom plates. signoff supplies the models, corner and cells. The command benches fill their decks' fields (sign-off's header and cells, a level or a side) and run them in the run folder.
+
+| Bench | Deck or command | What it runs |
+|---|---|---|
+| tb | tb/tb.sp, measure/tb_post.py | the whole macro, 136 periods of a full-scale tone at 61/128 fs, SFDR, SNDR and supply power |
+| pedestal | tb/pedestal.sp | mid-scale input, 30 mismatch samples |
+| wake | tb/wake.sp | en rising while the clock runs, the error of each sampling edge |
+| droop | tb/droop.sp | a 32-cycle test-mode hold with the input moved across the range |
+| pdn | tb/pdn.sp | power-down entered in the middle of a read |
+| buffer_dc | tb/buffer_dc.sp | DC transfer of one follower |
+| stress | tb/stress.sp | gate-source and gate-drain voltages of every switch and driver device |
+| testmode | tb/testmode.py with tb/read.sp, tb/capacitance.sp and tb/ibias.sp | ten test-pin reads and a start-up read, the held-node and buffer capacitance, and the bias applied before test mode |
+| model | model/bench.py with tb/model_levels.sp, tb/model_leak.sp, tb/model_noise.sp and tb/capacitance.sp | the model's block decks, fit and SFDR |
+| logic | tb/logic.py with tb/sequencer_tb.sv and tb/sequencer_reset_tb.sv | the sequencer's testbench and reset test in Icarus |
+| flow | flow/run.py | the sequencer through the stock OpenROAD flow |
+| core_wake | tb/core_wake.sp | the wake-up row on the extracted core alone (signoff/taulis_core.toml) |
+
 ## Model
 
 model/ is a Python model of the sampled differential output, held to the transistors by the model bench. For each side it integrates the tracking network during the last nanosecond before the switch opens, with the 50 ohm source, the switch's on-resistance as a function of the top-plate voltage, the held node's capacitance beside the array, and the array returned to ground through the DAC driver stand-ins:
