@@ -24,7 +24,7 @@ COUNT = 128
 # droop condition: a 32-cycle hold, the input moved across the full range
 DROOP_HOLD = 32 * 5e-9
 
-# deck readings, by the period in which they are taken
+# readings and probe sizes of the level deck, in the order of its periods
 LEVEL_READINGS = ["up_before", "up_after", "down_before", "down_after", "drop_before", "drop_with",
                   "return_before", "return_after", "charge_after", "ramp_up", "ramp_down"]
 INPUT_STEP = 0.1
@@ -62,7 +62,7 @@ def read_level(figures, level):
 
 
 def read_leak(output, source):
-    """Leakage grid and the stand-in's return resistance from the leak deck's log."""
+    """Leakage grid of both sides from the leak deck's log."""
     grid = {}
     for line in output.splitlines():
         match = LEAK_LINE.match(line.strip())

@@ -252,3 +252,9 @@ def test_plots_from_a_small_run(tmp_path, capsys):
     assert (tmp_path / "plots" / "wake.png").stat().st_size > 0
     assert plots.main(args + ["--only", "testpin"]) == 1
     assert "testmode/tt/command.log is missing" in capsys.readouterr().err
+
+
+def test_sentence_case_keeps_a_symbol():
+    from tools.datasheet_table import sentence_case
+    assert sentence_case("droop of each held node") == "Droop of each held node"
+    assert sentence_case("kT/C noise of the held difference") == "kT/C noise of the held difference"

@@ -19,7 +19,7 @@ SOURCES = {
     ("taulis_core", "layout"): "extracted core",
     ("taulis_core", "schematic"): "core schematic",
 }
-BENCH_SOURCES = {"model": "model", "logic": "sequencer RTL", "flow": "sequencer RTL"}
+BENCH_SOURCES = {"model": "model", "logic": "sequencer RTL", "flow": "sequencer, routed by the stock flow"}
 STATUS_WORDS = ("not measured", "measured", "met", "missed")
 
 
@@ -54,6 +54,14 @@ class Point:
     unit: str
     netlist: str
 
+
+
+def sentence_case(text):
+    """Text with its first letter raised, unless its first word is a symbol such as kT/C."""
+    first = text.split(" ", 1)[0]
+    if any(letter.isupper() for letter in first[1:]):
+        return text
+    return text[:1].upper() + text[1:]
 
 def read_toml(path):
     path = Path(path)
@@ -208,7 +216,7 @@ def table_rows(config, values, status):
         rows.append({
             "project": spec.project,
             "cells": [
-                spec.about[:1].upper() + spec.about[1:] + " (project row)" * spec.project,
+                sentence_case(spec.about) + " (project row)" * spec.project,
                 limit_text(spec), number(low), number(typical), number(high), spec.unit,
                 conditions(spec, points, config.corners), source(spec, points, config.name), word,
             ],

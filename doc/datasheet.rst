@@ -1,0 +1,251 @@
+Taulis datasheet
+================
+
+Taulis is the sampling front end of a 7-bit, 200 MS/s top-plate-sampled SAR
+converter, built as a hard macro on SKY130. Two bootstrapped NMOS switches
+sample the differential input onto the top plates of two binary MIM arrays of
+64 units each, and the arrays later serve as the converter's DAC. One driver
+sets the turn-off edge of both switches, so both sides sample at the same
+instant. For a production tester, a PMOS source follower on each side and a
+transmission-gate multiplexer read either held node to the analog test pin
+atest, while a small sequencer stretches the hold phase. The core measures
+125.1 x 35.1 um.
+
+.. figure:: taulis_core_layout.png
+   :width: 90%
+
+   Layout of the core, with the driver on the axis of symmetry and each switch
+   beside its array.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 12 63
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - Supply and ground
+   * - inp, inn
+     - analog in
+     - Differential input
+   * - topp, topn
+     - analog out
+     - Held nodes, to the comparator's input pair
+   * - botp6 to botp0, botn6 to botn0
+     - analog
+     - Bottom plates of the arrays, by group of 32, 16, 8, 4, 2, 1 and 1 units
+   * - clk
+     - in
+     - Sample clock, high is track
+   * - en
+     - in
+     - Asynchronous enable, low is power-down
+   * - test_en
+     - in
+     - Test mode
+   * - start
+     - in
+     - Starts one test-mode read, synchronised inside the macro
+   * - side
+     - in
+     - Side to read, 0 reads topp
+   * - hold_exp2 to hold_exp0
+     - in
+     - Hold exponent k of a read
+   * - rst_n
+     - in
+     - Sequencer reset, active low
+   * - busy
+     - out
+     - High while the hold is stretched
+   * - ibias
+     - analog in
+     - Bias of the test buffer, sunk by the tester
+   * - atest
+     - analog out
+     - Test pin
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Condition
+     - Range
+   * - Supply vdd
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Clock
+     - 200 MHz, high for 1.5 ns (track) and low for 3.5 ns (hold)
+   * - Input
+     - 1.2 Vpp differential full scale at 0.45 V common mode (0.15 to 0.75 V a side)
+   * - ibias
+     - About 5 uA sunk while test_en is high, 0 A otherwise
+   * - Load on atest
+     - 5 pF
+   * - Bottom-plate driver on-resistance
+     - At most 5 kohm divided by the group's unit count, at every corner
+   * - start after en, test_en and ibias are valid
+     - At least 100 ns
+
+The falling edge of clk is the sampling edge. It reaches the switches about
+0.5 ns after the clock pin at tt and 0.7 ns at ss_hot (transients of the core
+made while the driver was designed, not rerun in CI).
+
+The DAC drivers of the SAR must hold every bottom plate at vss during tracking
+and whenever test_en is high, and the SAR must not convert while test_en is
+high. Each group's driver carries that group's share of the tracking current.
+A driver at the resistance bound gives a time constant of 40 ps with its group,
+and every figure below was simulated with the bottom plates returned through
+stand-ins at exactly that bound and with a comparator input pair on topp and
+topn. A comparator whose input capacitance varies more with voltage needs
+drivers well below the bound to keep the SFDR.
+
+Electrical characteristics
+--------------------------
+
+Every bench of the macro simulates the core on the netlist extracted from its
+layout, with wiring capacitance, and the test buffer on its schematic. The
+core-alone row runs the extracted core by itself. The pedestal row draws 30
+fixed-seed mismatch samples at tt. The corners are listed below, with high
+resistor and capacitor values at ss and low ones at ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 85 C
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 85 C
+
+.. include:: characteristics.rst
+
+The model rows come from the model bench at tt, which fits the Python model
+to block decks of the extracted core and computes the SFDR of the same tone as
+the tb. In the make check run of commit 929f405 the model's SFDR was 0.24 dB
+from the transistors' at tt, where 3 dB is allowed. The noise row is the kT/C
+noise of the held difference, an estimate
+from .noise of the tracking network, because ngspice has no periodic noise
+analysis. The sequencer's rows come from its testbench, its reset test in
+Icarus and its pass through the stock OpenROAD flow on sky130hd, with the
+slack taken at the slow and fast corners with a 5% derate. The two project
+rows on the gate-voltage margin are missed, because overshoots of tens of ps on
+the driver's inner nodes cross the supply, while the static boosted levels
+stay about 175 mV below vdd.
+
+Test mode
+---------
+
+In test mode the sequencer lets one sample through after start, then holds the
+switches open for 2^k clock cycles, where k is set by hold_exp. busy is high
+for that hold. During the first hold cycle atest is pre-charged to vdd, so the
+follower only pulls the pin down. The transmission gate of the requested side
+then connects its follower to atest, and it opens again one clock period
+before the hold ends. The buffer is biased for the whole of test mode.
+
+To make a read:
+
+#. Raise en and test_en and sink ibias.
+#. Set side and hold_exp2 to hold_exp0, and keep them static for the read.
+#. Raise start at least 100 ns after en, test_en and ibias are valid.
+#. Read atest just before the gate opens, which is one clock period before busy
+   falls, or (2^k - 1) clock periods after busy rises. The benches read it 1 ns
+   earlier still.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - hold_exp (k)
+     - Result
+   * - 6 or 7
+     - Valid read
+   * - 2 to 5
+     - Hold stretched and a gate closes, but the read is not valid
+   * - 0 or 1
+     - Hold stretched, no transmission gate closes
+
+The transfer to atest has a gain a little below 1 and an offset of several
+hundred millivolts that moves with the corner, as the test-pin curves below
+show. You must therefore fit each part with reads at two known input levels,
+0.15 and 0.75 V a side, and judge the other reads by their residual from that
+line.
+
+.. figure:: plots/testmode_timing.png
+
+   A read of topp with 0.75 V on inp at tt. The shaded span is the stretched hold and
+   the red line is the read instant. Made by tools/datasheet_plots.py from the
+   |run|.
+
+Power-down and wake-up
+----------------------
+
+With en low the clock stops at the enable NAND, the switches are open, the
+boost capacitors stay charged, the sequencer is held in reset and the buffer
+is off, whatever test_en says. The clock may keep running in power-down.
+
+en is asynchronous, so the first track pulse after it rises can be a runt. The
+third sampling edge after enable is the first one that the specification holds
+to its limit, so you must discard the first two conversions.
+
+No feedback amplifier and no self-biased block
+----------------------------------------------
+
+The macro contains no feedback amplifier and no self-biased block. The
+switches are driven by logic, and the test buffer consists of source followers
+biased from the tester's ibias. No stability or start-up row therefore applies.
+
+Typical curves
+--------------
+
+.. figure:: plots/spectrum_tt.png
+
+   Spectrum of 128 held samples at tt with a full-scale input at 61/128 of the
+   sample rate, harmonics marked. Made by tools/datasheet_plots.py from the
+   |run|.
+
+.. figure:: plots/sfdr_frequency.png
+
+   SFDR against input frequency from the model's sweep table, with the
+   transistor-level SFDR of each corner at 95.3125 MHz. Failed model points are
+   marked on the lower edge. Made by tools/datasheet_plots.py from the model's
+   sweep table (doc/model_sweep.csv, from the model bench at tt on commit
+   929f405) and the |run|.
+
+.. figure:: plots/testpin.png
+
+   Test-pin transfer of both sides at every corner, and its residual from the
+   line through the end reads against the held node. This residual covers the
+   follower and multiplexer alone. The testpin row fits the reads against the
+   input level instead. Made by tools/datasheet_plots.py from the |run|.
+
+.. figure:: plots/wake.png
+
+   Held error of each sampling edge after en rises, against the last of 12
+   edges, at every corner. Hollow markers on the lower edge equal the last edge
+   at the bench's 1 uV print resolution. Made by tools/datasheet_plots.py from
+   the |run|.

@@ -24,7 +24,7 @@ Taulis is the sampling front end of a 7-bit, 200 MS/s top-plate-sampled SAR conv
 
 ## Getting started
 
-Taulis needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice 45 with its Icarus co-simulation library (`ivlng`), Icarus Verilog 13 built with `libvvp`, Magic, Netgen, KLayout, Python 3.11, GNU make, and `signoff`, the sign-off command of these machines, which the project needs to judge its work. On a fresh machine these two commands set up the Python environment (with the klayout module from PyPI), build the sequencer's co-simulation model and the layout, and run the tests and the whole sign-off:
+Taulis needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice 45 with its Icarus co-simulation library (`ivlng`), Icarus Verilog 13 built with `libvvp`, Magic, Netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` with the kit's sky130hd platform, Python 3.11, GNU make, and `signoff`, the sign-off command of these machines, which the project needs to judge its work. On a fresh machine these two commands set up the Python environment (with the klayout module from PyPI), build the sequencer's co-simulation model and the layout, and run the tests and the whole sign-off:
 
 ```
 make all
@@ -182,7 +182,7 @@ The tester's inputs are constrained to arrive 1 ns after the falling edge, becau
 
 ## Results
 
-Every figure below is from the sign-off run that `.ci/run` made on a clean clone of commit 220d0ab, whose netlists, layout and benches this revision keeps (the later commits change documents and refactor the layout code without moving a shape). In that run the core, both switches, the driver and both arrays, is the netlist that Magic extracted from its layout, with wiring capacitance, and the test buffer runs from its schematic. signoff labels such a mixed run "on the schematic" because one block has no layout, while the core-alone run of signoff/taulis_core.toml is labelled "layout". Every bench returns the bottom plates through the DAC driver stand-ins. The pedestal row draws 30 fixed-seed mismatch samples at tt. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high passives at ss and low at ff.
+Every figure below is from the whole sign-off that `make check` ran on commit 929f405, whose netlists, layout, benches and model this revision keeps. In that run the core, both switches, the driver and both arrays, is the netlist that Magic extracted from its layout, with wiring capacitance, and the test buffer runs from its schematic. signoff labels such a mixed run "on the schematic" because one block has no layout, while the core-alone run of signoff/taulis_core.toml is labelled "layout". Every bench returns the bottom plates through the DAC driver stand-ins. The pedestal row draws 30 fixed-seed mismatch samples at tt. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high passives at ss and low at ff. The datasheet's table and plots are rendered from the same run.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -195,6 +195,13 @@ Every figure below is from the sign-off run that `.ci/run` made on a clean clone
 | Test-pin residual, two-point fit | at most 3 mV | 0.11 | 0.23 | 0.16 | 0.64 | testmode |
 | Supply power, test path off | at most 2.2 mW | 0.380 | | | | tb |
 | Power-down current | at most 1 uA | 0.015 | | | | pdn |
+| Model SFDR at the tb's condition | within 3 dB of the tb | 87.30 (0.24 dB from the tb) | | | | model |
+| Model on-resistance, quadratic part at full scale (project row) | at most 3 ohm | 0.10 | | | | model |
+| kT/C noise of the held difference, an estimate from .noise | no limit | 112 uV | | | | model |
+| Sequencer bench mismatches | 0 | 0 | | | | logic |
+| Unknown output bits after reset | 0 | 0 | | | | logic |
+| Setup and hold slack, slow and fast corners | at least 0 ns | 0.235 and 0.105 | | | | flow |
+| Detailed-route violations | 0 | 0 | | | | flow |
 | Stress margin below vdd (project row) | at least 0 mV | | | | -91.2 (unmet) | stress |
 | Stress margin at 1.98 V (project row) | at least 0 mV | | -124.6 (unmet) | | | stress |
 | Buffer DC residual (project row) | at most 3 mV | 0.34 | 0.32 | 0.17 | 0.64 | buffer_dc |
@@ -209,32 +216,38 @@ signoff/taulis_core.toml found zero DRC errors in the kit's KLayout deck and in 
 | c_hold_on_ff, buffer on | 559 | 673 | 674 | 460 |
 | c_buffer_ff, the buffer's input in its worse state | 24.5 | 34.9 | 23.8 | 19.3 |
 
-The tb runs at reltol = 1e-4, where its SFDR moved by 0.43 dB against reltol = 1e-5 with half the time step (design notes, Simulator accuracy floor of the SFDR). The three planted faults were caught in the same run. The boost capacitor at a tenth of its value gives 18.2 dB at ss_cold (58.3 dB at best, so it is aimed at the every-corner row), the N-side sampling device two fingers short gives a pedestal of -10.2 mV, and an array unit without its top-plate via fails LVS.
+The model bench at tt fitted an on-resistance of 40.5 ohm at mid-scale (37.3 to 43.5 ohm over the range), 524 fF of array and 51 fF beside it, a 49 ohm bottom-plate return, an opening 695 ps after the clock pin's falling edge that moves by 2.3 ps over the range, and a droop of 2.39 mV for the droop bench's condition, against the transistors' 3.19 mV at ff_hot. Its sweep (doc/model_sweep.csv) gives 92.5 dB near DC falling to 87.1 dB at 99.6 MHz, and 84.3 dB at its worst, at -3 dBFS.
+
+The tb runs at reltol = 1e-4, where its SFDR moved by 0.43 dB against reltol = 1e-5 with half the time step (design notes, Simulator accuracy floor of the SFDR). The five planted faults were caught in the same run. The boost capacitor at a tenth of its value gives 18.2 dB at ss_cold (58.3 dB at best, so it is aimed at the every-corner row) and a quadratic on-resistance part of 111.8 ohm in the model, the N-side sampling device two fingers short gives a pedestal of -10.2 mV, an array unit without its top-plate via fails LVS, and a sequencer that closes both transmission gates gives 18204 mismatches in the logic bench.
 
 ### Run time
 
-The same CI run took 1473 s on 8 cores, including setup. The run times below are the wall time of each bench run, from its files, while all runs shared the 8 cores.
+The run time of each bench below is the wall time of each run, from its files, while all runs shared the 8 cores. The flow bench ran OpenROAD on 2 cores.
 
 | Bench | Runs | Longest run, s | Sum of runs, s |
 |---|---|---|---|
-| tb | 4 | 694 | 2503 |
-| testmode | 4 | 917 | 3453 |
-| pedestal | 30 | 125 | 2540 |
-| wake | 4 | 226 | 715 |
-| droop | 1 | 175 | 175 |
-| pdn | 1 | 705 | 705 |
-| stress | 2 | 111 | 187 |
-| buffer_dc | 4 | 2 | 7 |
-| core_wake | 4 | 24 | 94 |
+| tb | 4 | 866 | 3109 |
+| testmode | 4 | 1066 | 4154 |
+| pedestal | 30 | 234 | 5628 |
+| wake | 4 | 319 | 1139 |
+| droop | 1 | 290 | 290 |
+| pdn | 1 | 820 | 820 |
+| stress | 2 | 98 | 193 |
+| buffer_dc | 4 | 3 | 10 |
+| model | 1 | 132 | 132 |
+| logic | 1 | 5 | 5 |
+| flow | 1 | 313 | 313 |
+| core_wake | 4 | 25 | 96 |
 
-The planted faults of the macro rerun sfdr at four corners and pedestal at 30 samples, which took 519 s of the total.
+The planted faults of the macro rerun sfdr at four corners, pedestal at 30 samples, the model and the logic bench, which took 771 s of the total.
 
 ## Open items
 
-`signoff/pending` holds everything that is not built or not met, and `make check` prints it. The project's stress rows are unmet. The static boosted levels keep about 175 mV below vdd, but Miller and coupling overshoots of tens of ps on the driver's inner nodes cross the supply by 91 mV at ff_hot and by 125 mV at ss with -40 C and 1.98 V, after three recorded attempts. Not built yet are the Python model (with make model and make sweep), the sequencer's self-checking bench, reset test and flow script (make logic), and the logic fault. The SAR's duty to hold the bottom plates at vss and not to convert in test mode is a contract on later work.
+`signoff/pending` holds everything that is not met, and `make check` prints it. The project's stress rows are unmet. The static boosted levels keep about 175 mV below vdd, but Miller and coupling overshoots of tens of ps on the driver's inner nodes cross the supply by 91 mV at ff_hot and by 125 mV at ss with -40 C and 1.98 V, after three recorded attempts. The SAR's duty to hold the bottom plates at vss and not to convert in test mode is a contract on later work.
 
 ## Documents
 
+- `doc/datasheet.rst` is the macro's datasheet, with its electrical characteristics over the corners (`doc/characteristics.rst`, generated by `make datasheet`) and its typical curves in `doc/plots/`.
 - `doc/design_review.rst` lists the cases found by reviewing the architecture, with the test or run that covers each.
 - `doc/design_notes.rst` keeps each design failure met so far, with its cause and fix.
 - `doc/crossings.rst` records the runs at the crossings of the supply, temperature and process ranges.
