@@ -60,7 +60,7 @@ def read_figure(text, name):
 
 def run_bench(bench, figure, folder):
     program = folder / f"{bench}.vvp"
-    run(["iverilog", "-g2012", "-o", program, "-s", bench, ROOT / "tb" / f"{bench}.sv", RTL], folder)
+    run(["iverilog", "-g2012", "-I", ROOT / "tb", "-o", program, "-s", bench, ROOT / "tb" / f"{bench}.sv", RTL], folder)
     return read_figure(run(["vvp", "-n", program], folder), figure)
 
 

@@ -157,6 +157,7 @@ The sequencer has its own testbenches in Icarus and its own pass through the kit
 |---|---|
 | tb/sequencer_tb.sv | self-checking testbench with a cycle-based reference model of its own. Directed cases for k = 0, 1, 2, 6 and 7 on both sides, start while busy, test_en falling in a hold, en falling in a hold and in the pre-charge cycle and rst_n, then 20,000 constrained-random cycles from a fixed seed. Every half cycle it compares busy, track_en, buf_en, pre, sel_p and sel_n with the model, checks that the selects are never high together or high without busy, and that each hold lasts 2^k cycles. It prints bench_failures |
 | tb/sequencer_reset_tb.sv | holds rst_n low, then en low, with the clock running, and counts every output bit that is x or z (reset_unknown_bits) |
+| tb/sequencer_dut.svh | the sequencer's signals and instance, included by both testbenches |
 | tb/logic.py | compiles and runs both testbenches and prints both figures |
 | flow/run.py, flow/config.mk, flow/constraint.sdc | the stock flow on sky130hd, clocked on the falling edge of clk_seq at 200 MHz, repaired and timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate, then setup_slack_ns and hold_slack_ns (worst of both corners) and route_violations |
 
