@@ -146,7 +146,7 @@ resistor and capacitor values at ss and low ones at ff.
 
 The model rows come from the model bench at tt, which fits the Python model
 to block decks of the extracted core and computes the SFDR of the same tone as
-the tb. In the make check run of commit 929f405 the model's SFDR was 0.24 dB
+the tb. In the CI run of commit b42cd61 the model's SFDR was 0.24 dB
 from the transistors' at tt, where 3 dB is allowed. The noise row is the kT/C
 noise of the held difference, an estimate
 from .noise of the tracking network, because ngspice has no periodic noise

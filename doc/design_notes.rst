@@ -234,3 +234,15 @@ Ramp asymmetry
    the square of the slope than to its magnitude, while the odd part halved
    exactly. What the difference of the two sides keeps of it is under 6 uV, a
    spur under -100 dBc, so the model takes the mean of the two openings.
+
+Model away from the typical corner (open)
+   The model is held to the transistors at tt only. A scratch run of the model
+   bench at ff_hot gave 90.08 dB against the tb's 81.05 dB in the sign-off run
+   of commit b42cd61. There the tb's third harmonic is -81.1 dBc while the
+   model's is -90.1 dBc, and the model's second harmonic on each side is 6 dB
+   above the tb's. The hold coupling is the likely gap. It is measured with
+   100 mV steps beside the held level and applied as a constant ratio, while
+   the input moves across the whole range in the 3.3 ns between the opening
+   and the read, through an off switch whose junctions vary with the input.
+   Use the model's sweep for the shape of the SFDR at tt, and the tb for the
+   other corners.

@@ -183,7 +183,7 @@ The tester's inputs are constrained to arrive 1 ns after the falling edge, becau
 
 ## Results
 
-Every figure below is from the whole sign-off that `make check` ran on commit 929f405, whose netlists, layout, benches and model this revision keeps. In that run the core, both switches, the driver and both arrays, is the netlist that Magic extracted from its layout, with wiring capacitance, and the test buffer runs from its schematic. signoff labels such a mixed run "on the schematic" because one block has no layout, while the core-alone run of signoff/taulis_core.toml is labelled "layout". Every bench returns the bottom plates through the DAC driver stand-ins. The pedestal row draws 30 fixed-seed mismatch samples at tt. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high passives at ss and low at ff. The datasheet's table and plots are rendered from the same run.
+Every figure below is from the sign-off run that `.ci/run` made on a clean clone of commit b42cd61, whose netlists, layout, benches and model this revision keeps (the later commits change documents only). A `make check` of commit 929f405 in the working tree gave the same values. In that run the core, both switches, the driver and both arrays, is the netlist that Magic extracted from its layout, with wiring capacitance, and the test buffer runs from its schematic. signoff labels such a mixed run "on the schematic" because one block has no layout, while the core-alone run of signoff/taulis_core.toml is labelled "layout". Every bench returns the bottom plates through the DAC driver stand-ins. The pedestal row draws 30 fixed-seed mismatch samples at tt. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high passives at ss and low at ff. The datasheet's table and plots are rendered from the same run.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -217,30 +217,30 @@ signoff/taulis_core.toml found zero DRC errors in the kit's KLayout deck and in 
 | c_hold_on_ff, buffer on | 559 | 673 | 674 | 460 |
 | c_buffer_ff, the buffer's input in its worse state | 24.5 | 34.9 | 23.8 | 19.3 |
 
-The model bench at tt fitted an on-resistance of 40.5 ohm at mid-scale (37.3 to 43.5 ohm over the range), 524 fF of array and 51 fF beside it, a 49 ohm bottom-plate return, an opening 695 ps after the clock pin's falling edge that moves by 2.3 ps over the range, and a droop of 2.39 mV for the droop bench's condition, against the transistors' 3.19 mV at ff_hot. Its sweep (doc/model_sweep.csv) gives 92.5 dB near DC falling to 87.1 dB at 99.6 MHz, and 84.3 dB at its worst, at -3 dBFS.
+The model bench at tt fitted an on-resistance of 40.5 ohm at mid-scale (37.3 to 43.5 ohm over the range), 524 fF of array and 51 fF beside it, a 49 ohm bottom-plate return, an opening 695 ps after the clock pin's falling edge that moves by 2.3 ps over the range, and a droop of 2.39 mV for the droop bench's condition, against the transistors' 3.19 mV at ff_hot. Its sweep (doc/model_sweep.csv) gives 92.5 dB near DC falling to 87.1 dB at 99.6 MHz, and 84.3 dB at its worst, at -3 dBFS. The model is held to the transistors at tt only. A scratch run of the model bench at ff_hot gave 90.1 dB against the tb's 81.05 dB, most likely because the model applies the off switch's hold coupling as a constant ratio of the input's swing (design notes, Model away from the typical corner).
 
 The tb runs at reltol = 1e-4, where its SFDR moved by 0.43 dB against reltol = 1e-5 with half the time step (design notes, Simulator accuracy floor of the SFDR). The five planted faults were caught in the same run. The boost capacitor at a tenth of its value gives 18.2 dB at ss_cold (58.3 dB at best, so it is aimed at the every-corner row) and a quadratic on-resistance part of 111.8 ohm in the model, the N-side sampling device two fingers short gives a pedestal of -10.2 mV, an array unit without its top-plate via fails LVS, and a sequencer that closes both transmission gates gives 18204 mismatches in the logic bench.
 
 ### Run time
 
-The run time of each bench below is the wall time of each run, from its files, while all runs shared the 8 cores. The flow bench ran OpenROAD on 2 cores.
+The same CI run took 1576 s on 8 cores, including setup. The run time of each bench below is the wall time of each run, from its files, while all runs shared the 8 cores. The flow bench ran OpenROAD on 2 cores.
 
 | Bench | Runs | Longest run, s | Sum of runs, s |
 |---|---|---|---|
-| tb | 4 | 866 | 3109 |
-| testmode | 4 | 1066 | 4154 |
-| pedestal | 30 | 234 | 5628 |
-| wake | 4 | 319 | 1139 |
-| droop | 1 | 290 | 290 |
-| pdn | 1 | 820 | 820 |
-| stress | 2 | 98 | 193 |
-| buffer_dc | 4 | 3 | 10 |
-| model | 1 | 132 | 132 |
-| logic | 1 | 5 | 5 |
-| flow | 1 | 313 | 313 |
-| core_wake | 4 | 25 | 96 |
+| tb | 4 | 654 | 2308 |
+| testmode | 4 | 819 | 3200 |
+| pedestal | 30 | 137 | 2998 |
+| wake | 4 | 205 | 698 |
+| droop | 1 | 176 | 176 |
+| pdn | 1 | 643 | 643 |
+| stress | 2 | 93 | 177 |
+| buffer_dc | 4 | 3 | 7 |
+| model | 1 | 126 | 126 |
+| logic | 1 | 4 | 4 |
+| flow | 1 | 290 | 290 |
+| core_wake | 4 | 25 | 94 |
 
-The planted faults of the macro rerun sfdr at four corners, pedestal at 30 samples, the model and the logic bench, which took 771 s of the total.
+The planted faults of the macro rerun sfdr at four corners, pedestal at 30 samples, the model and the logic bench, which took 665 s of the total.
 
 ## Open items
 
