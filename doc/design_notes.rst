@@ -240,9 +240,14 @@ Model away from the typical corner (open)
    bench at ff_hot gave 90.08 dB against the tb's 81.05 dB in the sign-off run
    of commit b42cd61. There the tb's third harmonic is -81.1 dBc while the
    model's is -90.1 dBc, and the model's second harmonic on each side is 6 dB
-   above the tb's. The hold coupling is the likely gap. It is measured with
-   100 mV steps beside the held level and applied as a constant ratio, while
-   the input moves across the whole range in the 3.3 ns between the opening
-   and the read, through an off switch whose junctions vary with the input.
-   Use the model's sweep for the shape of the SFDR at tt, and the tb for the
-   other corners.
+   above the tb's. The hold coupling was suspected first, because it is
+   measured with 100 mV steps beside the held level and applied as a constant
+   ratio, while the input crosses the whole range between the opening and the
+   read. A scratch run that swept the input across the range in the hold found
+   up to 32 uV of departure from the constant ratio at ff_hot. A scratch model
+   that fitted the hold shift as a surface of held level and input gave 85.8 to
+   94.1 dB at ff_hot and 85.3 to 87.5 dB at tt, depending only on the degree
+   of the surface, because the staircase readings carry about 10 uV of
+   simulator noise. That leaves the gap unexplained, so the model was kept as
+   it was. Use the model's sweep for the shape of the SFDR at tt, and the tb
+   for the other corners.

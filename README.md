@@ -217,7 +217,7 @@ signoff/taulis_core.toml found zero DRC errors in the kit's KLayout deck and in 
 | c_hold_on_ff, buffer on | 559 | 673 | 674 | 460 |
 | c_buffer_ff, the buffer's input in its worse state | 24.5 | 34.9 | 23.8 | 19.3 |
 
-The model bench at tt fitted an on-resistance of 40.5 ohm at mid-scale (37.3 to 43.5 ohm over the range), 524 fF of array and 51 fF beside it, a 49 ohm bottom-plate return, an opening 695 ps after the clock pin's falling edge that moves by 2.3 ps over the range, and a droop of 2.39 mV for the droop bench's condition, against the transistors' 3.19 mV at ff_hot. Its sweep (doc/model_sweep.csv) gives 92.5 dB near DC falling to 87.1 dB at 99.6 MHz, and 84.3 dB at its worst, at -3 dBFS. The model is held to the transistors at tt only. A scratch run of the model bench at ff_hot gave 90.1 dB against the tb's 81.05 dB, most likely because the model applies the off switch's hold coupling as a constant ratio of the input's swing (design notes, Model away from the typical corner).
+The model bench at tt fitted an on-resistance of 40.5 ohm at mid-scale (37.3 to 43.5 ohm over the range), 524 fF of array and 51 fF beside it, a 49 ohm bottom-plate return, an opening 695 ps after the clock pin's falling edge that moves by 2.3 ps over the range, and a droop of 2.39 mV for the droop bench's condition, against the transistors' 3.19 mV at ff_hot. Its sweep (doc/model_sweep.csv) gives 92.5 dB near DC falling to 87.1 dB at 99.6 MHz, and 84.3 dB at its worst, at -3 dBFS. The model is held to the transistors at tt only. A scratch run of the model bench at ff_hot gave 90.1 dB against the tb's 81.05 dB, a gap that a scratch model with the hold coupling fitted across the whole input range did not explain (design notes, Model away from the typical corner).
 
 The tb runs at reltol = 1e-4, where its SFDR moved by 0.43 dB against reltol = 1e-5 with half the time step (design notes, Simulator accuracy floor of the SFDR). The five planted faults were caught in the same run. The boost capacitor at a tenth of its value gives 18.2 dB at ss_cold (58.3 dB at best, so it is aimed at the every-corner row) and a quadratic on-resistance part of 111.8 ohm in the model, the N-side sampling device two fingers short gives a pedestal of -10.2 mV, an array unit without its top-plate via fails LVS, and a sequencer that closes both transmission gates gives 18204 mismatches in the logic bench.
 
