@@ -210,6 +210,21 @@ Start held high across a reset
    now reset high, so only a rising start begins a read, as after test_en.
    The original RTL gave 371 mismatches in the testbench.
 
+Sequencer inputs too late for the slow corner
+   The first flow run constrained the tester's inputs to arrive 2.5 ns after
+   the falling edge of clk_seq and gave -0.68 ns of setup slack at the slow
+   corner on the path from hold_exp to sel_n. The inputs are static during a
+   read or pass a synchroniser, so they are now constrained at 1.0 ns, which
+   gives 0.235 ns of setup slack.
+
+Step sources in the read deck
+   When the test-mode read deck was moved out of Python, its en, test_en,
+   start and bias steps were first written as equal pulse sources, and the
+   residual at tt moved from 0.1098 to 0.1201 mV. Changing only those sources
+   in the old deck moved one read by 18 uV, so the cause was the simulator's
+   time steps and not the circuit. The steps are pwl sources again, with a
+   comment in the deck that says so, and the figures equal the old ones.
+
 Model
 -----
 

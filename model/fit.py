@@ -6,7 +6,7 @@ import numpy as np
 from numpy.polynomial import Polynomial
 from scipy.interpolate import RegularGridInterpolator
 
-from model.network import CLOCK_FALL, READ, Side, at, hold, piecewise, track
+from model.network import CLOCK_FALL, READ, Side, hold, track
 from model.parameters import SIDES
 
 COMMON_MODE = 0.45

@@ -128,8 +128,3 @@ def sine(common_mode, amplitude, frequency):
     """Source of one side, as the tb's sine sources are written."""
     return lambda time: common_mode + amplitude * np.sin(2 * np.pi * frequency * time)
 
-
-def piecewise(points):
-    """Source through (time, voltage) points, flat beyond the ends."""
-    times, values = (np.array(column, dtype=float) for column in zip(*points))
-    return lambda time: np.interp(time, times, values)
