@@ -25,8 +25,10 @@ COUNT = 128
 DROOP_HOLD = 32 * 5e-9
 
 # readings and probe sizes of the level deck, in the order of its periods
-LEVEL_READINGS = ["up_before", "up_after", "down_before", "down_after", "drop_before", "drop_with",
-                  "return_before", "return_after", "charge_after", "ramp_up", "ramp_down"]
+STEPS = [f"{source}_{direction}_{when}" for source in ("inp", "inn") for direction in ("up", "down")
+         for when in ("before", "after")]
+LEVEL_READINGS = STEPS + ["drop_before", "drop_with", "return_before", "return_after", "charge_after",
+                          "ramp_up", "ramp_down"]
 INPUT_STEP = 0.1
 PROBE_CURRENT = 100e-6
 RETURN_STEP = 10e-3
@@ -39,18 +41,25 @@ def level_deck(env, level):
     return fill(TB / "model_levels.sp", common_values(env, level=f"{level:.3f}", other=f"{2 * COMMON_MODE - level:.3f}"))
 
 
+def coupling(reading, source):
+    """Held-node step for a step of one input, from its steps up and down."""
+    step_up = reading[f"{source}_up_after"] - reading[f"{source}_up_before"]
+    step_down = reading[f"{source}_down_after"] - reading[f"{source}_down_before"]
+    return (step_up - step_down) / (2 * INPUT_STEP)
+
+
 def read_level(figures, level):
     """Per-side quantities of one level run."""
     sides = {}
     for side in SIDES:
         reading = {name: figures[f"{side}_{name}"] for name in LEVEL_READINGS}
         held_level = level if side == "p" else 2 * COMMON_MODE - level
-        step_up = reading["up_after"] - reading["up_before"]
-        step_down = reading["down_after"] - reading["down_before"]
+        own, other = ("inp", "inn") if side == "p" else ("inn", "inp")
         sides[side] = {
             "level_v": held_level,
-            "pedestal_v": (reading["up_before"] + reading["down_before"]) / 2 - held_level,
-            "coupling": (step_up - step_down) / (2 * INPUT_STEP),
+            "pedestal_v": np.mean([reading[name] for name in STEPS if name.endswith("before")]) - held_level,
+            "coupling": coupling(reading, own),
+            "cross_coupling": coupling(reading, other),
             "ron_ohm": (reading["drop_with"] - reading["drop_before"]) / PROBE_CURRENT,
             "share": (reading["return_after"] - reading["return_before"]) / RETURN_STEP,
             "c_total_f": PROBE_CHARGE / (reading["charge_after"] - reading["return_after"]),
@@ -71,13 +80,18 @@ def read_leak(output, source):
                 held, given, leak_p, leak_n = (float(value) for value in match.groups())
             except ValueError:
                 raise DeckError(f"{source}: '{line.strip()}' is not a line of numbers") from None
-            grid[(held, given)] = (leak_p, leak_n)
-    held_levels = sorted({held for held, _ in grid})
-    input_levels = sorted({given for _, given in grid})
-    if len(grid) != 9 or len(held_levels) != 3 or len(input_levels) != 3:
-        raise DeckError(f"{source}: {len(grid)} leakage points, not a 3 x 3 grid")
-    leak = {side: [[grid[(held, given)][index] for given in input_levels] for held in held_levels]
-            for index, side in enumerate(SIDES)}
+            # the N side's line is at the P side's point mirrored about the common mode
+            grid[("p", held, given)] = leak_p
+            grid[("n", round(2 * COMMON_MODE - held, 6), round(2 * COMMON_MODE - given, 6))] = leak_n
+    held_levels = sorted({held for side, held, _ in grid if side == "p"})
+    input_levels = sorted({given for side, _, given in grid if side == "p"})
+    if len(grid) != 18 or len(held_levels) != 3 or len(input_levels) != 3:
+        raise DeckError(f"{source}: {len(grid) // 2} leakage points, not a 3 x 3 grid")
+    try:
+        leak = {side: [[grid[(side, held, given)] for given in input_levels] for held in held_levels]
+                for side in SIDES}
+    except KeyError as missing:
+        raise DeckError(f"{source}: no mirrored leakage point {missing}") from None
     return held_levels, input_levels, leak
 
 
@@ -167,16 +181,17 @@ def summary(parameters, model):
     figures["bottom_share"] = np.mean([middle[side].share(COMMON_MODE) for side in SIDES])
     figures["pedestal_mv"] = np.mean([middle[side].pedestal(COMMON_MODE) for side in SIDES]) * 1e3
     figures["hold_coupling_pct"] = np.mean([middle[side].coupling(COMMON_MODE) for side in SIDES]) * 100
+    figures["cross_coupling_pct"] = np.mean([middle[side].cross(COMMON_MODE) for side in SIDES]) * 100
     figures["delay_ps"] = np.mean([middle[side].mean_delay for side in SIDES]) * 1e12
     figures["delay_spread_ps"], _ = worst({side: np.ptp(middle[side].delay(levels[side])) * 1e12 for side in SIDES})
 
-    # droop: held at one end of the range, input at the other
+    # droop: held at one end of the range, input at the other, the other input mirrored
     droops = {}
     for side in SIDES:
         for held_level in (COMMON_MODE - HALF_RANGE, COMMON_MODE + HALF_RANGE):
             given = 2 * COMMON_MODE - held_level
             side_model = middle[side]
-            step = side_model.coupling(held_level) * (given - held_level)
+            step = (side_model.coupling(held_level) - side_model.cross(held_level)) * (given - held_level)
             leak = float(np.squeeze(side_model.leak(held_level, given))) * DROOP_HOLD / side_model.c_total(held_level)
             droops[f"{side} at {held_level:.2f} V"] = abs(step + leak)
     figures["droop_mv"], droop_case = worst(droops)
@@ -200,7 +215,7 @@ def main():
     model = fit(parameters)
     for side in SIDES:
         degrees = ", ".join(f"{name} {getattr(model.sides[side], name).degree()}"
-                            for name in ("ron", "c_other", "share", "pedestal", "coupling", "delay"))
+                            for name in ("ron", "c_other", "share", "pedestal", "coupling", "cross", "delay"))
         print(f"model: side {side} fitted with degrees {degrees}")
     figures, notes = summary(parameters, model)
     for note in notes:

@@ -20,11 +20,11 @@ RESOLUTION_V = 1e-6
 FASTEST_SLOPE = 2 * np.pi * 100e6 * HALF_RANGE  # full-scale tone at Nyquist, V/s
 
 # Ramps of the level deck, whose source lines these mirror: (time, offset from the
-# level) of the P side, which rises in the fourth period and falls in the fifth.
+# level) of the P side, which rises in the sixth period and falls in the seventh.
 # The N side takes the opposite offsets.
-RAMP_POINTS = [(20.0e-9, 0.0), (20.1e-9, -0.15), (21.2e-9, -0.15), (22.6e-9, 0.06),
-               (25.0e-9, 0.06), (25.1e-9, 0.15), (26.2e-9, 0.15), (27.6e-9, -0.06)]
-RAMP_PERIODS = {("p", "rising"): 20e-9, ("p", "falling"): 25e-9, ("n", "rising"): 25e-9, ("n", "falling"): 20e-9}
+RAMP_POINTS = [(30.0e-9, 0.0), (30.1e-9, -0.15), (31.2e-9, -0.15), (32.6e-9, 0.06),
+               (35.0e-9, 0.06), (35.1e-9, 0.15), (36.2e-9, 0.15), (37.6e-9, -0.06)]
+RAMP_PERIODS = {("p", "rising"): 30e-9, ("p", "falling"): 35e-9, ("n", "rising"): 35e-9, ("n", "falling"): 30e-9}
 RAMP_TRACK = 1.05e-9      # into the period, when the switch has settled on the flat start
 RAMP_OPENINGS = np.arange(0.0, 1.4e-9, 0.5e-12)  # after the clock edge, searched for the opening
 
@@ -55,6 +55,10 @@ def smooth(levels, values, tolerance):
     return polynomial
 
 
+def other_side(side):
+    return "n" if side == "p" else "p"
+
+
 def ramp_source(levels, side):
     """Ramp sources of one side, one column a level."""
     sign = 1 if side == "p" else -1
@@ -75,7 +79,8 @@ def openings_from_ramps(side_model, levels, side, period_start, measured):
         grid = np.arange(tops.shape[0]) * step
         top = np.interp(openings - begin[column], grid, tops[:, column])
         bottom = np.interp(openings - begin[column], grid, bottoms[:, column])
-        error = hold(side_model, ramp_source(level, side), top, bottom, openings, reads) - value
+        error = hold(side_model, ramp_source(level, side), ramp_source(2 * COMMON_MODE - level, other_side(side)),
+                     top, bottom, openings, reads) - value
 
         # take the one crossing, interpolated between the grid points
         crossings = np.nonzero(np.sign(error[:-1]) != np.sign(error[1:]))[0]
@@ -112,6 +117,7 @@ def fit(parameters):
             share=smooth(levels, share, RESOLUTION_V / (r_return * c_array * FASTEST_SLOPE)),
             pedestal=smooth(levels, table["pedestal_v"], RESOLUTION_V),
             coupling=smooth(levels, table["coupling"], RESOLUTION_V / (2 * HALF_RANGE)),
+            cross=smooth(levels, table["cross_coupling"], RESOLUTION_V / (2 * HALF_RANGE)),
             c_total=smooth(levels, c_total, capacitance_tolerance),
             delay=Polynomial([0.0]),
             mean_delay=0.0,

@@ -24,7 +24,8 @@ class Side:
     r_return: float        # DAC driver stand-ins, all groups together, ohm
     share: Callable        # held-node step for a bottom-plate step
     pedestal: Callable     # charge injection and clock feedthrough together, V
-    coupling: Callable     # held-node step for an input step in hold
+    coupling: Callable     # held-node step for a step of its own input in hold
+    cross: Callable        # held-node step for a step of the other side's input in hold
     c_total: Callable      # held-node capacitance in hold, F
     delay: Callable        # opening after the clock pin's falling edge, s
     mean_delay: float
@@ -85,8 +86,8 @@ def at(step, waves, offsets):
     return waves[index, columns] * (1 - fraction) + waves[index + 1, columns] * fraction
 
 
-def held(side, source, period_starts, openings=None):
-    """Held value of each period, read at READ.
+def held(side, source, other, period_starts, openings=None):
+    """Held value of each period, read at READ, with the other side's source in other.
 
     The opening defaults to the clock's falling edge plus the fitted delay at the
     input's level there.
@@ -104,15 +105,16 @@ def held(side, source, period_starts, openings=None):
     step, tops, bottoms = track(side, source, begin, SETTLE + WINDOW)
     top = at(step, tops, openings - begin)
     bottom = at(step, bottoms, openings - begin)
-    return hold(side, source, top, bottom, openings, period_starts + READ)
+    return hold(side, source, other, top, bottom, openings, period_starts + READ)
 
 
-def hold(side, source, top, bottom, openings, reads):
+def hold(side, source, other, top, bottom, openings, reads):
     """Held value at each read from the plates' voltages at each opening.
 
     Once open, the held node keeps its charge, so
         v_held = v_top - share(v) v_bottom + pedestal(v)
                  + coupling(v) (v_source(read) - v_source(open))
+                 + cross(v) (v_other(read) - v_other(open))
                  + leak(v, v_source) (t_read - t_open) / C_total(v)
     with every function taken at the top-plate voltage v at the opening.
     """
@@ -121,6 +123,7 @@ def hold(side, source, top, bottom, openings, reads):
             - side.share(top) * bottom
             + side.pedestal(top)
             + side.coupling(top) * (source(reads) - source(openings))
+            + side.cross(top) * (other(reads) - other(openings))
             + side.leak(top, hold_input) * (reads - openings) / side.c_total(top))
 
 

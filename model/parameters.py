@@ -8,7 +8,8 @@ from pathlib import Path
 SIDES = ("p", "n")
 
 # measured at each held level of the block runs
-PER_LEVEL = ("level_v", "pedestal_v", "coupling", "ron_ohm", "share", "c_total_f", "ramp_rising_v", "ramp_falling_v")
+PER_LEVEL = ("level_v", "pedestal_v", "coupling", "cross_coupling", "ron_ohm", "share", "c_total_f",
+             "ramp_rising_v", "ramp_falling_v")
 
 
 class ParameterError(ValueError):

@@ -12,8 +12,10 @@ WARM_UP = 8
 def held_tone(sides, frequency, amplitude, count):
     """Differential held samples of a tone, read as the tb reads them."""
     periods = (WARM_UP + np.arange(count)) * PERIOD
-    positive = held(sides["p"], sine(COMMON_MODE, amplitude, frequency), periods)
-    negative = held(sides["n"], sine(COMMON_MODE, -amplitude, frequency), periods)
+    source_p = sine(COMMON_MODE, amplitude, frequency)
+    source_n = sine(COMMON_MODE, -amplitude, frequency)
+    positive = held(sides["p"], source_p, source_n, periods)
+    negative = held(sides["n"], source_n, source_p, periods)
     return positive - negative
 
 

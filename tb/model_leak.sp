@@ -41,12 +41,16 @@ let r_group6 = 1m / abs(i(vreturn))
 print r_group6
 
 * current that each held node loses, on a grid of held level and input
+* The N side is set to the mirror image of the P side about the common mode, as a
+* differential input leaves it, because each held node also sees the other input.
 foreach held 0.15 0.45 0.75
   foreach input 0.15 0.45 0.75
+    let held_mirror = 0.9 - $held
+    let input_mirror = 0.9 - $input
     alter vtopp dc = $held
-    alter vtopn dc = $held
+    alter vtopn dc = $&held_mirror
     alter vinp dc = $input
-    alter vinn dc = $input
+    alter vinn dc = $&input_mirror
     op
     let leak_p = i(vtopp)
     let leak_n = i(vtopn)

@@ -33,6 +33,7 @@ def side(ron):
         share=Polynomial([C_ARRAY / (C_ARRAY + C_OTHER)]),
         pedestal=Polynomial([-0.04]),
         coupling=Polynomial([0.004]),
+        cross=Polynomial([0.0]),
         c_total=Polynomial([C_ARRAY + C_OTHER]),
         delay=Polynomial([0.7e-9]),
         mean_delay=0.7e-9,
@@ -97,7 +98,8 @@ def test_smooth_stops_at_the_lowest_degree_within_tolerance():
 def parameters_table():
     levels = [0.15 + 0.1 * step for step in range(7)]
     per_side = {
-        "level_v": levels, "pedestal_v": [-0.04] * 7, "coupling": [0.004] * 7, "ron_ohm": [40.0] * 7,
+        "level_v": levels, "pedestal_v": [-0.04] * 7, "coupling": [0.004] * 7, "cross_coupling": [0.001] * 7,
+        "ron_ohm": [40.0] * 7,
         "share": [0.9] * 7, "c_total_f": [5.75e-13] * 7, "ramp_rising_v": levels, "ramp_falling_v": levels,
     }
     return {
@@ -145,12 +147,16 @@ def test_incomplete_parameter_table_fails(tmp_path, damage):
 
 
 def test_level_readings_give_known_quantities():
+    # each node moves 0.4 mV for a 100 mV step of its own input and 0.1 mV for the other's
     readings = {}
     for side, held in (("p", 0.30), ("n", 0.60)):
         base = held - 0.04
+        own, other = ("inp", "inn") if side == "p" else ("inn", "inp")
         readings.update({
-            f"{side}_up_before": base, f"{side}_up_after": base + 0.0004,
-            f"{side}_down_before": base, f"{side}_down_after": base - 0.0004,
+            f"{side}_{own}_up_before": base, f"{side}_{own}_up_after": base + 0.0004,
+            f"{side}_{own}_down_before": base, f"{side}_{own}_down_after": base - 0.0004,
+            f"{side}_{other}_up_before": base, f"{side}_{other}_up_after": base + 0.0001,
+            f"{side}_{other}_down_before": base, f"{side}_{other}_down_after": base - 0.0001,
             f"{side}_drop_before": 0.0, f"{side}_drop_with": 0.004,
             f"{side}_return_before": base, f"{side}_return_after": base + 0.009,
             f"{side}_charge_after": base + 0.009 + 0.02,
@@ -160,6 +166,9 @@ def test_level_readings_give_known_quantities():
     assert sides["p"]["level_v"] == 0.30 and sides["n"]["level_v"] == pytest.approx(0.60)
     assert sides["p"]["pedestal_v"] == pytest.approx(-0.04)
     assert sides["p"]["coupling"] == pytest.approx(0.004)
+    assert sides["n"]["coupling"] == pytest.approx(0.004)
+    assert sides["p"]["cross_coupling"] == pytest.approx(0.001)
+    assert sides["n"]["cross_coupling"] == pytest.approx(0.001)
     assert sides["p"]["ron_ohm"] == pytest.approx(40.0)
     assert sides["p"]["share"] == pytest.approx(0.9)
     assert sides["p"]["c_total_f"] == pytest.approx(10e-15 / 0.02)
@@ -168,10 +177,12 @@ def test_level_readings_give_known_quantities():
 
 
 def test_leak_log_reads_a_full_grid_only():
+    # each line holds the P side at its point and the N side at the mirrored point
     lines = [f"leak: held {held} input {given} p {held * 1e-12} n {given * 1e-12}"
              for held in (0.15, 0.45, 0.75) for given in (0.15, 0.45, 0.75)]
     held, given, leak = read_leak("\n".join(lines), "log")
-    assert leak["p"][2][0] == pytest.approx(0.75e-12) and leak["n"][2][0] == pytest.approx(0.15e-12)
+    assert leak["p"][2][0] == pytest.approx(0.75e-12) and leak["n"][2][0] == pytest.approx(0.75e-12)
+    assert leak["n"][0][1] == pytest.approx(0.45e-12) and leak["n"][1][0] == pytest.approx(0.75e-12)
     with pytest.raises(DeckError, match="grid"):
         read_leak("\n".join(lines[:-1]), "log")
     with pytest.raises(DeckError):
@@ -182,7 +193,7 @@ def test_ramp_points_follow_the_level_deck():
     deck = (ROOT / "tb" / "model_levels.sp").read_text()
     source = deck[deck.index("Vinp"):deck.index("Vinn")]
     pairs = re_pairs(source)
-    ramp = [(time, offset) for time, offset in pairs if time >= 20e-9]
+    ramp = [(time, offset) for time, offset in pairs if time >= 30e-9]
     assert np.allclose(ramp, RAMP_POINTS, rtol=1e-9, atol=1e-15)
 
 
@@ -205,3 +216,21 @@ def test_sweep_refuses_a_missing_parameter_file(tmp_path):
     out = tmp_path / "sweep.csv"
     assert main([str(tmp_path / "absent.json"), "--out", str(out), "--run-name", "none"]) == 1
     assert not out.exists()
+
+
+def coupled(own, cross):
+    model = side(Polynomial([40.0]))
+    model.coupling, model.cross = Polynomial([own]), Polynomial([cross])
+    return model
+
+
+def test_equal_own_and_cross_coupling_cancel_in_the_difference():
+    frequency = CYCLES / (COUNT * PERIOD)
+    plain = held_tone({"p": coupled(0, 0), "n": coupled(0, 0)}, frequency, AMPLITUDE, COUNT)
+    own = held_tone({"p": coupled(0.004, 0), "n": coupled(0.004, 0)}, frequency, AMPLITUDE, COUNT)
+    cross = held_tone({"p": coupled(0, 0.004), "n": coupled(0, 0.004)}, frequency, AMPLITUDE, COUNT)
+    both = held_tone({"p": coupled(0.004, 0.004), "n": coupled(0.004, 0.004)}, frequency, AMPLITUDE, COUNT)
+    assert np.max(np.abs(both - plain)) < 1e-12
+    # the cross term moves the difference by exactly the opposite of the own term
+    assert np.max(np.abs(own - plain)) > 1e-4
+    assert np.allclose(cross - plain, -(own - plain), atol=1e-12)
