@@ -12,6 +12,11 @@
 Xdriver vdd vss clk en track_en off on follow late clk_seq taulis_driver
 
 * sample both inputs
+* Hold feedthrough is cancelled by drawn wiring with no device of its own, so it is
+* absent here and LVS ignores it. Under each switch a met4 plate of the top plate lies
+* over a met3 plate of the other side's input (inn under topp, inp under topn), sized in
+* the layout script so that the extraction gives the same input-to-top coupling as the
+* switch's own wiring, 2.4 fF.
 Xswitch_p vdd vss inp topp gatep off on follow late taulis_switch
 Xswitch_n vdd vss inn topn gaten off on follow late taulis_switch
 

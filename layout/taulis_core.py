@@ -33,6 +33,25 @@ COLUMN = 0.3
 VSS_COLUMN = (-25.9, -25.5)
 VDD_COLUMN = (-9.9, -9.6)
 
+# cross-coupled hold feedthrough cancellation
+# A met4 plate of each top plate lies over a met3 plate of the other side's input in the
+# strip under the switches and the driver. The met3 reaches past every met4 edge, so the
+# plate sees nothing else and its coupling is set by its east edge alone (0.29 fF an um).
+# East edge at -18.025: 2.395 fF from inn to topp in the extraction, against 2.397 fF from
+# inp to topp through the switch's own wiring. Move the edge if the switch is redrawn.
+CANCEL_PLATE = (-25.2, 1.4, -18.025, 4.2)
+# 0.4 um of met3 beyond the met4 keeps the plate's fringe on the input and off vss
+CANCEL_MARGIN = 0.4
+# 0.8 um down the gap between array and switch, 1 um clear of the input's south access
+CANCEL_DROP = (-25.2, -24.4)
+SEND_TRACK = (0.1, 0.5)
+RECEIVE_TRACK = (1.0, 1.4)
+
+# track ends beside the axis, and the crossover columns east of it
+TRACK_END = -2.0
+CROSS_DOWN = (0.1, 0.5)
+CROSS_UP = (1.0, 1.5)
+
 
 def moved(box, dx, dy):
     return db.DBox(box.left + dx, box.bottom + dy, box.right + dx, box.top + dy)
@@ -117,7 +136,52 @@ def draw_half(layout, switch, switch_ports, array, array_ports, driver_ports):
     for rail in rails:
         via(half, db.DBox(VDD_COLUMN[0], rail.bottom, VDD_COLUMN[1], rail.top), MET1, MET2,
             joined=(MET1, MET2))
+
+    draw_canceller(half, switch_ports, top)
     return half
+
+
+def draw_canceller(half, switch_ports, top):
+    """Draw one side's share of the cross-coupled feedthrough cancellation."""
+    west, south, east, north = CANCEL_PLATE
+
+    # bring the top plate down through the gap beside the switch
+    rect(half, MET4, CANCEL_DROP[0], south, CANCEL_DROP[1], top.bottom + 0.05)
+    rect(half, MET4, west, south, east, north)
+
+    # lay the other side's input under it and run that to the axis
+    rect(half, MET3, west - CANCEL_MARGIN, RECEIVE_TRACK[0], east + CANCEL_MARGIN,
+         north + CANCEL_MARGIN)
+    rect(half, MET3, east, RECEIVE_TRACK[0], TRACK_END, RECEIVE_TRACK[1])
+
+    # send this side's input to the axis from the switch's south access
+    access = min((moved(box, *SWITCH_ORIGIN) for layer, box in switch_ports["in"] if layer == MET2),
+                 key=lambda box: box.bottom)
+    rect(half, MET2, access.left, SEND_TRACK[0], access.right, access.top)
+    rect(half, MET2, access.left, SEND_TRACK[0], TRACK_END, SEND_TRACK[1])
+
+
+def draw_crossover(top):
+    """Join each input to the other side's receive track across the axis.
+
+    Two wires that cross on the axis cannot be mirror images, so this is the one
+    place where the halves differ: inp crosses on met2 and met3, inn on met4.
+    """
+    # inp east on met2, then up to the N half's receive track on met3
+    rect(top, MET2, TRACK_END, SEND_TRACK[0], CROSS_DOWN[1], SEND_TRACK[1])
+    via(top, db.DBox(CROSS_DOWN[0], SEND_TRACK[0], CROSS_DOWN[1], SEND_TRACK[1]), MET2, MET3,
+        joined=(MET2, MET3))
+    rect(top, MET3, CROSS_DOWN[0], SEND_TRACK[0], CROSS_DOWN[1], RECEIVE_TRACK[1])
+    rect(top, MET3, CROSS_DOWN[0], RECEIVE_TRACK[0], -TRACK_END, RECEIVE_TRACK[1])
+
+    # inn west from the N half's send track over it on met4, down to the P half's receive track
+    rect(top, MET2, CROSS_UP[0], SEND_TRACK[0], -TRACK_END, SEND_TRACK[1])
+    via(top, db.DBox(CROSS_UP[0], SEND_TRACK[0], CROSS_UP[1], SEND_TRACK[1]), MET2, MET4,
+        joined=(MET2, MET4))
+    rect(top, MET4, CROSS_UP[0], SEND_TRACK[0], CROSS_UP[1], RECEIVE_TRACK[1])
+    rect(top, MET4, TRACK_END, RECEIVE_TRACK[0], CROSS_UP[1], RECEIVE_TRACK[1])
+    via(top, db.DBox(TRACK_END, RECEIVE_TRACK[0], TRACK_END + 0.5, RECEIVE_TRACK[1]), MET3, MET4,
+        joined=(MET3, MET4))
 
 
 def label(top, layer, box, text, mirror=False):
@@ -137,6 +201,7 @@ def draw_core(layout):
     half = draw_half(layout, switch, switch_ports, array, array_ports, driver_ports)
     top.insert(db.DCellInstArray(half.cell_index(), db.DTrans()))
     top.insert(db.DCellInstArray(half.cell_index(), db.DTrans(db.DTrans.M90, 0.0, 0.0)))
+    draw_crossover(top)
 
     # label the shared ports
     driver_origin = (0.0, DRIVER_Y)
