@@ -117,6 +117,72 @@ Droop on the extracted core
    The same coupling makes the held sample follow the input during hold by
    about 0.5%, which is linear and leaves the SFDR row unchanged.
 
+Hold feedthrough
+   In hold the off switch coupled its input to its top plate through 2.29 fF of
+   drawn wiring in the extraction, most of it the met1 on the sampling device's
+   stripes. The held difference followed a differential input move by 0.40% at
+   tt and 0.48% at ff_hot, a rejection of 48.0 and 46.4 dB against the project's
+   60 dB row, and that coupling was most of the droop row's figure. With the
+   held node's 575 fF at tt, the feedthrough bench's 0.397% is 2.28 fF, so the
+   sampling device adds nothing measurable beside its wiring.
+
+   Each input's coupling is now copied onto the other side's top plate, so that
+   the differential part cancels. In the strip under the switches and the
+   driver, a met4 plate of each top plate lies over a met3 plate of the other
+   side's input, and the two inputs cross on the axis. Wiring was chosen over an
+   off dummy device, because a dummy adds a junction capacitance that varies
+   with the held level and an off-state leakage to each held node, while a plate
+   is linear and leaks nothing. The plate's length sets its coupling at 0.29 fF
+   an um. The extraction gives 2.395 fF from inn to topp against 2.397 fF from
+   inp to topp, which the new wiring beside the switch raised from 2.287 fF.
+   The cancellation is in no schematic, so a redrawn switch needs the plate
+   resized from a new extraction. The crossover on the axis is the one place
+   where the halves are not mirror images (inp crosses on met2 and met3, inn on
+   met4), and it lies 16 um from either top plate.
+
+   The figures below are from scratch runs of each bench on the extracted core,
+   before the change (the core of commit 7cc1b91) and after it (commit 43dbbdd),
+   with mismatch off in the pedestal bench. The SFDR before the change is from
+   the sign-off run of commit b42cd61, whose core is the same, and a scratch run
+   of the tb at tt gave the same 87.54 dB.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt, before
+        - tt, after
+        - ff_hot, before
+        - ff_hot, after
+      * - Feedthrough rejection, dB
+        - 48.03
+        - 106.47
+        - 46.40
+        - 88.98
+      * - SFDR, dB
+        - 87.54
+        - 86.10
+        - 81.05
+        - 81.72
+      * - Differential pedestal, mV
+        - -0.0048
+        - -0.0080
+        - -0.0057
+        - -0.0102
+      * - Droop over a 32-cycle hold, mV
+        - 2.61
+        - 0.147
+        - 3.19
+        - 0.185
+
+   The feedthrough bench gave 49.6 dB at ss_cold and ss_hot before the change,
+   and 115.1 and 98.1 dB after it. What remains at ff_hot is 43 uV for a 1.2 V
+   move. The SFDR at tt fell by 1.4 dB at the tb's tolerance, with the third
+   harmonic setting it both times. Scratch runs of the tb at tt with
+   reltol = 1e-5, abstol = 1e-13, vntol = 1e-7 and a 5 ps step gave 84.55 dB
+   before the change and 84.53 dB after it, so the move is the simulator's
+   floor and not the cancellation.
+
 Arrays, top level and benches
 -----------------------------
 

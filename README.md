@@ -85,7 +85,7 @@ Each group's DAC driver carries that group's share of the tracking current, so i
 
 ![Layout of the core](doc/taulis_core_layout.png)
 
-The core is drawn by layout/taulis_core.py, a klayout.db script that `make layout` runs into build/layout/taulis_core.gds. The driver sits on the axis of symmetry, each switch beside its array, and the N half is the mirror image of the P half, so the turn-off node reaches both switch gates through equal wires. Each array is an 8 x 8 common-centroid grid of its 64 units inside a ring of dummy units whose plates are tied to vss. Every unit, dummies included, sits at one 3.6 um pitch (1.75 um between capm edges), because the kit's MIM rules keep bottom plates of different nets 1.2 um apart and Magic keeps a capm 1.34 um from foreign met3. Bottom plates leave through via2 tabs to met2 group buses, and top plates join on narrow met4 straps. The single-unit groups b1 and b0 take the two units beside the centre on one diagonal, and every other group is placed in point-symmetric pairs about the centre. The core measures 125.1 x 35.1 um (4396 um2).
+The core is drawn by layout/taulis_core.py, a klayout.db script that `make layout` runs into build/layout/taulis_core.gds. The driver sits on the axis of symmetry, each switch beside its array, and the N half is the mirror image of the P half, so the turn-off node reaches both switch gates through equal wires. Each array is an 8 x 8 common-centroid grid of its 64 units inside a ring of dummy units whose plates are tied to vss. Every unit, dummies included, sits at one 3.6 um pitch (1.75 um between capm edges), because the kit's MIM rules keep bottom plates of different nets 1.2 um apart and Magic keeps a capm 1.34 um from foreign met3. Bottom plates leave through via2 tabs to met2 group buses, and top plates join on narrow met4 straps. The single-unit groups b1 and b0 take the two units beside the centre on one diagonal, and every other group is placed in point-symmetric pairs about the centre. In the strip under the switches and the driver, a met4 plate of each top plate lies over a met3 plate of the other side's input. That copy of the off switch's input-to-top coupling cancels its hold feedthrough in the held difference (design notes, Hold feedthrough). The two inputs cross on the axis, the one place where the halves are not mirror images. The core measures 125.1 x 35.1 um (4396 um2).
 
 | File | Contents |
 |---|---|
@@ -109,6 +109,7 @@ Every testbench is a plain ngspice deck under tb/ with the comparator pair on th
 | pedestal | tb/pedestal.sp | mid-scale input, 30 mismatch samples |
 | wake | tb/wake.sp | en rising while the clock runs, the error of each sampling edge |
 | droop | tb/droop.sp | a 32-cycle test-mode hold with the input moved across the range |
+| feedthrough | tb/feedthrough.sp | the core and its next stages in a hold with no tracking, the input moved across the full range both ways, the held difference's change against the input's |
 | pdn | tb/pdn.sp | power-down entered in the middle of a read |
 | buffer_dc | tb/buffer_dc.sp | DC transfer of one follower |
 | stress | tb/stress.sp | gate-source and gate-drain voltages of every switch and driver device |
