@@ -201,7 +201,6 @@ def draw_core(layout):
     half = draw_half(layout, switch, switch_ports, array, array_ports, driver_ports)
     top.insert(db.DCellInstArray(half.cell_index(), db.DTrans()))
     top.insert(db.DCellInstArray(half.cell_index(), db.DTrans(db.DTrans.M90, 0.0, 0.0)))
-    draw_crossover(top)
 
     # label the shared ports
     driver_origin = (0.0, DRIVER_Y)
@@ -217,6 +216,9 @@ def draw_core(layout):
         for group in range(7):
             box = port(array_ports, f"b{group}", MET2, ARRAY_ORIGIN)
             label(top, MET2, box, f"bot{side}{group}", mirror)
+
+    # cross the inputs on the axis
+    draw_crossover(top)
     return top
 
 
