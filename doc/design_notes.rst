@@ -232,6 +232,36 @@ Bottom plates on an ideal ground
    comparator input capacitance varies more must keep its drivers well below
    the bound.
 
+SAR moves planned too early
+   The first cut of the SAR-activity bench moved the bottom plates 1.0 ns
+   after the clock pin's falling edge, inside the 0.5 to 0.7 ns that the
+   switches were thought to need. At ss_cold the switch gates fell through
+   their top plates only 1.13 ns after the edge, so the first move overlapped
+   the gate's fall (scratch run of the sar bench at ss_cold on the extracted
+   core). The bench now prints the off delay and the margin of the first move
+   beyond it, and the first move is 1.5 ns after the edge.
+
+Bench drivers kicking the plates above vdd
+   The bench's first DAC drivers had pull-ups 2.5 times as wide as the
+   pull-downs, driven with 50 ps edges. As a lifted group returned, the rising
+   gate coupled its plate about 0.17 V above vdd before the pull-down took
+   over, and the top plate followed to 1.88 V at tt, 82 mV above vdd, which
+   the row counts against the macro. The pull-ups now have the pull-downs'
+   size, the edges are 100 ps through 50 ohm, and the N side lifts 60 of its
+   64 units (scratch runs of the sar bench at tt).
+
+Held change under SAR activity from the comparator's tail
+   After the plates return, the held difference is 0.2 to 0.5 mV off its quiet
+   value (scratch runs of the sar bench at the four corners). With the
+   comparator pair removed the change is 0.6 uV at tt, and the charge that
+   leaves the pair's gates over the active period is 0.86 fC on topp and
+   0.50 fC on topn. Lifting both gates drags the pair's tail from 0.14 V to
+   about 1 V, and its current source, in triode at the quiet tail level,
+   brings it back only slowly, so the gates still hold a different charge at
+   the read. The macro itself keeps the held charge. The figure comes from the
+   comparator stand-in, which has no reset of its own, and stays under the
+   0.94 mV row.
+
 Test buffer and sequencer
 -------------------------
 
