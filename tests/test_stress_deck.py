@@ -5,6 +5,7 @@ import subprocess
 
 import pytest
 
+from measure import stress_post
 from tools import stress_deck
 
 CELLS = stress_deck.subcircuits(stress_deck.ROOT / "ip")
@@ -47,3 +48,12 @@ def test_worst_device_in_either_order(tmp_path, first, second, name):
     print(result.stdout)
     assert re.search(r"stress_margin_mv = -3\.0+e\+02", result.stdout)
     assert re.search(rf"peak_mv_{name} = 2\.10*e\+03", result.stdout)
+
+
+def test_written_waves_are_the_post_scripts_columns():
+    text = stress_deck.deck()
+    assert [name for name, _ in stress_deck.WAVES] == stress_post.COLUMNS
+    assert f"wrdata {stress_deck.WAVE_FILE} " + " ".join(stress_post.COLUMNS) in text
+    saved = re.search(r"^save (.*)$", text, re.M)[1].split()
+    for _, node in stress_deck.WAVES:
+        assert stress_deck.voltage(node) in saved

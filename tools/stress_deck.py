@@ -145,16 +145,47 @@ def worst(names):
     return lines
 
 
+# Waves that measure/stress_post.py reads, by column name and bench node
+WAVES = [
+    ("supply", "vdd"),
+    ("clock", "clk"),
+    ("phase_off", "xcore.off"),
+    ("phase_on", "xcore.on"),
+    ("phase_follow", "xcore.follow"),
+    ("phase_late", "xcore.late"),
+    ("gate_p", "xcore.gatep"),
+    ("gate_n", "xcore.gaten"),
+    ("input_p", "inp"),
+    ("input_n", "inn"),
+    ("top_p", "topp"),
+    ("top_n", "topn"),
+    ("bottom_p", "xcore.xswitch_p.boost_bottom"),
+    ("bottom_n", "xcore.xswitch_n.boost_bottom"),
+]
+WAVE_FILE = "stress_wave.txt"
+
+
+def waves():
+    """Control lines that write the phases and gates under names of their own."""
+    # Sign-off renames inner nodes in an extracted run, so each column gets a fixed name.
+    lines = ["* write the phases, gates and bottom plates for the timing figures",
+             "set wr_singlescale", "set wr_vecnames"]
+    lines += [f"let {name} = {voltage(node)}" for name, node in WAVES]
+    lines += [f"wrdata {WAVE_FILE} " + " ".join(name for name, _ in WAVES), ""]
+    return lines
+
+
 def deck(folder=ROOT / "ip"):
     """Text of the whole stress deck."""
     cells = subcircuits(folder)
     lines, names, nodes = peaks(cells)
+    nodes.update(node for _, node in WAVES)
     control = [".control", "set num_threads=1", "save " + " ".join(sorted(f"v({node})" for node in nodes)),
                "tran 5p 80n 0 5p", "", "* take the peak gate-source and gate-drain voltage of each device"]
     tail = ["* print the margin below vdd, and the worst device under its own name",
             "let stress_margin_mv = (@vdd[dc] - worst_v) * 1e3", "print stress_margin_mv",
             "let peak_mv_$worst = worst_v * 1e3", "print peak_mv_$worst", ".endc", "", ".end"]
-    return "\n".join([TITLE, NOTE, BENCH, "", *control, *lines, *worst(names), *tail]) + "\n"
+    return "\n".join([TITLE, NOTE, BENCH, "", *control, *lines, *worst(names), *waves(), *tail]) + "\n"
 
 
 def main(argv=None):

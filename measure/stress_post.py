@@ -1,0 +1,141 @@
+"""Phase order and sampling edge of the stress bench."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.waves import WaveError, read_wrdata
+
+COLUMNS = ["supply", "clock", "phase_off", "phase_on", "phase_follow", "phase_late",
+           "gate_p", "gate_n", "input_p", "input_n", "top_p", "top_n", "bottom_p", "bottom_n"]
+
+# The sampling device conducts until its gate is a threshold above the input.
+THRESHOLD_V = 0.45
+
+
+def crossing(time, wave, level, rising, start, stop):
+    """First instant in [start, stop) at which the wave passes the level in the given sense."""
+    inside = np.flatnonzero((time >= start) & (time < stop))
+    if inside.size < 2:
+        return None
+    values = wave[inside] - level
+    before, after = values[:-1], values[1:]
+    passes = (before < 0) & (after >= 0) if rising else (before > 0) & (after <= 0)
+    found = np.flatnonzero(passes)
+    if not found.size:
+        return None
+    index = found[0]
+    t0, t1 = time[inside[index]], time[inside[index + 1]]
+    v0, v1 = before[index], after[index]
+    return t0 + (t1 - t0) * v0 / (v0 - v1)
+
+
+def clock_edges(time, clock, half):
+    """Rising and falling instants of the clock pin through half the supply."""
+    above = clock > half
+    changes = np.flatnonzero(above[1:] != above[:-1])
+    rising, falling = [], []
+    for index in changes:
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = clock[index] - half, clock[index + 1] - half
+        instant = t0 + (t1 - t0) * v0 / (v0 - v1)
+        (rising if above[index + 1] else falling).append(instant)
+    return rising, falling
+
+
+class Edges:
+    """Crossings inside the windows that follow each clock edge, or an error if one is missing."""
+
+    def __init__(self, time, windows):
+        self.time, self.windows = time, windows
+
+    def find(self, what, wave, level, rising, start, stop):
+        instant = crossing(self.time, wave, level, rising, start, stop)
+        if instant is None:
+            sense = "rise" if rising else "fall"
+            raise WaveError(f"{what} does not {sense} through {level:.3f} V between "
+                            f"{start * 1e9:.3f} ns and {stop * 1e9:.3f} ns")
+        return instant
+
+
+def figures(time, waves):
+    """Every figure of the bench, from the written waves."""
+    wave = dict(zip(COLUMNS, waves))
+    vdd = float(np.median(wave["supply"]))
+    half = vdd / 2
+    rising, falling = clock_edges(time, wave["clock"], half)
+    if not rising or not falling:
+        raise WaveError("the clock pin has no rising or no falling edge")
+    marks = sorted([(t, True) for t in rising] + [(t, False) for t in falling])
+    stops = [t for t, _ in marks[1:]] + [time[-1]]
+    edges = Edges(time, None)
+    sides = [("p", wave["gate_p"], wave["input_p"], wave["top_p"]),
+             ("n", wave["gate_n"], wave["input_n"], wave["top_n"])]
+
+    found = {name: [] for name in ("on_fall", "late_rise", "on_rise", "follow_rise", "late_fall",
+                                   "gate_fall", "aperture", "off")}
+    for (start, clock_rises), stop in zip(marks, stops):
+        if clock_rises:
+            # start of track: on with off, follow and late ahead of the gates
+            off_rise = edges.find("off", wave["phase_off"], half, True, start, stop)
+            on_rise = edges.find("on", wave["phase_on"], half, True, start, stop)
+            follow_rise = edges.find("follow", wave["phase_follow"], half, True, start, stop)
+            late_fall = edges.find("late", wave["phase_late"], half, False, start, stop)
+            found["on_rise"].append(on_rise - off_rise)
+            for side, gate, _, _ in sides:
+                gate_rise = edges.find(f"gate_{side}", gate, 0.1 * vdd, True, start, stop)
+                found["follow_rise"].append(gate_rise - follow_rise)
+                found["late_fall"].append(gate_rise - late_fall)
+            continue
+
+        # sampling edge: on ahead of the gates, late after them
+        on_fall = edges.find("on", wave["phase_on"], half, False, start, stop)
+        late_rise = edges.find("late", wave["phase_late"], half, True, start, stop)
+        for side, gate, source, top in sides:
+            level = float(np.interp(start, time, gate))
+            fall_start = edges.find(f"gate_{side}", gate, 0.9 * level, False, start, stop)
+            fall_end = edges.find(f"gate_{side}", gate, 0.1 * level, False, start, stop)
+            found["on_fall"].append(fall_start - on_fall)
+            found["late_rise"].append(late_rise - fall_end)
+            found["gate_fall"].append(fall_end - fall_start)
+            found["aperture"].append(
+                edges.find(f"gate_{side} less the input", gate - source - THRESHOLD_V, 0.0, False, start, stop) - start)
+            found["off"].append(edges.find(f"gate_{side} less the top plate", gate - top, 0.0, False, start, stop) - start)
+
+    print(f"stress_post: {len(rising)} rising and {len(falling)} falling clock edges at vdd {vdd:.3f} V")
+    return {
+        "boost_bottom_min_mv": min(wave["bottom_p"].min(), wave["bottom_n"].min()) * 1e3,
+        "on_fall_margin_ps": min(found["on_fall"]) * 1e12,
+        "on_rise_margin_ps": min(found["on_rise"]) * 1e12,
+        "follow_rise_margin_ps": min(found["follow_rise"]) * 1e12,
+        "late_fall_margin_ps": min(found["late_fall"]) * 1e12,
+        "late_rise_margin_ps": min(found["late_rise"]) * 1e12,
+        "gate_fall_ps": max(found["gate_fall"]) * 1e12,
+        "aperture_delay_ps": max(found["aperture"]) * 1e12,
+        "off_delay_ps": max(found["off"]) * 1e12,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--wave", default="stress_wave.txt", help="file written by the deck, in the run folder")
+    args = parser.parse_args(argv)
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        time, waves = read_wrdata(folder / args.wave, COLUMNS)
+        result = figures(time, waves)
+    except WaveError as error:
+        print(f"stress_post: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in result.items():
+        print(f"{name} = {value:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
