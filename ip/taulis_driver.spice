@@ -60,6 +60,12 @@ Xdelay1_pd off_n off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=
 Xdelay2_pu off_late off_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xdelay2_pd off_late off_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* damp the delay node
+* The turn-off node's edges couple into off_n through the delay inverter and about
+* 1.5 fF of drawn wiring, which lifted off_n about 90 mV above vdd.
+* 3.2/3.2 MIM to vdd: about 20 fF, twice the node's own load
+Xdamp off_n vdd sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+
 * form the follow phase
 * It is high from the third stage of track to the first stage of hold, so that the
 * charge gates follow the boost nodes before any switch gate rises.

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from layers import MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM
+from layers import CAPM, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, VIA3
 from devices import IMPLANT, NFET, PFET, WELL, mos, path, rect, strap, via
 
 LENGTH = 0.15
@@ -28,6 +28,14 @@ LATE_STACK_STRAP = 19.05
 
 # ends of the met4 climbs from the lower tier
 LANDING = 9.2
+
+# damping capacitor of the delay node, above the top rail
+DAMP_SIDE = 3.2
+DAMP_GAP = 0.42
+DAMP_RISER = 5.2
+DAMP_PLATE = 0.14
+DAMP_CUT = 0.2
+DAMP_CUT_PITCH = 0.4
 
 # met2 straps from the inner rails to the outer ones
 VSS_STRAP = (-6.25, -5.0)
@@ -240,6 +248,31 @@ def edges(box):
             db.DBox(box.right - 1, box.bottom, box.right, box.top)]
 
 
+def damping_capacitor(cell, rail, track):
+    """Draw the MIM capacitor from the delay node to vdd and climb to it from the node's track."""
+    bottom = rail.top + DAMP_GAP
+    top = bottom + DAMP_SIDE
+    left, right = -DAMP_SIDE / 2, DAMP_SIDE / 2
+    rect(cell, CAPM, left, bottom, right, top)
+
+    # bottom plate down onto the rail
+    rect(cell, MET3, left - DAMP_PLATE, rail.bottom, right + DAMP_PLATE, top + DAMP_PLATE)
+    via(cell, db.DBox(left, rail.bottom, right, rail.top), MET1, MET3, joined=(MET1, MET2, MET3))
+
+    # top plate through a via3 column to met4, and down to the track
+    column = right - DAMP_PLATE - DAMP_CUT / 2 - 0.05
+    count = int((DAMP_SIDE - 2 * DAMP_PLATE - DAMP_CUT) / DAMP_CUT_PITCH) + 1
+    first = (bottom + top) / 2 - (count - 1) * DAMP_CUT_PITCH / 2 - DAMP_CUT / 2
+    for k in range(count):
+        y = first + k * DAMP_CUT_PITCH
+        rect(cell, VIA3, column - DAMP_CUT / 2, y, column + DAMP_CUT / 2, y + DAMP_CUT)
+    rect(cell, MET4, column - DAMP_CUT / 2 - 0.065, first - 0.065,
+         column + DAMP_CUT / 2 + 0.065, first + (count - 1) * DAMP_CUT_PITCH + DAMP_CUT + 0.065)
+    middle = (bottom + top) / 2
+    path(cell, MET4, [(column, middle), (DAMP_RISER, middle), (DAMP_RISER, track)], FEED)
+    flat_via(cell, DAMP_RISER, track, MET3, MET4)
+
+
 def draw_driver(layout):
     cell = layout.create_cell("taulis_driver")
 
@@ -341,7 +374,8 @@ def draw_driver(layout):
     # route the upper tier
     last_gate = gate_points(cell, last, last.n.drain[0].center().x)
     route(cell, inverter(b[2]) + gate_points(cell, b[1]) + last_gate, u2)
-    route(cell, inverter(b[3]) + gate_points(cell, b[5]), u3)
+    route(cell, inverter(b[3]) + gate_points(cell, b[5]), u3, reach=[DAMP_RISER])
+    damping_capacitor(cell, vdd, u3)
     route(cell, inverter(b[5]) + gate_points(cell, b[7]), u1)
 
     # form the on and late outputs and feed their stubs on the axis
