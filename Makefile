@@ -15,12 +15,14 @@ RUN ?= $(BUILD)/signoff
 RUN_NAME ?= sign-off run of commit $(shell git describe --always --dirty)
 CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ss_hot_low_passives,ff_hot_high_passives
 CROSSING_BENCHES := wake buffer_dc stress tb
+SKEWED_CORNERS := sf_cold_hv,sf_hot_hv,fs_cold_hv,fs_hot_hv
+SKEWED_BENCHES := stress
 
 # map a process name onto the locked corner of that process
 corner_name = $(if $(filter ss,$(CORNER)),ss_hot,$(if $(filter ff,$(CORNER)),ff_hot,$(CORNER)))
 at_args = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all venv rtl layout layout-png tb wake testmode model sweep logic datasheet crossings stress-deck pytest check clean
+.PHONY: all venv rtl layout layout-png tb wake testmode model sweep logic datasheet crossings crossings-stress stress-deck pytest check clean
 
 all: venv rtl layout
 
@@ -78,6 +80,11 @@ datasheet: venv
 
 crossings: all
 	signoff sim tb/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) --out $(BUILD)/crossings | tee $(BUILD)/crossings.log
+	signoff sim tb/crossings.toml $(SKEWED_BENCHES) --corner $(SKEWED_CORNERS) -j $(JOBS) --out $(BUILD)/crossings_skewed | tee $(BUILD)/crossings_skewed.log
+
+# the stress bench alone at every crossing, skewed ones included
+crossings-stress: all
+	signoff sim tb/crossings.toml stress --corner $(CROSSING_CORNERS),$(SKEWED_CORNERS) -j $(JOBS) --out $(BUILD)/crossings_stress | tee $(BUILD)/crossings_stress.log
 
 stress-deck:
 	python3 tools/stress_deck.py
