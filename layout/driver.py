@@ -19,10 +19,12 @@ LOWER_TRACKS = [3.5, 4.2, 4.9, 5.6, 6.3]
 UPPER_TRACKS = [13.3, 14.0, 14.7]
 
 # the port stubs that reach both sides
+# The late stub keeps 1.7 um from the on stub, because late's falling edge
+# coupled on below vss while on is held low.
 FOLLOW_STUB = 1.21
 OFF_STUB = 10.56
 ON_STUB = 17.2
-LATE_STUB = 18.0
+LATE_STUB = 18.9
 OFF_PU_STRAP = 17.44
 LATE_STACK_STRAP = 19.05
 

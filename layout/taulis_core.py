@@ -25,7 +25,8 @@ SWITCH_WEST = -23.4
 ARRAY_EAST = -26.4
 
 # met4 columns between switch and driver, east to west, so that no wire crosses a via
-JOG_COLUMNS = {"follow": -6.9, "off": -7.6, "on": -8.3, "late": -9.0}
+# The off column lies between on and late, to keep late's falling edge off the on wire.
+JOG_COLUMNS = {"follow": -6.9, "on": -7.6, "off": -8.3, "late": -9.0}
 WIRE = 0.34
 COLUMN = 0.3
 
