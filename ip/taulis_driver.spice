@@ -52,6 +52,12 @@ Xoff_pd off stage4 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4
 * 16/0.15: pre-charges both gates to vdd less a threshold at the start of track
 Xoff_pu off stage4 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
+* damp the turn-off node
+* The rising stage4 couples into off through the last stage's gate overlap just
+* before off falls, which lifted off about 100 mV above vdd at -40 C.
+* 3.55/3.55 MIM to vdd: about 25 fF, which moves the gate's fall by under 1 ps
+Xdamp_off off vdd sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
+
 * delay the late phase
 * n 1, p 1.5: small load on the turn-off node
 Xdelay1_pu off_n off vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58

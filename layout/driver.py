@@ -31,13 +31,16 @@ LATE_STACK_STRAP = 19.05
 # ends of the met4 climbs from the lower tier
 LANDING = 9.2
 
-# damping capacitor of the delay node, above the top rail
+# damping capacitors of the delay node and the turn-off node, above the top rail
 DAMP_SIDE = 3.2
 DAMP_GAP = 0.42
 DAMP_RISER = 5.2
 DAMP_PLATE = 0.14
 DAMP_CUT = 0.2
 DAMP_CUT_PITCH = 0.4
+OFF_DAMP_SIDE = 3.55
+OFF_DAMP_RISER = -5.7
+OFF_DAMP_LEFT = -6.0
 
 # met2 straps from the inner rails to the outer ones
 VSS_STRAP = (-6.25, -5.0)
@@ -250,29 +253,46 @@ def edges(box):
             db.DBox(box.right - 1, box.bottom, box.right, box.top)]
 
 
-def damping_capacitor(cell, rail, track):
-    """Draw the MIM capacitor from the delay node to vdd and climb to it from the node's track."""
-    bottom = rail.top + DAMP_GAP
-    top = bottom + DAMP_SIDE
-    left, right = -DAMP_SIDE / 2, DAMP_SIDE / 2
-    rect(cell, CAPM, left, bottom, right, top)
-
-    # bottom plate down onto the rail
-    rect(cell, MET3, left - DAMP_PLATE, rail.bottom, right + DAMP_PLATE, top + DAMP_PLATE)
-    via(cell, db.DBox(left, rail.bottom, right, rail.top), MET1, MET3, joined=(MET1, MET2, MET3))
-
-    # top plate through a via3 column to met4, and down to the track
-    column = right - DAMP_PLATE - DAMP_CUT / 2 - 0.05
-    count = int((DAMP_SIDE - 2 * DAMP_PLATE - DAMP_CUT) / DAMP_CUT_PITCH) + 1
+def via3_column(cell, x, bottom, top):
+    """A column of via3 cuts on a capm plate, under a met4 strap."""
+    count = int((top - bottom - 2 * DAMP_PLATE - DAMP_CUT) / DAMP_CUT_PITCH) + 1
     first = (bottom + top) / 2 - (count - 1) * DAMP_CUT_PITCH / 2 - DAMP_CUT / 2
     for k in range(count):
         y = first + k * DAMP_CUT_PITCH
-        rect(cell, VIA3, column - DAMP_CUT / 2, y, column + DAMP_CUT / 2, y + DAMP_CUT)
-    rect(cell, MET4, column - DAMP_CUT / 2 - 0.065, first - 0.065,
-         column + DAMP_CUT / 2 + 0.065, first + (count - 1) * DAMP_CUT_PITCH + DAMP_CUT + 0.065)
+        rect(cell, VIA3, x - DAMP_CUT / 2, y, x + DAMP_CUT / 2, y + DAMP_CUT)
+    rect(cell, MET4, x - DAMP_CUT / 2 - 0.065, first - 0.065,
+         x + DAMP_CUT / 2 + 0.065, first + (count - 1) * DAMP_CUT_PITCH + DAMP_CUT + 0.065)
+
+
+def damping_capacitors(cell, rail, off_n_track, off_stub):
+    """Draw the MIM capacitors from the delay node and the turn-off node to vdd.
+
+    Both bottom plates are one met3 plate on the top rail. Each top plate climbs
+    on met4 from its node's met3 wire.
+    """
+    bottom = rail.top + DAMP_GAP
+    top = bottom + DAMP_SIDE
     middle = (bottom + top) / 2
-    path(cell, MET4, [(column, middle), (DAMP_RISER, middle), (DAMP_RISER, track)], FEED)
-    flat_via(cell, DAMP_RISER, track, MET3, MET4)
+    left, right = -DAMP_SIDE / 2, DAMP_SIDE / 2
+    off_right = OFF_DAMP_LEFT + OFF_DAMP_SIDE
+    rect(cell, CAPM, left, bottom, right, top)
+    rect(cell, CAPM, OFF_DAMP_LEFT, bottom, off_right, bottom + OFF_DAMP_SIDE)
+
+    # bottom plate down onto the rail
+    rect(cell, MET3, OFF_DAMP_LEFT - DAMP_PLATE, rail.bottom, right + DAMP_PLATE,
+         bottom + OFF_DAMP_SIDE + DAMP_PLATE)
+    via(cell, db.DBox(left, rail.bottom, right, rail.top), MET1, MET3, joined=(MET1, MET2, MET3))
+
+    # delay node: via3 column at the plate's east side, met4 over to its track
+    column = right - DAMP_PLATE - DAMP_CUT / 2 - 0.05
+    via3_column(cell, column, bottom, top)
+    path(cell, MET4, [(column, middle), (DAMP_RISER, middle), (DAMP_RISER, off_n_track)], FEED)
+    flat_via(cell, DAMP_RISER, off_n_track, MET3, MET4)
+
+    # turn-off node: via3 column straight above its riser from the stub
+    via3_column(cell, OFF_DAMP_RISER, bottom, bottom + OFF_DAMP_SIDE)
+    rect(cell, MET4, OFF_DAMP_RISER - FEED / 2, off_stub, OFF_DAMP_RISER + FEED / 2, middle)
+    flat_via(cell, OFF_DAMP_RISER, off_stub, MET3, MET4)
 
 
 def draw_driver(layout):
@@ -377,7 +397,7 @@ def draw_driver(layout):
     last_gate = gate_points(cell, last, last.n.drain[0].center().x)
     route(cell, inverter(b[2]) + gate_points(cell, b[1]) + last_gate, u2)
     route(cell, inverter(b[3]) + gate_points(cell, b[5]), u3, reach=[DAMP_RISER])
-    damping_capacitor(cell, vdd, u3)
+    damping_capacitors(cell, vdd, u3, OFF_STUB)
     route(cell, inverter(b[5]) + gate_points(cell, b[7]), u1)
 
     # form the on and late outputs and feed their stubs on the axis
