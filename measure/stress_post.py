@@ -46,19 +46,14 @@ def clock_edges(time, clock, half):
     return rising, falling
 
 
-class Edges:
-    """Crossings inside the windows that follow each clock edge, or an error if one is missing."""
-
-    def __init__(self, time, windows):
-        self.time, self.windows = time, windows
-
-    def find(self, what, wave, level, rising, start, stop):
-        instant = crossing(self.time, wave, level, rising, start, stop)
-        if instant is None:
-            sense = "rise" if rising else "fall"
-            raise WaveError(f"{what} does not {sense} through {level:.3f} V between "
-                            f"{start * 1e9:.3f} ns and {stop * 1e9:.3f} ns")
-        return instant
+def find(time, what, wave, level, rising, start, stop):
+    """A crossing that must exist, or an error that names it."""
+    instant = crossing(time, wave, level, rising, start, stop)
+    if instant is None:
+        sense = "rise" if rising else "fall"
+        raise WaveError(f"{what} does not {sense} through {level:.3f} V between "
+                        f"{start * 1e9:.3f} ns and {stop * 1e9:.3f} ns")
+    return instant
 
 
 def figures(time, waves):
@@ -71,7 +66,6 @@ def figures(time, waves):
         raise WaveError("the clock pin has no rising or no falling edge")
     marks = sorted([(t, True) for t in rising] + [(t, False) for t in falling])
     stops = [t for t, _ in marks[1:]] + [time[-1]]
-    edges = Edges(time, None)
     sides = [("p", wave["gate_p"], wave["input_p"], wave["top_p"]),
              ("n", wave["gate_n"], wave["input_n"], wave["top_n"])]
 
@@ -80,30 +74,30 @@ def figures(time, waves):
     for (start, clock_rises), stop in zip(marks, stops):
         if clock_rises:
             # start of track: on with off, follow and late ahead of the gates
-            off_rise = edges.find("off", wave["phase_off"], half, True, start, stop)
-            on_rise = edges.find("on", wave["phase_on"], half, True, start, stop)
-            follow_rise = edges.find("follow", wave["phase_follow"], half, True, start, stop)
-            late_fall = edges.find("late", wave["phase_late"], half, False, start, stop)
+            off_rise = find(time, "off", wave["phase_off"], half, True, start, stop)
+            on_rise = find(time, "on", wave["phase_on"], half, True, start, stop)
+            follow_rise = find(time, "follow", wave["phase_follow"], half, True, start, stop)
+            late_fall = find(time, "late", wave["phase_late"], half, False, start, stop)
             found["on_rise"].append(on_rise - off_rise)
             for side, gate, _, _ in sides:
-                gate_rise = edges.find(f"gate_{side}", gate, 0.1 * vdd, True, start, stop)
+                gate_rise = find(time, f"gate_{side}", gate, 0.1 * vdd, True, start, stop)
                 found["follow_rise"].append(gate_rise - follow_rise)
                 found["late_fall"].append(gate_rise - late_fall)
             continue
 
         # sampling edge: on ahead of the gates, late after them
-        on_fall = edges.find("on", wave["phase_on"], half, False, start, stop)
-        late_rise = edges.find("late", wave["phase_late"], half, True, start, stop)
+        on_fall = find(time, "on", wave["phase_on"], half, False, start, stop)
+        late_rise = find(time, "late", wave["phase_late"], half, True, start, stop)
         for side, gate, source, top in sides:
             level = float(np.interp(start, time, gate))
-            fall_start = edges.find(f"gate_{side}", gate, 0.9 * level, False, start, stop)
-            fall_end = edges.find(f"gate_{side}", gate, 0.1 * level, False, start, stop)
+            fall_start = find(time, f"gate_{side}", gate, 0.9 * level, False, start, stop)
+            fall_end = find(time, f"gate_{side}", gate, 0.1 * level, False, start, stop)
             found["on_fall"].append(fall_start - on_fall)
             found["late_rise"].append(late_rise - fall_end)
             found["gate_fall"].append(fall_end - fall_start)
             found["aperture"].append(
-                edges.find(f"gate_{side} less the input", gate - source - THRESHOLD_V, 0.0, False, start, stop) - start)
-            found["off"].append(edges.find(f"gate_{side} less the top plate", gate - top, 0.0, False, start, stop) - start)
+                find(time, f"gate_{side} less the input", gate - source - THRESHOLD_V, 0.0, False, start, stop) - start)
+            found["off"].append(find(time, f"gate_{side} less the top plate", gate - top, 0.0, False, start, stop) - start)
 
     print(f"stress_post: {len(rising)} rising and {len(falling)} falling clock edges at vdd {vdd:.3f} V")
     return {
