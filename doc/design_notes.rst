@@ -49,8 +49,8 @@ Bottom plate pulled below vss
 Short overshoots across the supply (open)
    Coupling and Miller overshoots of 40 to 110 mV lasting tens of ps cross the
    stress row at ff_hot, while the static boosted levels keep about 175 mV
-   below vdd. Three attempts were recorded, each a scratch run of the stress
-   bench at ff_hot.
+   below vdd. The first three attempts were each recorded with a scratch run
+   of the stress bench at ff_hot.
 
    1. Four small switch and driver devices shrunk from 1 um to 0.42 um moved
       the margin from -157 mV to -111 mV on the schematic. This is kept.
@@ -67,9 +67,252 @@ Short overshoots across the supply (open)
       schematic, with the bump on the turn-off node taking its place. It was
       not kept.
 
-   The remaining overshoots come from fast edges on nodes that hold the
-   sampling edge's timing, so the row stays in ``signoff/pending`` with
-   -91.2 mV on the extracted core in the sign-off run.
+   The sign-off run left the row at -91.2 mV on the extracted core, and the
+   crossings added a second row at ss_cold with 1.98 V (-124.6 mV). Scratch
+   runs of the stress bench that printed every device's peak then showed that
+   each inner node of the driver crosses its rail when its input switches, by
+   the charge that the input's edge couples through the overlap of the node's
+   own inverter and through drawn wiring. At ss_cold with 1.98 V the worst
+   were off_n (2.105 V), off (2.080 V), clock_n (2.076 V) and the gate-drain
+   voltage of each switch's charge_on device (2.067 V), so removing one
+   overshoot gains only the step to the next. The next three attempts were
+   drawn into the core, extracted, matched and checked clean, and each was
+   kept.
+
+   4. A 3.2 x 3.2 um MIM capacitor (about 20 fF) from off_n to vdd, above the
+      driver's top rail. The extraction showed 1.5 fF of wiring from off to
+      off_n beside the delay inverter's own overlap, so off_n followed most of
+      off's edges. off_n left the list of worst devices, and late now rises 80
+      to 245 ps later in the hold.
+   5. The late wire kept apart from the on wire: the driver's late stub 1.7 um
+      from the on stub instead of 0.8 um, and the off jog column placed between
+      the on and late columns. The coupling from late to on fell from 4.3 fF to
+      2.3 fF, most of the rest being inside the switches. At ff_hot late's
+      falling edge had pulled on 50 mV below vss while stage4 overshot, the
+      worst pair after attempt 4.
+   6. A 3.55 x 3.55 um MIM capacitor (about 25 fF) from off to vdd, beside the
+      first one. The rising stage4 couples into off through the 40 um of the
+      last stage just before off falls. The gate's fall time is unchanged, the
+      aperture delay grows by 5 ps at tt, and on now rises 11 to 37 ps after
+      off instead of 20 to 58 ps.
+
+   Two other cures were tried only as scratch edits of the extracted netlist.
+   Driving the delay inverter from stage3 instead of off made stage3's own
+   overshoot the worst (-104 mV at ss_cold with 1.98 V). Deriving on from
+   off_n, so that on cannot rise ahead of off, left the margin at -91 mV at
+   ff_hot, because on's dip below vss came from the late wire, and delayed on
+   by 110 to 140 ps.
+
+   The table gives both rows, the worst skewed crossing (fs, -40 C, 1.98 V,
+   low passives, from Crossings of the ranges) and the SFDR of the tb. Every
+   figure is from a scratch run of the stress bench or the tb on the extracted
+   core, made on the design before the attempts (commit 7cc1b91) and after
+   each attempt.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Design
+        - stress at ff_hot, mV
+        - stress_cold, mV
+        - fs_cold_hv, mV
+        - SFDR at tt, dB
+        - SFDR at ff_hot, dB
+      * - Before attempt 4
+        - -91.2
+        - -124.6
+        - -126.2
+        - 87.54
+        - 81.05
+      * - Attempt 4
+        - -86.5
+        - -100.4
+        - -98.6
+        - 86.07
+        - 80.52
+      * - Attempt 5
+        - -77.5
+        - -100.1
+        - -98.3
+        - 84.34
+        - 80.38
+      * - Attempt 6
+        - -72.2
+        - -96.3
+        - -91.3
+        - 84.92
+        - 80.78
+
+   The SFDR at tt is near the simulator's floor (Simulator accuracy floor of
+   the SFDR), and every figure keeps more than 30 dB over the 50 dB rows. The
+   stress bench's timing figures at the locked corners, from the same runs,
+   show that no phase order broke and that the turn-off edge kept its slope
+   (the driver's budget is a 60 ps gate fall at tt):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Design, corner
+        - boost_bottom_min_mv
+        - on_fall_margin_ps
+        - on_rise_margin_ps
+        - follow_rise_margin_ps
+        - late_fall_margin_ps
+        - late_rise_margin_ps
+        - gate_fall_ps
+        - aperture_delay_ps
+      * - Before, tt
+        - -82.4
+        - 219.9
+        - 36.8
+        - 60.0
+        - 156.4
+        - 144.3
+        - 42.7
+        - 710.6
+      * - Before, ss_cold
+        - -69.4
+        - 338.1
+        - 71.2
+        - 70.5
+        - 242.8
+        - 242.4
+        - 53.5
+        - 1108.6
+      * - Before, ss_hot
+        - -71.4
+        - 304.8
+        - 51.9
+        - 84.3
+        - 216.4
+        - 197.9
+        - 59.2
+        - 989.7
+      * - Before, ff_hot
+        - -91.6
+        - 171.4
+        - 25.1
+        - 52.4
+        - 121.0
+        - 105.1
+        - 39.3
+        - 548.4
+      * - 4, tt
+        - -82.4
+        - 220.0
+        - 36.9
+        - 60.0
+        - 156.0
+        - 265.9
+        - 42.7
+        - 710.7
+      * - 4, ss_cold
+        - -69.5
+        - 338.2
+        - 70.9
+        - 70.5
+        - 242.4
+        - 485.8
+        - 53.4
+        - 1108.7
+      * - 4, ss_hot
+        - -70.2
+        - 304.9
+        - 52.0
+        - 84.4
+        - 215.9
+        - 391.0
+        - 59.1
+        - 989.9
+      * - 4, ff_hot
+        - -90.7
+        - 171.4
+        - 25.2
+        - 52.4
+        - 120.6
+        - 185.4
+        - 39.2
+        - 548.5
+      * - 5, tt
+        - -82.4
+        - 222.7
+        - 30.1
+        - 62.1
+        - 156.7
+        - 264.9
+        - 42.6
+        - 710.9
+      * - 5, ss_cold
+        - -69.5
+        - 341.7
+        - 58.4
+        - 74.0
+        - 243.3
+        - 484.1
+        - 53.4
+        - 1109.2
+      * - 5, ss_hot
+        - -70.1
+        - 308.5
+        - 42.6
+        - 87.1
+        - 216.9
+        - 389.8
+        - 59.1
+        - 990.1
+      * - 5, ff_hot
+        - -90.7
+        - 173.7
+        - 20.4
+        - 53.9
+        - 121.2
+        - 184.8
+        - 39.2
+        - 548.7
+      * - 6, tt
+        - -84.0
+        - 227.6
+        - 19.2
+        - 64.8
+        - 159.2
+        - 265.1
+        - 42.4
+        - 716.2
+      * - 6, ss_cold
+        - -71.1
+        - 348.8
+        - 37.4
+        - 78.2
+        - 247.3
+        - 484.4
+        - 52.0
+        - 1116.5
+      * - 6, ss_hot
+        - -71.2
+        - 316.0
+        - 25.9
+        - 91.1
+        - 220.7
+        - 389.9
+        - 58.9
+        - 998.8
+      * - 6, ff_hot
+        - -91.6
+        - 176.6
+        - 13.6
+        - 55.9
+        - 123.1
+        - 184.6
+        - 39.5
+        - 552.3
+
+   After attempt 6 the worst device at both rows is the enable NAND's output
+   clock_n (2.052 V at ff_hot, 2.076 V at ss_cold with 1.98 V), which the
+   clock pin's 100 ps edge kicks through the NAND's overlap. Behind it come
+   the switches' charge_on devices (2.041 V and 2.067 V), which the follow and
+   late edges set. A capacitor on clock_n has no place in the lower tier, and
+   the met4 climbs and feeds leave it no route to the space above the driver,
+   so both rows stay in ``signoff/pending`` with -72.2 mV and -96.3 mV.
 
 Boost-capacitor fault too mild at the typical corner
    The design's margin means that a boost capacitor at a tenth of its value
@@ -144,6 +387,14 @@ Simulator accuracy floor of the SFDR
    (292 s) and 86.79 dB at reltol = 1e-5 with a 5 ps step and tighter abstol
    and vntol (574 s). The last step moved the figure by 0.43 dB, under the
    1 dB aimed for, so the tb now sets reltol = 1e-4 at its 10 ps step.
+
+Scratch reruns of a bench's run folder
+   A run folder's deck rerun with plain ngspice aborted its transient on the
+   kit's parameter check (a negative Drout in a DAC driver stand-in at fs and
+   -40 C) and left every measure empty, while the same deck ran under
+   signoff. ngspice had started without the kit's compatibility mode. A
+   ``.spiceinit`` beside the copied deck with ``set ngbehavior=hsa`` and
+   ``set skywaterpdk`` gives the same run as signoff.
 
 Bottom plates on an ideal ground
    Every testbench held the bottom plates on node 0, while in the converter

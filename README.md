@@ -73,7 +73,7 @@ Each group's DAC driver carries that group's share of the tracking current, so i
 | Block | File | Contents |
 |---|---|---|
 | taulis_switch | ip/taulis_switch.spice | 24/0.15 sampling NMOS, 300 fF MIM boost capacitor, tie, ground, turn-on and charge devices, protection NMOS with its gate at vdd |
-| taulis_driver | ip/taulis_driver.spice | enable NAND on the clock pin, track_en gate, tapered chain to the one turn-off node, the on, follow and late phases, clk_seq |
+| taulis_driver | ip/taulis_driver.spice | enable NAND on the clock pin, track_en gate, tapered chain to the one turn-off node, the on, follow and late phases, clk_seq, MIM capacitors that damp the turn-off node and the delay node after it |
 | taulis_array | ip/taulis_array.spice | 64 separate 1.85 x 1.85 um MIM units in binary groups, top plate common |
 | taulis_core | ip/taulis_core.spice | both switches, the driver, both arrays (the drawn core) |
 | taulis_buffer | ip/taulis_buffer.spice | two pfet_01v8_lvt followers at 15 uA from a 3:1 mirror of ibias, pre-charge PMOS, transmission gate a side, en gating |
@@ -111,12 +111,26 @@ Every testbench is a plain ngspice deck under tb/ with the comparator pair on th
 | droop | tb/droop.sp | a 32-cycle test-mode hold with the input moved across the range |
 | pdn | tb/pdn.sp | power-down entered in the middle of a read |
 | buffer_dc | tb/buffer_dc.sp | DC transfer of one follower |
-| stress | tb/stress.sp | gate-source and gate-drain voltages of every switch and driver device |
+| stress | tb/stress.sp, measure/stress_post.py | gate-source and gate-drain voltages of every switch and driver device, the phase order and the sampling edge |
 | testmode | tb/testmode.py with tb/read.sp, tb/capacitance.sp and tb/ibias.sp | ten test-pin reads and a start-up read, the held-node and buffer capacitance, and the bias applied before test mode |
 | model | model/bench.py with tb/model_levels.sp, tb/model_leak.sp, tb/model_noise.sp and tb/capacitance.sp | the model's block decks, fit and SFDR |
 | logic | tb/logic.py with tb/sequencer_tb.sv and tb/sequencer_reset_tb.sv | the sequencer's testbench and reset test in Icarus |
 | flow | flow/run.py | the sequencer through the stock OpenROAD flow |
 | core_wake | tb/core_wake.sp | the wake-up row on the extracted core alone (signoff/taulis_core.toml) |
+
+Beside the stress margin the stress bench prints these figures at every corner, each the worst over the 16 clock periods of its run and both sides. A phase crosses at vdd/2, a switch gate starts to rise at 10% of vdd, and it falls from 90% to 10% of its level at the clock pin's falling edge. A margin is the time by which an order that protects the switch holds, and a negative margin means that the order broke.
+
+| Figure | Definition |
+|---|---|
+| boost_bottom_min_mv | lowest voltage of either boost capacitor's bottom plate |
+| on_fall_margin_ps | from on falling to the gate starting to fall, so that the turn-on device is off first |
+| on_rise_margin_ps | from off rising to on rising, so that on never rises ahead of off |
+| follow_rise_margin_ps | from follow rising to the gate starting to rise, so that the charge gate follows the boost node first |
+| late_fall_margin_ps | from late falling to the gate starting to rise, so that the input is never shorted to vss through the tie and ground devices |
+| late_rise_margin_ps | from the gate at 10% of its level to late rising, for the same short |
+| gate_fall_ps | the gate's fall from 90% to 10% of its level at the sampling edge |
+| aperture_delay_ps | from the clock pin falling through vdd/2 to the later gate falling through its input plus 0.45 V |
+| off_delay_ps | from the clock pin falling through vdd/2 to the later gate falling through its top plate's voltage, after which the switch does not conduct |
 
 ## Model
 
@@ -173,7 +187,8 @@ The tester's inputs are constrained to arrive 1 ns after the falling edge, becau
 | `make tb CORNER=ss VDD=1.62 TEMP=-40` | the whole macro at one condition, through `signoff sim`. CORNER is tt, ss or ff, and takes the passives of the locked corner of that process |
 | `make wake` | enable while the clock runs, at every corner, with the held value of each edge and the first settled edge |
 | `make testmode` | the test-mode reads at every corner, with each read and the fit of each side |
-| `make crossings` | the shortest bench of each block, the stress bench and the tb at the crossings of the ranges, from tb/crossings.toml, which CI does not run (results in doc/crossings.rst) |
+| `make crossings` | the shortest bench of each block, the stress bench and the tb at the crossings of the ranges, and the stress bench alone at the skewed crossings, from tb/crossings.toml, which CI does not run (results in doc/crossings.rst) |
+| `make crossings-stress` | the stress bench alone at every crossing, skewed ones included |
 | `make model CORNER=tt` | the model bench and the tb at one corner, with the model's figures beside the transistors' SFDR |
 | `make sweep CORNER=tt` | the model bench, then the model's 4096-sample spectra over input frequency and amplitude into doc/model_sweep.csv |
 | `make logic` | the sequencer's testbench, its reset test and its OpenROAD flow in build/flow |
@@ -183,7 +198,7 @@ The tester's inputs are constrained to arrive 1 ns after the falling edge, becau
 
 ## Results
 
-Every figure below is from the sign-off run that `.ci/run` made on a clean clone of commit b42cd61, whose netlists, layout, benches and model this revision keeps (the later commits change documents only). A `make check` of commit 929f405 in the working tree gave the same values. In that run the core, both switches, the driver and both arrays, is the netlist that Magic extracted from its layout, with wiring capacitance, and the test buffer runs from its schematic. signoff labels such a mixed run "on the schematic" because one block has no layout, while the core-alone run of signoff/taulis_core.toml is labelled "layout". Every bench returns the bottom plates through the DAC driver stand-ins. The pedestal row draws 30 fixed-seed mismatch samples at tt. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high passives at ss and low at ff. The datasheet's table and plots are rendered from the same run.
+Every figure below is from the sign-off run that `.ci/run` made on a clean clone of commit b42cd61. The driver has changed since (design notes, Short overshoots across the supply, attempts 4 to 6), so the stress, SFDR and power rows below belong to the earlier driver until the next sign-off run. Scratch runs on the extracted core after attempt 6 gave stress margins of -72.2 mV at ff_hot and -96.3 mV at ss_cold with 1.98 V (stress bench), and 84.92 dB at tt, 80.78 dB at ff_hot and 0.415 mW at tt (tb). A `make check` of commit 929f405 in the working tree gave the same values. In that run the core, both switches, the driver and both arrays, is the netlist that Magic extracted from its layout, with wiring capacitance, and the test buffer runs from its schematic. signoff labels such a mixed run "on the schematic" because one block has no layout, while the core-alone run of signoff/taulis_core.toml is labelled "layout". Every bench returns the bottom plates through the DAC driver stand-ins. The pedestal row draws 30 fixed-seed mismatch samples at tt. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high passives at ss and low at ff. The datasheet's table and plots are rendered from the same run.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -244,7 +259,7 @@ The planted faults of the macro rerun sfdr at four corners, pedestal at 30 sampl
 
 ## Open items
 
-`signoff/pending` holds everything that is not met, and `make check` prints it. The project's stress rows are unmet. The static boosted levels keep about 175 mV below vdd, but Miller and coupling overshoots of tens of ps on the driver's inner nodes cross the supply by 91 mV at ff_hot and by 125 mV at ss with -40 C and 1.98 V, after three recorded attempts. The SAR's duty to hold the bottom plates at vss and not to convert in test mode is a contract on later work.
+`signoff/pending` holds everything that is not met, and `make check` prints it. The project's stress rows are unmet. The static boosted levels keep about 175 mV below vdd, but Miller and coupling overshoots of tens of ps on the driver's inner nodes cross the supply by 72 mV at ff_hot and by 96 mV at ss with -40 C and 1.98 V after six recorded attempts (scratch runs of the stress bench after attempt 6). A skewed crossing (fs, -40 C, 1.98 V) that no row can express stands in the list with its figure. The SAR's duty to hold the bottom plates at vss and not to convert in test mode is a contract on later work.
 
 ## Documents
 
