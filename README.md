@@ -47,8 +47,8 @@ With en low the clock stops at the enable NAND, the switches are open, the boost
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
 | inp, inn | analog in | 1.2 Vpp differential full scale at 0.45 V common mode (0.15 to 0.75 V a side) |
-| topp, topn | analog out | held nodes, to the comparator input pair |
-| botp6 to botp0, botn6 to botn0 | analog | bottom plates by group of 32, 16, 8, 4, 2, 1 and 1 units. The DAC drivers must hold them at vss during tracking and whenever test_en is high, through no more than the on-resistance in the table below, and the SAR must not convert while test_en is high |
+| topp, topn | analog out | held nodes, to the comparator input pair. During the hold each must stay between vss and vdd, transients included |
+| botp6 to botp0, botn6 to botn0 | analog | bottom plates by group of 32, 16, 8, 4, 2, 1 and 1 units. The DAC drivers must hold them at vss during tracking and whenever test_en is high, through no more than the on-resistance in the table below, and the SAR must not convert while test_en is high. In the hold the SAR may move them between vss and vdd inside the window below |
 | clk | in | 200 MHz sample clock, high is track |
 | en | in | asynchronous enable, low is power-down |
 | test_en, start, side, hold_exp2 to hold_exp0, rst_n | in | sequencer inputs from the tester. start is synchronised and must rise at least 100 ns after en, test_en and ibias are valid. The others are static during a read. side 0 reads topp |
@@ -67,6 +67,20 @@ Each group's DAC driver carries that group's share of the tracking current, so i
 | botp2, botn2 | 2 | 2.5 kohm |
 | botp1, botn1 | 1 | 5 kohm |
 | botp0, botn0 | 1 | 5 kohm |
+
+The SAR converts in the hold and may move a bottom plate no earlier than 1.5 ns after the clock pin's falling edge (its 50% point). Every plate must be back at vss, settled, before the clock pin rises, so at 200 MHz the SAR has the 2.0 ns from 1.5 to 3.5 ns after the falling edge. The switches stop conducting, each gate falling through its top plate, at most 1.14 ns after the falling edge, at ss_cold, the latest of the four corners, the eight crossings and both sides (off_delay_ps of the stress and sar benches). The remaining 0.36 ns covers mismatch between the sides and the clock pin's edge. A plate moved while its switch still conducts is pulled back by the input, and when it returns the top plate lands below the input by the same step, a full-scale error.
+
+While the plates move, each top plate must stay between vss and vdd. In that range the off switch stays off, no device of the switch, the buffer's input or the comparator load sees more than vdd, and the held charge returns when the plates return to vss. Lifting a group of n units raises its top plate by about n/64 x 0.91 x vdd, so a trial of the top bit with its reference at vdd takes the highest held level, 0.75 V, to about 0.75 V + 0.46 vdd, inside the range. A switching order that would lift a top plate above vdd must not be used, and no differential conversion needs one.
+
+| Conversion timing and range | Value |
+|---|---|
+| Earliest bottom-plate move after the clock pin falls | 1.5 ns |
+| Latest switch opening after the clock pin falls (ss_cold) | 1.14 ns |
+| Bottom plates back at vss | before the clock pin rises |
+| Window left to the SAR at 200 MHz | 2.0 ns |
+| Top-plate range in the hold | vss to vdd |
+
+The sar bench (tb/sar.sp) holds the macro to this at every corner. Its DAC drivers add a pull-up of the stand-in's size to each group. With the inputs at positive full scale, it lifts the P side's 32-unit group at the earliest instant, as a trial of the top bit would, and the N side's groups of 32, 16, 8 and 4 units one 0.25 ns bit time apart from the same instant, which takes that top plate to within 0.1 to 0.2 V of vdd. Every group returns to vss 4.0 ns into the period, and the bench prints the held difference's change against a quiet period (at most 0.1 LSB, 0.94 mV) and the margin below vdd of the sampling devices and the followers' gates while the plates are up (at least 0 mV).
 
 ## Blocks
 
