@@ -200,3 +200,79 @@ run on the extracted core were reviewed before the core was drawn. Rows 11 to
        checks when it loads.
      - The layout picture in the README, and the pedestal row on the extracted
        core.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+Once every row of the specification was met, the plan for the work beyond it
+(hold feedthrough, device stress, the SAR's use of the held nodes, CI time) was
+reviewed against the netlists, the benches and the design notes. Rows 20 to 24
+cover its findings on the core and the benches. Its findings on the drawn macro
+and on the model away from its tuned point belong to later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 20
+     - A cross-coupled dummy whose gate follows the sampling gate's path sits
+       near vdd less a threshold in track, so it conducts beside the switch
+       and each top plate tracks a mix of both inputs. The model's level deck
+       stepped both inputs together, so with cross-coupling it would read own
+       and cross coupling as one figure and apply it to each side's own input.
+     - serious
+     - The cancellation is drawn wiring with no device at all: a met4 plate of
+       each top plate over a met3 plate of the other side's input. The level
+       deck steps each input on its own, and the model carries an own and a
+       cross coupling.
+     - The feedthrough row at every corner, the droop row, the model bench's
+       hold_coupling_pct and cross_coupling_pct, and the model goal at tt.
+   * - 21
+     - Slowing the driver's edges to cure the stress rows breaks the phase
+       order that protects the switch: on ahead of off drags the boost
+       capacitor's bottom plate below vss, a late follow phase overstresses
+       the charge device, a late fall of late shorts the input to vss, and
+       moving a phase gate changes the turn-off slope.
+     - serious
+     - No edge was slowed. The three new attempts damp off_n and off where
+       they are, with MIM capacitors to vdd, and keep the late wire away from
+       the on wire. The stress bench prints, beside its margin, the lowest
+       boost-capacitor bottom plate, the margin of every phase order, the
+       gate's fall time and the aperture and off delays.
+     - The stress bench's figures at every locked corner and crossing
+       (``doc/crossings.rst``), with the SFDR at tt and ff_hot for each
+       attempt in the design notes. Both stress rows stay in
+       ``signoff/pending``.
+   * - 22
+     - The bottom-plate contract gave no time. A SAR that lifts the 32-unit
+       group while the switch still conducts is pulled back by the input and
+       lands a full-scale step below it when the group returns.
+     - serious
+     - The port table gives the earliest move, 1.5 ns after the clock pin
+       falls, against a latest switch opening of 1.14 ns at ss_cold, the
+       SAR's 2.0 ns window and the top-plate range of vss to vdd.
+     - The sar bench's rows sar_held and sar_stress at every corner, which
+       make the first move at that instant and print the off delay and the
+       first move's margin beyond it.
+   * - 23
+     - Extending the model to more corners, frequencies and amplitudes inside
+       CI would add six tb runs to a CI that already exceeded its 100
+       CPU-minute budget, and the planted width fault reran all 30 pedestal
+       samples.
+     - serious
+     - The width fault is aimed at a pedestal row with no mismatch at every
+       corner, which runs four short decks, and the boost-capacitor fault at
+       one SFDR corner. Model checks away from its tuned point run outside CI.
+     - The CI run's user and system time in the README's run-time table.
+   * - 24
+     - The plan's shares of CI time were wall times that added up to more
+       than the CPU total.
+     - minor
+     - The budget is stated in user plus system CPU time, as ``time bash
+       .ci/run`` reports it.
+     - The README's run-time table.
