@@ -7,7 +7,10 @@ from pathlib import Path
 
 def run_seconds(folder):
     """Span of the write times of the files in one run folder."""
-    stamps = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
+    # Skip links, because the sequencer's link points at a file built before the run began.
+    stamps = [path.lstat().st_mtime for path in folder.rglob("*") if path.is_file() and not path.is_symlink()]
+    if not stamps:
+        raise ValueError(f"{folder} holds no files")
     return max(stamps) - min(stamps)
 
 
@@ -21,7 +24,11 @@ def main(argv=None):
 
     print(f"{'bench':<12} {'runs':>5} {'longest s':>10} {'total s':>9}")
     for bench in sorted(path for path in args.spec.iterdir() if path.is_dir()):
-        runs = [run_seconds(point) for point in bench.iterdir() if point.is_dir()]
+        try:
+            runs = [run_seconds(point) for point in bench.iterdir() if point.is_dir()]
+        except ValueError as error:
+            print(f"bench_times: {error}", file=sys.stderr)
+            return 1
         if runs:
             print(f"{bench.name:<12} {len(runs):>5} {max(runs):>10.0f} {sum(runs):>9.0f}")
     return 0
