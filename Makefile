@@ -8,7 +8,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt
 VDD ?=
 TEMP ?=
-JOBS ?= 8
+# one run a processor that this process may use
+JOBS ?= $(shell nproc)
 OUT ?= $(BUILD)/signoff/make
 MODEL_OUT := $(BUILD)/signoff/model
 RUN ?= $(BUILD)/signoff

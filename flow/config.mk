@@ -23,4 +23,5 @@ export PLACE_DENSITY = 0.5
 
 export SYNTH_ARGS = -noabc
 export OR_SEED = 7
-export NUM_CORES = 2
+# two threads, or one on a single processor
+export NUM_CORES := $(shell n=$$(nproc); echo $$(( n < 2 ? n : 2 )))

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.fit import two_point_residual  # noqa: E402
 from tools.capacitance import BUFFER_FIGURES, capacitance  # noqa: E402
-from tools.decks import ROOT, TB, common_values, fill, given_cells, signoff_environment, subckt_names  # noqa: E402
+from tools.decks import ROOT, TB, common_values, fill, given_cells, signoff_environment, subckt_names, workers  # noqa: E402
 from tools.decks import DeckError as BenchError  # noqa: E402
 from tools.decks import run as run_deck  # noqa: E402
 
@@ -160,8 +160,8 @@ def main():
     jobs["ibias"] = (run, "ibias", fill(TB / "ibias.sp", common_values(env, macro=macro)), env, IBIAS_FIGURES)
     print(f"testmode: {len(jobs)} decks at {os.environ.get('SIGNOFF_CORNER', 'unknown corner')}", flush=True)
 
-    # Run two simulations at a time
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # Run two simulations at a time, one on a single processor
+    with ThreadPoolExecutor(max_workers=workers(2)) as pool:
         futures = {name: pool.submit(*job) for name, job in jobs.items()}
         results = {}
         failures = []

@@ -1,10 +1,11 @@
 """Filling, running and reading plain decks"""
 
+import os
 from pathlib import Path
 
 import pytest
 
-from tools.decks import ERROR, FIGURE, DeckError, fill, read_figures
+from tools.decks import ERROR, FIGURE, DeckError, fill, read_figures, workers
 
 CASES = Path(__file__).parent / "cases"
 
@@ -73,3 +74,15 @@ def test_figures_are_read_once_and_finite():
         read_figures("ron = nan\n", ["ron"], "log")
     with pytest.raises(DeckError, match="ron"):
         read_figures("ron = 4.0.1\n", ["ron"], "log")
+
+
+def test_parallel_runs_fit_the_processors(monkeypatch):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {3})
+    assert workers(2) == 1
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: set(range(8)))
+    assert workers(2) == 2
+
+
+def test_no_parallel_runs_fails():
+    with pytest.raises(ValueError):
+        workers(0)

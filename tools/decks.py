@@ -21,6 +21,13 @@ class DeckError(RuntimeError):
     """A deck that can't be filled or run, or a figure that can't be read."""
 
 
+def workers(most):
+    """Runs to start at once, at most the given count and the processors this process may use."""
+    if most < 1:
+        raise ValueError(f"{most} parallel runs")
+    return min(most, len(os.sched_getaffinity(0)))
+
+
 def signoff_environment(names=("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")):
     """The sign-off variables that a command bench needs."""
     missing = [name for name in names if not os.environ.get(name)]
