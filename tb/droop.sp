@@ -2,11 +2,7 @@ Taulis held-node droop over a 32-cycle test-mode hold
 
 .include ../ip/taulis.spice
 .include loads.spice
-
-* supplies
-Vdd vdd 0 {vdd}
-Vcmp vcmp 0 1.8
-Vcmp_bias vcmp_bias 0 0.6
+.include fixture.spice
 
 * Sample at positive full scale on the falling edge near 181.55 ns, then swap the
 * inputs to negative full scale 2 ns into the hold.
@@ -14,10 +10,6 @@ Vinp inp_source 0 pwl(0 0.75 183.5n 0.75 184.5n 0.15)
 Vinn inn_source 0 pwl(0 0.15 183.5n 0.15 184.5n 0.75)
 Rinp inp_source inp 50
 Rinn inn_source inn 50
-
-* sample clock, falling edge near 1.55 ns of each period
-Vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 1.4n 5n)
-Rclk clk_source clk 50
 
 * test mode at k = 5 from 20 ns, start at 170 ns once the buffer is biased
 Vhigh high 0 {vdd}
@@ -33,18 +25,6 @@ Rexp2 high hold_exp2 50
 Rexp1 low hold_exp1 50
 Rexp0 high hold_exp0 50
 Ibias ibias 0 pwl(0 0 20n 0 20.1n 5u)
-Ctester atest 0 5p
-
-* macro, bottom plates held at vss by the DAC driver stand-ins
-Xdut vdd 0 inp inn topp topn botp6 botp5 botp4 botp3 botp2 botp1 botp0 botn6 botn5 botn4 botn3 botn2 botn1 botn0
-+ clk en test_en start side hold_exp2 hold_exp1 hold_exp0 rst_n busy ibias atest taulis
-
-* comparator input pair on both held nodes
-Xcmp topp topn vcmp vcmp_bias 0 taulis_cmp_load
-
-* DAC driver stand-ins on both arrays' bottom plates
-Xdacp botp6 botp5 botp4 botp3 botp2 botp1 botp0 vdd 0 taulis_dac_load
-Xdacn botn6 botn5 botn4 botn3 botn2 botn1 botn0 vdd 0 taulis_dac_load
 
 .control
 set num_threads=1
@@ -60,7 +40,7 @@ if held_start < 0 or held_end < 0
   echo "droop: busy did not frame a hold"
   quit 1
 end
-let hold_cycles = (held_end - held_start) / 5n
+let hold_cycles = (held_end - held_start) / period
 print hold_cycles
 
 * held nodes 1 ns after the sampling edge and 0.1 ns before the next track

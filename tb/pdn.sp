@@ -2,21 +2,13 @@ Taulis power-down current with the clock and input running
 
 .include ../ip/taulis.spice
 .include loads.spice
-
-* supplies
-Vdd vdd 0 {vdd}
-Vcmp vcmp 0 1.8
-Vcmp_bias vcmp_bias 0 0.6
+.include fixture.spice
 
 * full-scale differential input, 61 cycles in 128 samples
 Vinp inp_source 0 sin(0.45 0.3 95.3125meg)
 Vinn inn_source 0 sin(0.45 -0.3 95.3125meg)
 Rinp inp_source inp 50
 Rinn inn_source inn 50
-
-* sample clock, falling edge near 1.55 ns of each period
-Vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 1.4n 5n)
-Rclk clk_source clk 50
 
 * Test mode at k = 6 from 20 ns and start at 60 ns. en falls at 200 ns, in the middle
 * of the read, and the tester's bias drops to 0 A with it. test_en stays high.
@@ -34,18 +26,6 @@ Rexp2 high hold_exp2 50
 Rexp1 high hold_exp1 50
 Rexp0 low hold_exp0 50
 Ibias ibias 0 pwl(0 0 20n 0 20.1n 5u 200n 5u 200.1n 0)
-Ctester atest 0 5p
-
-* macro, bottom plates held at vss by the DAC driver stand-ins
-Xdut vdd 0 inp inn topp topn botp6 botp5 botp4 botp3 botp2 botp1 botp0 botn6 botn5 botn4 botn3 botn2 botn1 botn0
-+ clk en test_en start side hold_exp2 hold_exp1 hold_exp0 rst_n busy ibias atest taulis
-
-* comparator input pair on both held nodes
-Xcmp topp topn vcmp vcmp_bias 0 taulis_cmp_load
-
-* DAC driver stand-ins on both arrays' bottom plates
-Xdacp botp6 botp5 botp4 botp3 botp2 botp1 botp0 vdd 0 taulis_dac_load
-Xdacn botn6 botn5 botn4 botn3 botn2 botn1 botn0 vdd 0 taulis_dac_load
 
 .control
 set num_threads=1

@@ -1,21 +1,13 @@
 Taulis full-scale sampling at 61/128 fs
 .include ../ip/taulis.spice
 .include loads.spice
-
-* supplies
-Vdd vdd 0 {vdd}
-Vcmp vcmp 0 1.8
-Vbias vbias 0 0.6
+.include fixture.spice
 
 * full-scale differential input, 61 cycles in 128 samples
 Vinp inp_source 0 sin(0.45 0.3 95.3125meg)
 Vinn inn_source 0 sin(0.45 -0.3 95.3125meg)
 Rinp inp_source inp 50
 Rinn inn_source inn 50
-
-* sample clock, falling edge near 1.55 ns of each period
-Vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 1.4n 5n)
-Rclk clk_source clk 50
 
 * enabled, test logic idle
 Vhigh high 0 {vdd}
@@ -29,18 +21,6 @@ Rexp2 low hold_exp2 50
 Rexp1 low hold_exp1 50
 Rexp0 low hold_exp0 50
 Ibias ibias 0 0
-Ctester atest 0 5p
-
-* macro, bottom plates held at vss by the DAC driver stand-ins
-Xdut vdd 0 inp inn topp topn botp6 botp5 botp4 botp3 botp2 botp1 botp0 botn6 botn5 botn4 botn3 botn2 botn1 botn0
-+ clk en test_en start side hold_exp2 hold_exp1 hold_exp0 rst_n busy ibias atest taulis
-
-* comparator input pair on both held nodes
-Xcmp topp topn vcmp vbias 0 taulis_cmp_load
-
-* DAC driver stand-ins on both arrays' bottom plates
-Xdacp botp6 botp5 botp4 botp3 botp2 botp1 botp0 vdd 0 taulis_dac_load
-Xdacn botn6 botn5 botn4 botn3 botn2 botn1 botn0 vdd 0 taulis_dac_load
 
 * Tighten reltol, because at the default the SFDR moved by 2.9 dB between runs that
 * differ only in tolerance, and 1e-4 is within 0.5 dB of 1e-5 with a 5 ps step.
@@ -74,7 +54,7 @@ let held_max = -10
 let held_min = 10
 let k = 0
 while k < 128
-  let sample = held[floor(((8 + k) * 5e-9 + 4.8e-9) / 10e-12 + 0.5)]
+  let sample = held[floor(((8 + k) * period + read_instant) / 10e-12 + 0.5)]
   if sample > held_max
     let held_max = sample
   end

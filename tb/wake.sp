@@ -1,21 +1,13 @@
 Taulis wake-up from power-down with the clock running
 .include ../ip/taulis.spice
 .include loads.spice
-
-* supplies
-Vdd vdd 0 {vdd}
-Vcmp vcmp 0 1.8
-Vbias vbias 0 0.6
+.include fixture.spice
 
 * input at positive full scale
 Vinp inp_source 0 0.75
 Vinn inn_source 0 0.15
 Rinp inp_source inp 50
 Rinn inn_source inn 50
-
-* sample clock, falling edge near 1.55 ns of each period
-Vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 1.4n 5n)
-Rclk clk_source clk 50
 
 * Raise en 0.15 ns before the clock falls in period 4, so the first track pulse is a runt
 * that cannot settle and edge 1 is that runt. Where a slow corner swallows the runt, the
@@ -34,18 +26,6 @@ Rexp2 low hold_exp2 50
 Rexp1 low hold_exp1 50
 Rexp0 low hold_exp0 50
 Ibias ibias 0 0
-Ctester atest 0 5p
-
-* macro, bottom plates held at vss by the DAC driver stand-ins
-Xdut vdd 0 inp inn topp topn botp6 botp5 botp4 botp3 botp2 botp1 botp0 botn6 botn5 botn4 botn3 botn2 botn1 botn0
-+ clk en test_en start side hold_exp2 hold_exp1 hold_exp0 rst_n busy ibias atest taulis
-
-* comparator input pair on both held nodes
-Xcmp topp topn vcmp vbias 0 taulis_cmp_load
-
-* DAC driver stand-ins on both arrays' bottom plates
-Xdacp botp6 botp5 botp4 botp3 botp2 botp1 botp0 vdd 0 taulis_dac_load
-Xdacn botn6 botn5 botn4 botn3 botn2 botn1 botn0 vdd 0 taulis_dac_load
 
 * held nodes left at negative full scale
 .ic v(topp)=0.15 v(topn)=0.75
@@ -64,7 +44,7 @@ let values = vector(edges)
 let first_period = 4
 let k = 0
 while k < edges
-  let values[k] = held[floor(((first_period + k) * 5e-9 + 4.8e-9) / 10e-12 + 0.5)]
+  let values[k] = held[floor(((first_period + k) * period + read_instant) / 10e-12 + 0.5)]
   let k = k + 1
 end
 
