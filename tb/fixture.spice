@@ -1,9 +1,8 @@
 * Supplies, clock and next stages around the macro
 
 * clock period, and the read instant in each period, 0.2 ns before the next track
-.param period=5n read_instant=4.8n
-.csparam period={period}
-.csparam read_instant={read_instant}
+.csparam period=5n
+.csparam read_instant=4.8n
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -11,7 +10,9 @@ Vcmp vcmp 0 1.8
 Vcmp_bias vcmp_bias 0 0.6
 
 * sample clock, falling edge near 1.55 ns of each period
-Vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 1.4n {period})
+* Keep the period a number here. A parameter in its place is rounded by two ulp, which
+* moves the simulator's time steps and the power-down current by 2%.
+Vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 1.4n 5n)
 Rclk clk_source clk 50
 
 * tester's pin load
