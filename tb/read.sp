@@ -3,21 +3,13 @@ Taulis test-pin read, side {side} at {level} V
 .include {netlist}
 .include {macro}
 .include {loads}
-
-* supplies
-Vdd vdd 0 {vdd}
-Vcmp vcmp 0 1.8
-Vcmp_bias vcmp_bias 0 0.6
+.include {fixture}
 
 * inputs through 50 ohm
 Vinp inp_source 0 {level_p}
 Rinp inp_source inp 50
 Vinn inn_source 0 {level_n}
 Rinn inn_source inn 50
-
-* sample clock, falling edge near 1.55 ns of each period
-Vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 1.4n 5n)
-Rclk clk_source clk 50
 
 * en and test_en valid with the bias, start after the read's delay
 * Keep these steps as pwl sources. Equal pulse sources change the simulator's time
@@ -41,21 +33,9 @@ Rhold_exp1 hold_exp1_source hold_exp1 50
 Vhold_exp0 hold_exp0_source 0 {hold_exp0}
 Rhold_exp0 hold_exp0_source hold_exp0 50
 
-* tester: bias sink and pin load, pin discharged
+* tester: bias sink, pin discharged
 Iibias ibias 0 pwl(0 0 {valid} 0 {valid_end} 5u)
-Ctester atest 0 5p
 .ic v(atest)=0
-
-* macro, bottom plates held at vss by the DAC driver stand-ins
-Xdut vdd 0 inp inn topp topn botp6 botp5 botp4 botp3 botp2 botp1 botp0 botn6 botn5 botn4 botn3 botn2 botn1 botn0
-+ clk en test_en start side hold_exp2 hold_exp1 hold_exp0 rst_n busy ibias atest taulis
-
-* comparator input pair on both held nodes
-Xcmp topp topn vcmp vcmp_bias 0 taulis_cmp_load
-
-* DAC driver stand-ins on both arrays' bottom plates
-Xdacp botp6 botp5 botp4 botp3 botp2 botp1 botp0 vdd 0 taulis_dac_load
-Xdacn botn6 botn5 botn4 botn3 botn2 botn1 botn0 vdd 0 taulis_dac_load
 
 .control
 set num_threads=1

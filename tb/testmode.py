@@ -75,14 +75,22 @@ def write_macro(env):
     return macro
 
 
-def read_values(env, macro, name, side, level, delay):
+def write_fixture(env):
+    """Write the macro's fixture with the supply filled in into the run folder."""
+    # Fill vdd as the decks do, because ngspice's own parameter can differ from it in the last bit.
+    fixture = Path(env["SIGNOFF_DIR"]) / "fixture.spice"
+    fixture.write_text(fill(TB / "fixture.spice", {"vdd": env["SIGNOFF_VDD"]}))
+    return fixture
+
+
+def read_values(env, macro, fixture, name, side, level, delay):
     """Fields of one test-mode read of one side at k = 6 from a discharged pin."""
     other = 2 * MID_SCALE - level
     level_p, level_n = (level, other) if side == "p" else (other, level)
     vdd = env["SIGNOFF_VDD"]
     start = VALID + delay
     return {
-        **common_values(env, macro=macro),
+        **common_values(env, macro=macro, fixture=fixture),
         "name": name,
         "side": side,
         "level": f"{level:.2f}",
@@ -148,13 +156,14 @@ def environment():
 def main():
     env = environment()
     macro = write_macro(env)
+    fixture = write_fixture(env)
 
     # Fill every deck before the first run
     jobs = {}
     reads = [(f"read_{side}_{level:.2f}", side, level, READ_DELAY) for side in ("p", "n") for level in LEVELS]
     reads.append(("read_startup", "p", LEVELS[-1], START_DELAY))
     for name, side, level, delay in reads:
-        text = fill(TB / "read.sp", read_values(env, macro, name, side, level, delay))
+        text = fill(TB / "read.sp", read_values(env, macro, fixture, name, side, level, delay))
         jobs[name] = (run, name, text, env, READ_FIGURES)
     jobs["capacitance"] = (capacitance, env)
     jobs["ibias"] = (run, "ibias", fill(TB / "ibias.sp", common_values(env, macro=macro)), env, IBIAS_FIGURES)

@@ -65,7 +65,8 @@ def test_capacitance_without_a_given_cell_fails(tmp_path, cells):
 
 
 def test_read_of_side_n_below_mid_scale():
-    values = testmode.read_values(ENV, "/run/macro.spice", "read_n_0.30", "n", 0.30, testmode.READ_DELAY)
+    values = testmode.read_values(ENV, "/run/macro.spice", "/run/fixture.spice", "read_n_0.30", "n", 0.30,
+                                  testmode.READ_DELAY)
     text = testmode.fill(ROOT / "tb" / "read.sp", values)
     print(text)
     assert text.splitlines()[0] == "Taulis test-pin read, side n at 0.30 V"
@@ -82,10 +83,12 @@ def test_read_of_side_n_below_mid_scale():
     assert line_of(text, "meas tran held_v ").startswith("meas tran held_v find v(topn) ")
     assert line_of(text, "wrdata ") == "wrdata read_n_0.30.txt v(atest) v(busy) v(topp) v(topn)"
     assert line_of(text, ".include /run/macro") == ".include /run/macro.spice"
+    assert line_of(text, ".include /run/fixture") == ".include /run/fixture.spice"
 
 
 def test_read_of_side_p_above_mid_scale():
-    values = testmode.read_values(ENV, "/run/macro.spice", "read_p_0.60", "p", 0.60, testmode.READ_DELAY)
+    values = testmode.read_values(ENV, "/run/macro.spice", "/run/fixture.spice", "read_p_0.60", "p", 0.60,
+                                  testmode.READ_DELAY)
     text = testmode.fill(ROOT / "tb" / "read.sp", values)
     assert line_of(text, "Vinp ") == "Vinp inp_source 0 0.6"
     assert line_of(text, "Vinn ") == "Vinn inn_source 0 0.3"
@@ -94,7 +97,8 @@ def test_read_of_side_p_above_mid_scale():
 
 
 def test_startup_read_starts_earlier_and_keeps_its_own_wave():
-    values = testmode.read_values(ENV, "/run/macro.spice", "read_startup", "p", 0.75, testmode.START_DELAY)
+    values = testmode.read_values(ENV, "/run/macro.spice", "/run/fixture.spice", "read_startup", "p", 0.75,
+                                  testmode.START_DELAY)
     text = testmode.fill(ROOT / "tb" / "read.sp", values)
     assert line_of(text, "Vstart ") == "Vstart start_source 0 pwl(0 0 1.2e-07 0 1.201e-07 1.8)"
     assert line_of(text, "tran ") == "tran 50p 4.65e-07"
@@ -159,3 +163,11 @@ def test_report_without_a_read_fails():
     del results["read_n_0.45"]
     with pytest.raises(KeyError):
         testmode.report(results)
+
+
+def test_fixture_is_written_with_the_supply(tmp_path):
+    fixture = testmode.write_fixture({**ENV, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.98"})
+    text = fixture.read_text()
+    assert line_of(text, "Vdd ") == "Vdd vdd 0 1.98"
+    assert line_of(text, "Vclk ").startswith("Vclk clk_source 0 pulse(0 1.98 ")
+    assert "{" not in text
