@@ -74,8 +74,10 @@ Short overshoots across the supply (open)
 Boost-capacitor fault too mild at the typical corner
    The design's margin means that a boost capacitor at a tenth of its value
    still gives 51.3 dB at tt, above the 50 dB row, while ss_cold drops to
-   19.3 dB. The planted fault is therefore aimed at the every-corner row
-   ``sfdr``. Nothing in the design was weakened to catch it.
+   19.3 dB. The planted fault is therefore aimed at the project row
+   ``sfdr_ss_cold``, the SFDR at the slow, cold corner alone, so that it
+   reruns one tb and not four. Nothing in the design was weakened to catch
+   it.
 
 Layout
 ------
@@ -165,6 +167,45 @@ Bottom plates on an ideal ground
    50 dB row, so nothing in the macro was changed for it. A SAR whose
    comparator input capacitance varies more must keep its drivers well below
    the bound.
+
+Run times counted from the sequencer's build
+   The run-time table of the first clean-clone CI run gave a pedestal sample
+   137 s and the power-down bench 643 s, while the same runs take 5 s and
+   40 s of CPU time. Every run folder of a bench that co-simulates the
+   sequencer holds a link to build/rtl/taulis_sequencer.vvp, and
+   tools/bench_times.py read the time of the link's target, so each run's
+   span began when the sequencer was built. The tool now leaves links out.
+   In a scratch run of the pedestal bench at tt with six samples, two at a
+   time, the old count gave 51 s for the longest sample and the new one 7 s.
+
+Clock period as a parameter
+   When the fixture first gave its clock the period ``{period}``, the
+   power-down current at tt moved from 0.01541 to 0.01571 uA, and the other
+   benches kept their figures (scratch runs of the pdn bench at tt before and
+   after). ngspice writes a parameter back into the line with 16 digits, so
+   the period became 4.99999999999999928e-09 s instead of
+   5.0000000000000001e-09 s, and the shifted breakpoints moved the time
+   steps. The clock keeps its period as a number, and the measures read it
+   from a ``.csparam`` vector. For the same reason the test-mode bench fills
+   the supply into its copy of the fixture, because 1.98 through a parameter
+   differs from the number in its last bit.
+
+Hand-run copies of a deck
+   A copy of a run folder's deck, run by hand, aborts in the BSIM4 parameter
+   check (``Drout = -0.54814 is negative``), with or without mismatch.
+   sign-off runs each deck with the .spiceinit of the run's spice/ folder,
+   which sets ``ng_nomodcheck`` and ``ngbehavior=hsa``. Copy that file into
+   the folder before you run a deck by hand. With it, sample 1 of the
+   pedestal bench at tt, run by hand with ``rusage all``, took 4.8 s, of
+   which 1.0 s went to loading and expanding the netlist, over the same 2050
+   time points as the run with no mismatch.
+
+Parallel runs on a small machine
+   At ``-j 8`` on two processors, eight simulations shared two cores and
+   every tb and testmode run passed its 30-minute time-out. ``make check``
+   now starts as many runs as ``nproc`` gives (the processors that the
+   process may use), the testmode bench runs two decks at once only where
+   two processors are free, and the flow takes two threads or one.
 
 Test buffer and sequencer
 -------------------------
