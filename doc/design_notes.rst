@@ -200,6 +200,17 @@ Hand-run copies of a deck
    which 1.0 s went to loading and expanding the netlist, over the same 2050
    time points as the run with no mismatch.
 
+Test-mode reads at a longer time step
+   The eleven reads of the testmode bench take about half of the CI's CPU
+   time, and each read spends most of its 13700 time points at the 50 ps
+   limit that its ``tran 50p`` sets. In scratch runs of the testmode bench at
+   tt, a 100 ps limit cut the bench from 480 to 339 s of CPU time, but moved
+   single reads by up to 71 uV and the residual from 0.1098 to 0.0963 mV.
+   The period rounded by two ulp (Clock period as a parameter) moved two
+   reads by 18 and 5 uV and the residual to 0.1201 mV, so the longer step
+   moves the reads well beyond the simulator's own spread. The reads keep
+   their 50 ps limit.
+
 Parallel runs on a small machine
    At ``-j 8`` on two processors, eight simulations shared two cores and
    every tb and testmode run passed its 30-minute time-out. ``make check``

@@ -31,7 +31,7 @@ make all
 make check
 ```
 
-`bash .ci/run` does the same from a clean clone, and installs the system packages and Python packages that it needs first. `make check` runs pytest, then `signoff run` on signoff/taulis_core.toml (the drawn core) and on signoff/taulis.toml (the macro), prints the list of open items in `signoff/pending` and the run time of each bench, and ends with the verdict line of each run. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+`bash .ci/run` does the same from a clean clone, and installs the system packages and Python packages that it needs first. `make check` runs pytest, then `signoff run` on signoff/taulis_core.toml (the drawn core) and on signoff/taulis.toml (the macro), prints the list of open items in `signoff/pending` and the run time of each bench, and ends with the verdict line of each run. It starts as many simulations at once as `nproc` reports, the processors that the process may use, and `JOBS=N` sets another count. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 ## Operation
 
@@ -101,12 +101,12 @@ signoff/taulis_core.toml judges the drawn core: DRC in the kit's KLayout deck an
 
 ## Testbenches
 
-Every testbench is a plain ngspice deck under tb/ with the comparator pair on the held nodes and the DAC driver stand-ins on the bottom plates. signoff supplies the models, corner and cells. The command benches fill their decks' fields (sign-off's header and cells, a level or a side) and run them in the run folder.
+Every testbench is a plain ngspice deck under tb/ with the comparator pair on the held nodes and the DAC driver stand-ins on the bottom plates. signoff supplies the models, corner and cells. The command benches fill their decks' fields (sign-off's header and cells, a level or a side) and run them in the run folder. The decks of the whole macro include tb/fixture.spice, which holds the supplies, the 200 MHz clock, the tester's 5 pF on atest, the macro and its next stages, and each deck keeps its own inputs, enable and tester pins and its control block. The fixture also gives the measures the clock period and the read instant, 0.2 ns before the next track, as the vectors period and read_instant.
 
 | Bench | Deck or command | What it runs |
 |---|---|---|
 | tb | tb/tb.sp, measure/tb_post.py | the whole macro, 136 periods of a full-scale tone at 61/128 fs, SFDR, SNDR and supply power |
-| pedestal | tb/pedestal.sp | mid-scale input, 30 mismatch samples |
+| pedestal | tb/pedestal.sp | mid-scale input, 30 mismatch samples at tt and one run with no mismatch at each corner |
 | wake | tb/wake.sp | en rising while the clock runs, the error of each sampling edge |
 | droop | tb/droop.sp | a 32-cycle test-mode hold with the input moved across the range |
 | pdn | tb/pdn.sp | power-down entered in the middle of a read |
@@ -219,28 +219,38 @@ signoff/taulis_core.toml found zero DRC errors in the kit's KLayout deck and in 
 
 The model bench at tt fitted an on-resistance of 40.5 ohm at mid-scale (37.3 to 43.5 ohm over the range), 524 fF of array and 51 fF beside it, a 49 ohm bottom-plate return, an opening 695 ps after the clock pin's falling edge that moves by 2.3 ps over the range, and a droop of 2.39 mV for the droop bench's condition, against the transistors' 3.19 mV at ff_hot. Its sweep (doc/model_sweep.csv) gives 92.5 dB near DC falling to 87.1 dB at 99.6 MHz, and 84.3 dB at its worst, at -3 dBFS. The model is held to the transistors at tt only. A scratch run of the model bench at ff_hot gave 90.1 dB against the tb's 81.05 dB, a gap that a scratch model with the hold coupling fitted across the whole input range did not explain (design notes, Model away from the typical corner).
 
-The tb runs at reltol = 1e-4, where its SFDR moved by 0.43 dB against reltol = 1e-5 with half the time step (design notes, Simulator accuracy floor of the SFDR). The five planted faults were caught in the same run. The boost capacitor at a tenth of its value gives 18.2 dB at ss_cold (58.3 dB at best, so it is aimed at the every-corner row) and a quadratic on-resistance part of 111.8 ohm in the model, the N-side sampling device two fingers short gives a pedestal of -10.2 mV, an array unit without its top-plate via fails LVS, and a sequencer that closes both transmission gates gives 18204 mismatches in the logic bench.
+The tb runs at reltol = 1e-4, where its SFDR moved by 0.43 dB against reltol = 1e-5 with half the time step (design notes, Simulator accuracy floor of the SFDR). The five planted faults were caught in the same run. The boost capacitor at a tenth of its value gives 18.2 dB at ss_cold (58.3 dB at best) and a quadratic on-resistance part of 111.8 ohm in the model, the N-side sampling device two fingers short gives a pedestal of -10.2 mV over the 30 samples, an array unit without its top-plate via fails LVS, and a sequencer that closes both transmission gates gives 18204 mismatches in the logic bench.
+
+Two project rows were added after that run, each the target of a fault. sfdr_ss_cold is the SFDR row at ss_cold alone, which judges the tb's run at that corner (89.97 dB above). pedestal_nominal is the pedestal with no mismatch at every corner, which the SAR sees as a fixed offset. A scratch run of the pedestal bench on this revision gave -0.0048, -0.0047, -0.0030 and -0.0057 mV at tt, ss_cold, ss_hot and ff_hot against a limit of 4.7 mV, and the 30 samples gave -0.53 to 0.45 mV as above. On patched copies of this revision, scratch runs gave 18.19 dB at ss_cold for the boost-capacitor fault, and -9.70, -6.77, -6.86 and -13.34 mV at the four corners for the width-mismatch fault.
 
 ### Run time
 
-The same CI run took 1576 s on 8 cores, including setup. The run time of each bench below is the wall time of each run, from its files, while all runs shared the 8 cores. The flow bench ran OpenROAD on 2 cores.
+The same CI run took 1576 s on 8 cores, including setup, and a review run of commit 7cc1b91 took 129 CPU-minutes, user plus sys as `time bash .ci/run` reports it. The first table of this section counted each run from the moment the sequencer was built (design notes, Run times counted from the sequencer's build), so it is replaced by the times below. Each is the CPU time (user plus sys) and the wall time of one run, from `/usr/bin/time` around a scratch run of `signoff sim signoff/taulis.toml BENCH --corner CORNER -j 1`, before (the decks of commit 7cc1b91) and after (this revision's decks, with the fixture). The testmode bench runs two decks at once.
 
-| Bench | Runs | Longest run, s | Sum of runs, s |
-|---|---|---|---|
-| tb | 4 | 654 | 2308 |
-| testmode | 4 | 819 | 3200 |
-| pedestal | 30 | 137 | 2998 |
-| wake | 4 | 205 | 698 |
-| droop | 1 | 176 | 176 |
-| pdn | 1 | 643 | 643 |
-| stress | 2 | 93 | 177 |
-| buffer_dc | 4 | 3 | 7 |
-| model | 1 | 126 | 126 |
-| logic | 1 | 4 | 4 |
-| flow | 1 | 290 | 290 |
-| core_wake | 4 | 25 | 94 |
+| Bench | Corner | CPU before, s | CPU after, s | Wall before, s | Wall after, s |
+|---|---|---|---|---|---|
+| tb | tt | 250 | 202 | 276 | 209 |
+| testmode | tt | 461 | 480 | 246 | 269 |
+| pedestal, one sample or run | tt | 6.5 | 6.4 | 7 | 6.8 |
+| wake | tt | 23.4 | 21.3 | 24.0 | 21.3 |
+| droop | ff_hot | 36.7 | 28.0 | 38.5 | 27.5 |
+| pdn | tt | 39.7 | 40.2 | 41.1 | 43.6 |
 
-The planted faults of the macro rerun sfdr at four corners, pedestal at 30 samples, the model and the logic bench, which took 665 s of the total.
+The decks before and after simulate the same elements and print the same figures, so the differences are the machine's. The CPU time of one run moved by up to 25% between repeats while the machine was shared. One run of the other benches, and of the tb and testmode at the other corners, took this CPU time in the same kind of scratch runs:
+
+| Bench | Runs in CI | CPU of one run, s |
+|---|---|---|
+| tb | 4 | 185 at ss_cold, 176 at ss_hot, 206 at ff_hot |
+| testmode | 4 | 475 at ss_cold, 464 at ff_hot |
+| pedestal | 30 samples at tt and 4 runs with no mismatch | 6.4 |
+| stress | 2 | 29 at ff_hot, 22 at ss_cold and 1.98 V |
+| buffer_dc | 4 | 2.0 |
+| model | 1 | 92.5, on a copy that ran two of its block decks at once |
+| logic | 1 | 2.5 |
+| flow | 1 | 182, with two OpenROAD threads |
+| signoff/taulis_core.toml | whole run | 65, DRC, LVS, extraction, core_wake at four corners and its fault |
+
+Each planted fault reruns its row alone. The boost-capacitor fault now reruns the tb at ss_cold only (158 s on the patched copy, against 768 s for four corners), and the width-mismatch fault reruns the pedestal with no mismatch at four corners (25 s, against 194 s for 30 samples). Summed over the runs that CI makes, with 71 s of setup and pytest, these times give 77 CPU-minutes for commit 7cc1b91, where the review's CI run measured 129, and 65 CPU-minutes for this revision. A CI run keeps every core busy, which these runs did not, so expect it to report about 1.7 times the sum, near 108 CPU-minutes. The testmode reads are half of the sum, and they keep their time step (design notes, Test-mode reads at a longer time step).
 
 ## Open items
 
