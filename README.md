@@ -101,7 +101,7 @@ signoff/taulis_core.toml judges the drawn core: DRC in the kit's KLayout deck an
 
 ## Testbenches
 
-Every testbench is a plain ngspice deck under tb/ with the comparator pair on the held nodes and the DAC driver stand-ins on the bottom plates. signoff supplies the models, corner and cells. The command benches fill their decks' fields (sign-off's header and cells, a level or a side) and run them in the run folder. The decks of the whole macro include tb/fixture.spice, which holds the supplies, the 200 MHz clock, the tester's 5 pF on atest, the macro and its next stages, and each deck keeps its own inputs, enable and tester pins and its control block. The fixture also gives the measures the clock period and the read instant, 0.2 ns before the next track, as the vectors period and read_instant.
+Every testbench is a plain ngspice deck under tb/ with the comparator pair on the held nodes and the DAC driver stand-ins on the bottom plates. signoff supplies the models, corner and cells. The command benches fill their decks' fields (sign-off's header and cells, a level or a side) and run them in the run folder. The decks of the whole macro, except the bias deck with its clock bursts, include tb/fixture.spice, which holds the supplies, the 200 MHz clock, the tester's 5 pF on atest, the macro and its next stages, and each deck keeps its own inputs, enable and tester pins and its control block. The fixture also gives the measures the clock period and the read instant, 0.2 ns before the next track, as the vectors period and read_instant.
 
 | Bench | Deck or command | What it runs |
 |---|---|---|
