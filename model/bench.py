@@ -12,7 +12,7 @@ from model.fit import COMMON_MODE, HALF_RANGE, FitError, fit, quadratic_part, wo
 from model.parameters import SIDES, BlockParameters, ParameterError
 from model.tone import tone
 from tools.capacitance import BUFFER_FIGURES, capacitance
-from tools.decks import ROOT, TB, DeckError, common_values, fill, run, signoff_environment
+from tools.decks import ROOT, TB, DeckError, common_values, fill, run, signoff_environment, workers
 
 LEVELS = [round(0.15 + 0.05 * step, 2) for step in range(13)]
 WORKERS = 4
@@ -104,7 +104,7 @@ def measure(env):
     print(f"model: {len(jobs)} block decks at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}", flush=True)
 
     results, failures = {}, []
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=workers(WORKERS)) as pool:
         futures = {name: pool.submit(run, name, text, folder, wanted) for name, (text, wanted) in jobs.items()}
         futures["capacitance"] = pool.submit(capacitance, env)
         for name, future in futures.items():
