@@ -95,10 +95,30 @@ Operating conditions
      - At most 5 kohm divided by the group's unit count, at every corner
    * - start after en, test_en and ibias are valid
      - At least 100 ns
+   * - Bottom-plate moves in the hold
+     - From 1.5 ns after clk falls until clk rises, back at vss by then
+   * - Top plates in the hold
+     - Between vss and vdd, transients included
 
-The falling edge of clk is the sampling edge. It reaches the switches about
-0.5 ns after the clock pin at tt and 0.7 ns at ss_hot (transients of the core
-made while the driver was designed, not rerun in CI).
+The falling edge of clk is the sampling edge. The switch gates fall through
+their inputs plus 0.45 V about 0.72 ns after the clock pin at tt, 0.55 ns at
+ff_hot and 1.12 ns at ss_cold, and through their top plates, after which the
+switches no longer conduct, at most 1.14 ns after it, at ss_cold (the stress
+bench's aperture_delay_ps and off_delay_ps over the corners and crossings,
+``doc/crossings.rst``).
+
+The SAR converts in the hold. It may move a bottom plate between vss and vdd
+from 1.5 ns after the clock pin's falling edge, which leaves 0.36 ns beyond
+the latest opening, and must have every plate back at vss before the clock pin
+rises, so at 200 MHz it has 2.0 ns. A plate moved while its switch still
+conducts is pulled back by the input and lands a full step below it when it
+returns. While the plates move, each top plate must stay between vss and vdd.
+In that range the off switch stays off, no device of the switch or the
+buffer's input sees more than vdd, and the held charge returns with the plates.
+Lifting n units raises a top plate by about n/64 x 0.91 x vdd, so a trial of
+the top bit with its reference at vdd stays inside the range from any held
+level. The sar rows below check this at every corner with a conversion that
+starts at the earliest instant and takes one top plate near vdd.
 
 The DAC drivers of the SAR must hold every bottom plate at vss during tracking
 and whenever test_en is high, and the SAR must not convert while test_en is

@@ -649,6 +649,19 @@ Ramp asymmetry
    exactly. What the difference of the two sides keeps of it is under 6 uV, a
    spur under -100 dBc, so the model takes the mean of the two openings.
 
+Fault model with no value
+   In the first CI run of the merged core the planted boost-capacitor fault
+   gave the model bench no value, so the fault aimed at
+   model_ron_quadratic counted as not caught. With a tenth of the boost
+   capacitor the on-resistance rises from 67 to 432 ohm over the range, its
+   lowest-degree fit within tolerance is of degree 10, and that fit gives
+   -64 ohm at 0.0 V, where the level deck's ramp from the 0.15 V level
+   starts. The model then tracked to a negative held value and no opening
+   matched the ramp. Every fitted function now holds its end values outside
+   the fitted levels. The fault's parameters from that run now give a
+   quadratic part of 107.6 ohm and 43.4 dB, and the model at tt moved from
+   84.71 to 84.69 dB on the same parameters.
+
 Model away from the typical corner (open)
    The model is held to the transistors at tt only. A scratch run of the model
    bench at ff_hot gave 90.08 dB against the tb's 81.05 dB in the sign-off run

@@ -267,7 +267,8 @@ and on the model away from its tuned point belong to later work.
      - serious
      - The width fault is aimed at a pedestal row with no mismatch at every
        corner, which runs four short decks, and the boost-capacitor fault at
-       one SFDR corner. Model checks away from its tuned point run outside CI.
+       the SFDR row at ss_cold, which reruns one tb. The model's checks away
+       from its tuned point are later work and add nothing to CI yet.
      - The CI run's user and system time in the README's run-time table.
    * - 24
      - The plan's shares of CI time were wall times that added up to more

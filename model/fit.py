@@ -45,6 +45,19 @@ class Fit:
     delays: dict          # side -> {"level": [...], "rising": [...], "falling": [...]}
 
 
+class Bounded:
+    """A fitted polynomial, held at its end values outside the levels that it was fitted to."""
+
+    def __init__(self, polynomial, low, high):
+        self.polynomial, self.low, self.high = polynomial, low, high
+
+    def __call__(self, level):
+        return self.polynomial(np.clip(level, self.low, self.high))
+
+    def degree(self):
+        return self.polynomial.degree()
+
+
 def smooth(levels, values, tolerance):
     """Lowest-degree polynomial through the values within the tolerance."""
     levels, values = np.asarray(levels, dtype=float), np.asarray(values, dtype=float)
@@ -52,7 +65,10 @@ def smooth(levels, values, tolerance):
         polynomial = Polynomial.fit(levels, values, degree)
         if np.max(np.abs(polynomial(levels) - values)) <= tolerance:
             break
-    return polynomial
+
+    # Hold the ends, because the level deck's ramps run 0.15 V past the fitted levels and a
+    # steep fit of high degree swings there (a negative on-resistance below 0.15 V).
+    return Bounded(polynomial, levels.min(), levels.max())
 
 
 def other_side(side):

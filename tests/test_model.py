@@ -89,6 +89,13 @@ def test_worst_side_is_found_in_both_orders(values, expected):
     assert worst(values) == expected
 
 
+def test_smooth_holds_its_end_values_outside_the_fitted_levels():
+    levels = np.linspace(0.15, 0.75, 13)
+    steep = smooth(levels, 40 + 1e6 * (levels - 0.45) ** 9, 1e-9)
+    assert steep(0.0) == pytest.approx(steep(0.15)) and steep(0.9) == pytest.approx(steep(0.75))
+    assert steep(0.15) < 40 < steep(0.75)
+
+
 def test_smooth_stops_at_the_lowest_degree_within_tolerance():
     levels = np.linspace(0.15, 0.75, 13)
     assert smooth(levels, 1 + 2 * levels, 1e-9).degree() == 1

@@ -35,7 +35,7 @@ make check
 
 ## Operation
 
-The clock is high for 1.5 ns (track) and low for 3.5 ns (hold) at 200 MHz. While clk is high each switch gate sits at the input plus the boosted supply, so the on-resistance hardly depends on the signal. The falling edge of clk, through the driver's tapered chain, pulls both switch gates to ground through their protection devices. That edge is the sampling instant, about 0.5 ns after the clock pin's edge at tt and 0.7 ns at ss_hot (scratch transients of the core at those corners while the driver was designed, not rerun in CI). During hold the boost capacitors recharge to the supply and the arrays keep the sample, while the SAR converts. The bottom plates belong to the SAR's DAC drivers, which hold them at vss during tracking.
+The clock is high for 1.5 ns (track) and low for 3.5 ns (hold) at 200 MHz. While clk is high each switch gate sits at the input plus the boosted supply, so the on-resistance hardly depends on the signal. The falling edge of clk, through the driver's tapered chain, pulls both switch gates to ground through their protection devices. That edge is the sampling instant, 0.72 ns after the clock pin's edge at tt, from 0.55 ns at ff_hot to 1.12 ns at ss_cold (aperture_delay_ps of the stress bench). During hold the boost capacitors recharge to the supply and the arrays keep the sample, while the SAR converts. The bottom plates belong to the SAR's DAC drivers, which hold them at vss during tracking and may move them in the hold from 1.5 ns after the clock pin falls (Ports).
 
 In test mode the sequencer lets one sample through after start, then holds track_en low for 2^k cycles (k = hold_exp). During the first hold cycle atest is pre-charged to vdd, then the transmission gate of the requested side connects its follower to the pin, and it opens again one cycle before the hold ends. You read atest just before that instant, which is the falling edge of busy less one clock period. A valid read needs k of 6 or 7. For k below 2 the hold is stretched but no gate closes. The buffer is biased for the whole of test mode.
 
@@ -125,6 +125,7 @@ Every testbench is a plain ngspice deck under tb/ with the comparator pair on th
 | droop | tb/droop.sp | a 32-cycle test-mode hold with the input moved across the range |
 | feedthrough | tb/feedthrough.sp | the core and its next stages in a hold with no tracking, the input moved across the full range both ways, the held difference's change against the input's |
 | pdn | tb/pdn.sp | power-down entered in the middle of a read |
+| sar | tb/sar.sp | the core and its next stages with switching DAC drivers, bottom plates moved from the earliest instant of the hold to the edge of the top-plate range and back, the held difference's change and the stress margin |
 | buffer_dc | tb/buffer_dc.sp | DC transfer of one follower |
 | stress | tb/stress.sp, measure/stress_post.py | gate-source and gate-drain voltages of every switch and driver device, the phase order and the sampling edge |
 | testmode | tb/testmode.py with tb/read.sp, tb/capacitance.sp and tb/ibias.sp | ten test-pin reads and a start-up read, the held-node and buffer capacitance, and the bias applied before test mode |
@@ -161,17 +162,17 @@ The switch opens at the clock's falling edge plus a delay that depends on the in
 
 ```
 v_held = v_top - share(v) v_bottom + pedestal(v) + coupling(v) (v_source(read) - v_source(open))
-         + leak(v, v_source) (t_read - t_open) / C_total(v)
+         + cross(v) (v_other(read) - v_other(open)) + leak(v, v_source) (t_read - t_open) / C_total(v)
 ```
 
-where share is the top plate's step for a bottom-plate step (the bottom plates relax to vss once the switch is open), pedestal is the charge injection and clock feedthrough together, coupling is the off switch's input-to-top coupling and leak is the off-state leakage. Each function is a polynomial in the held level of the lowest degree that follows the block runs to within 1 uV of held voltage at the fastest slope of a full-scale tone.
+where share is the top plate's step for a bottom-plate step (the bottom plates relax to vss once the switch is open), pedestal is the charge injection and clock feedthrough together, coupling is the off switch's input-to-top coupling, cross is the coupling from the other side's input (the feedthrough cancellation's plates), and leak is the off-state leakage. Each function is a polynomial in the held level of the lowest degree that follows the block runs to within 1 uV of held voltage at the fastest slope of a full-scale tone.
 
 The parameters come from block decks that the model bench (`python3 -m model.bench`, a command bench of signoff/taulis.toml) runs at the corner under check on the extracted core with its next stages, through sign-off's header and cells. No parameter is carried over from an earlier run.
 
 | Deck | What it measures |
 |---|---|
-| tb/model_levels.sp | at each of 13 held levels from 0.15 to 0.75 V, one run of six clock periods: the held value at DC (pedestal), 100 mV input steps in the hold (coupling), 100 uA into the tracking top plate (on-resistance), a 10 mV step of the bottom-plate return and 10 fC into the held node (share and capacitance), and 0.15 V/ns ramps up and down through the level (opening delay) |
-| tb/model_leak.sp | the current that each held node loses in hold at held levels and inputs of 0.15, 0.45 and 0.75 V, and the stand-in's return resistance |
+| tb/model_levels.sp | at each of 13 held levels from 0.15 to 0.75 V, one run of eight clock periods: the held value at DC (pedestal), 100 mV steps of each input on its own in the hold (own and cross coupling), 100 uA into the tracking top plate (on-resistance), a 10 mV step of the bottom-plate return and 10 fC into the held node (share and capacitance), and 0.15 V/ns ramps up and down through the level (opening delay) |
+| tb/model_leak.sp | the current that each held node loses in hold at held levels and inputs of 0.15, 0.45 and 0.75 V, with the other side mirrored about the common mode, and the stand-in's return resistance |
 | tb/model_noise.sp | .noise of the tracking network at mid-scale, integrated to 1 THz, with the sampling device at its drawn size, its gate at the input plus vdd and the measured capacitances |
 
 The opening delay is what remains once the model with no delay is matched to each ramp's held value. The bench prints the model's SFDR at the tb's condition (fin = 61/128 fs, full scale) as model.sfdr_db, the fitted parameters at mid-scale and their spread as figures, the model's droop for the droop bench's condition, and the kT/C noise as noise_estimate_uv and noise_estimate_diff_uv. ngspice has no periodic noise analysis, so the noise figures are estimates from .noise and are named so.
