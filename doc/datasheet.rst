@@ -166,7 +166,7 @@ resistor and capacitor values at ss and low ones at ff.
 
 The model rows come from the model bench at tt, which fits the Python model
 to block decks of the extracted core and computes the SFDR of the same tone as
-the tb. In the CI run of commit b42cd61 the model's SFDR was 0.24 dB
+the tb. In the CI run of commit 5193638 the model's SFDR was 0.62 dB
 from the transistors' at tt, where 3 dB is allowed. The noise row is the kT/C
 noise of the held difference, an estimate
 from .noise of the tracking network, because ngspice has no periodic noise
@@ -254,7 +254,7 @@ Typical curves
    transistor-level SFDR of each corner at 95.3125 MHz. Failed model points are
    marked on the lower edge. Made by tools/datasheet_plots.py from the model's
    sweep table (doc/model_sweep.csv, from the model bench at tt on commit
-   929f405) and the |run|.
+   5193638 with documents changed in the working tree) and the |run|.
 
 .. figure:: plots/testpin.png
 

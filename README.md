@@ -214,78 +214,89 @@ The tester's inputs are constrained to arrive 1 ns after the falling edge, becau
 
 ## Results
 
-Every figure below is from the sign-off run that `.ci/run` made on a clean clone of commit b42cd61. The driver has changed since (design notes, Short overshoots across the supply, attempts 4 to 6), so the stress, SFDR and power rows below belong to the earlier driver until the next sign-off run. Scratch runs on the extracted core after attempt 6 gave stress margins of -72.2 mV at ff_hot and -96.3 mV at ss_cold with 1.98 V (stress bench), and 84.92 dB at tt, 80.78 dB at ff_hot and 0.415 mW at tt (tb). A `make check` of commit 929f405 in the working tree gave the same values. In that run the core, both switches, the driver and both arrays, is the netlist that Magic extracted from its layout, with wiring capacitance, and the test buffer runs from its schematic. signoff labels such a mixed run "on the schematic" because one block has no layout, while the core-alone run of signoff/taulis_core.toml is labelled "layout". Every bench returns the bottom plates through the DAC driver stand-ins. The pedestal row draws 30 fixed-seed mismatch samples at tt. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high passives at ss and low at ff. The datasheet's table and plots are rendered from the same run.
+Every figure below is from the sign-off run that `.ci/run` made on a clean clone of commit 5193638 on 8 cores. In that run the core (both switches, the driver and both arrays) is the netlist that Magic extracted from its layout, with wiring capacitance, and the test buffer runs from its schematic. signoff labels such a mixed run "on the schematic" because one block has no layout, while the core-alone run of signoff/taulis_core.toml is labelled "layout". Every bench returns the bottom plates through the DAC driver stand-ins, except the sar bench, whose drivers switch. The pedestal row draws 30 fixed-seed mismatch samples at tt. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high passives at ss and low at ff.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| SFDR, fin = 61/128 fs, full scale | at least 50 dB (stretch 56) | 87.54 | 89.97 | 85.14 | 81.05 | tb |
-| SNDR (no row) | | 83.67 | 89.70 | 83.61 | 80.24 | tb |
-| Differential pedestal, mean and 3 sigma | within 4.7 mV | -0.53 to 0.45 | | | | pedestal |
-| Droop over a 32-cycle hold | at most 5 mV | | | | 3.19 | droop |
-| Third edge after enable | at most 4.7 mV | 0.0009 | 0.0010 | 0.0009 | 0.0009 | wake |
-| Third edge after enable, core alone | at most 4.7 mV | 0.0009 | 0.0010 | 0.0009 | 0.0009 | core_wake |
-| Test-pin residual, two-point fit | at most 3 mV | 0.11 | 0.23 | 0.16 | 0.64 | testmode |
-| Supply power, test path off | at most 2.2 mW | 0.380 | | | | tb |
+| SFDR, fin = 61/128 fs, full scale | at least 50 dB (stretch 56) | 84.07 | 85.08 | 85.22 | 80.58 | tb |
+| SNDR (no row) | | 82.15 | 84.83 | 83.79 | 80.11 | tb |
+| Differential pedestal, mean and 3 sigma | within 4.7 mV | -0.43 to 0.36 | | | | pedestal |
+| Pedestal with no mismatch (project row) | within 4.7 mV | -0.014 | -0.010 | -0.008 | -0.017 | pedestal |
+| Droop over a 32-cycle hold | at most 5 mV | | | | 0.19 | droop |
+| Hold feedthrough rejection (project row) | at least 60 dB | 106.6 | 115.1 | 98.1 | 89.0 | feedthrough |
+| Third edge after enable | at most 4.7 mV | 0.0009 | 0.0015 | 0.0013 | 0.0010 | wake |
+| Third edge after enable, core alone | at most 4.7 mV | 0.0009 | 0.0015 | 0.0013 | 0.0010 | core_wake |
+| Test-pin residual, two-point fit | at most 3 mV | 0.34 | 0.18 | 0.16 | 0.67 | testmode |
+| Supply power, test path off | at most 2.2 mW | 0.415 | | | | tb |
 | Power-down current | at most 1 uA | 0.015 | | | | pdn |
-| Model SFDR at the tb's condition | within 3 dB of the tb | 87.30 (0.24 dB from the tb) | | | | model |
-| Model on-resistance, quadratic part at full scale (project row) | at most 3 ohm | 0.10 | | | | model |
+| Held change after SAR moves (project row) | at most 0.94 mV | 0.47 | 0.22 | 0.44 | 0.37 | sar |
+| Stress margin during SAR moves (project row) | at least 0 mV | 161 | 137 | 100 | 211 | sar |
+| Model SFDR at the tb's condition | within 3 dB of the tb | 84.69 (0.62 dB from the tb) | | | | model |
+| Model on-resistance, quadratic part at full scale (project row) | at most 3 ohm | 0.09 | | | | model |
 | kT/C noise of the held difference, an estimate from .noise | no limit | 112 uV | | | | model |
 | Sequencer bench mismatches | 0 | 0 | | | | logic |
 | Unknown output bits after reset | 0 | 0 | | | | logic |
 | Setup and hold slack, slow and fast corners | at least 0 ns | 0.235 and 0.105 | | | | flow |
 | Detailed-route violations | 0 | 0 | | | | flow |
-| Stress margin below vdd (project row) | at least 0 mV | | | | -91.2 (unmet) | stress |
-| Stress margin at 1.98 V (project row) | at least 0 mV | | -124.6 (unmet) | | | stress |
+| Stress margin below vdd (project row) | at least 0 mV | | | | -72.2 (unmet) | stress |
+| Stress margin at 1.98 V (project row) | at least 0 mV | | -96.3 (unmet) | | | stress |
 | Buffer DC residual (project row) | at most 3 mV | 0.34 | 0.32 | 0.17 | 0.64 | buffer_dc |
 | Buffer headroom (project row) | at least 0 mV | 465 | 102 | 282 | 811 | buffer_dc |
-| Read 100 ns after bias (project row) | at most 3 mV | 0.000 | 0.000 | 0.002 | 0.000 | testmode |
+| Read 100 ns after bias (project row) | at most 3 mV | 0.000 | 0.000 | 0.001 | 0.001 | testmode |
 
-signoff/taulis_core.toml found zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match in the same run. The core measures 4396 um2, and the extraction added 448 fF of wiring capacitance in all. The testmode bench also prints the held-node capacitance in hold, which sets every budget of its corner:
+The SFDR row at ss_cold alone (sfdr_ss_cold, a project row) judges the tb's run at that corner. signoff/taulis_core.toml found zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match in the same run. The core measures 4396 um2. The testmode bench also prints the held-node capacitance in hold, which sets every budget of its corner:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| c_hold_ff, buffer off | 575 | 695 | 691 | 473 |
-| c_hold_on_ff, buffer on | 559 | 673 | 674 | 460 |
+| c_hold_ff, buffer off | 579 | 698 | 694 | 477 |
+| c_hold_on_ff, buffer on | 562 | 677 | 678 | 463 |
 | c_buffer_ff, the buffer's input in its worse state | 24.5 | 34.9 | 23.8 | 19.3 |
 
-The model bench at tt fitted an on-resistance of 40.5 ohm at mid-scale (37.3 to 43.5 ohm over the range), 524 fF of array and 51 fF beside it, a 49 ohm bottom-plate return, an opening 695 ps after the clock pin's falling edge that moves by 2.3 ps over the range, and a droop of 2.39 mV for the droop bench's condition, against the transistors' 3.19 mV at ff_hot. Its sweep (doc/model_sweep.csv) gives 92.5 dB near DC falling to 87.1 dB at 99.6 MHz, and 84.3 dB at its worst, at -3 dBFS. The model is held to the transistors at tt only. A scratch run of the model bench at ff_hot gave 90.1 dB against the tb's 81.05 dB, a gap that a scratch model with the hold coupling fitted across the whole input range did not explain (design notes, Model away from the typical corner).
+The sar bench's switches stopped conducting 738, 1139, 1028 and 574 ps after the clock pin's falling edge at tt, ss_cold, ss_hot and ff_hot, and its first move came 1502 ps after it. The stress bench at ff_hot gave an aperture delay of 552 ps, a gate fall of 40 ps, a lowest boost-capacitor bottom plate of -91 mV, and phase-order margins of at least 13.6 ps (on rising after off). At ss_cold with 1.98 V the same figures were 722 ps, 37 ps, -99 mV and 17.6 ps.
 
-The tb runs at reltol = 1e-4, where its SFDR moved by 0.43 dB against reltol = 1e-5 with half the time step (design notes, Simulator accuracy floor of the SFDR). The five planted faults were caught in the same run. The boost capacitor at a tenth of its value gives 18.2 dB at ss_cold (58.3 dB at best) and a quadratic on-resistance part of 111.8 ohm in the model, the N-side sampling device two fingers short gives a pedestal of -10.2 mV over the 30 samples, an array unit without its top-plate via fails LVS, and a sequencer that closes both transmission gates gives 18204 mismatches in the logic bench.
+The model bench at tt fitted an own hold coupling of 0.415% and a cross coupling of 0.414% from the other input, so that the model's droop for the droop bench's condition is 6.4 uV. It holds the transistors within 0.62 dB at tt. A scratch run of the model bench at ff_hot on an earlier core gave 90.1 dB against the tb's 81.05 dB, a gap still unexplained (design notes, Model away from the typical corner), so the model is held to the transistors at tt only.
 
-Two project rows were added after that run, each the target of a fault. sfdr_ss_cold is the SFDR row at ss_cold alone, which judges the tb's run at that corner (89.97 dB above). pedestal_nominal is the pedestal with no mismatch at every corner, which the SAR sees as a fixed offset. A scratch run of the pedestal bench on this revision gave -0.0048, -0.0047, -0.0030 and -0.0057 mV at tt, ss_cold, ss_hot and ff_hot against a limit of 4.7 mV, and the 30 samples gave -0.53 to 0.45 mV as above. On patched copies of this revision, scratch runs gave 18.19 dB at ss_cold for the boost-capacitor fault, and -9.70, -6.77, -6.86 and -13.34 mV at the four corners for the width-mismatch fault.
+The tb runs at reltol = 1e-4. The five planted faults were caught in the same run. The boost capacitor at a tenth of its value gives 18.1 dB on the SFDR row at ss_cold and a quadratic on-resistance part of 107.6 ohm in the model, the N-side sampling device two fingers short gives a pedestal with no mismatch of -6.8 to -13.2 mV over the four corners, an array unit without its top-plate via fails LVS, and a sequencer that closes both transmission gates gives 18204 mismatches in the logic bench.
 
 ### Run time
 
-The same CI run took 1576 s on 8 cores, including setup, and a review run of commit 7cc1b91 took 129 CPU-minutes, user plus sys as `time bash .ci/run` reports it. The first table of this section counted each run from the moment the sequencer was built (design notes, Run times counted from the sequencer's build), so it is replaced by the times below. Each is the CPU time (user plus sys) and the wall time of one run, from `/usr/bin/time` around a scratch run of `signoff sim signoff/taulis.toml BENCH --corner CORNER -j 1`, before (the decks of commit 7cc1b91) and after (this revision's decks, with the fixture). The testmode bench runs two decks at once.
+The same CI run took 702 s from start to finish and 11 min 42 s as `time` reports it, with 57.7 CPU-minutes of user and 1.6 of system time, 59.3 CPU-minutes in all. The review's clean-clone run of commit 7cc1b91 took 129 CPU-minutes. A clean-clone run confined to two cores (`taskset -c 0,1 bash .ci/run`) is reported below the table. The sum of each bench's run times, from its run folders, is:
 
-| Bench | Corner | CPU before, s | CPU after, s | Wall before, s | Wall after, s |
-|---|---|---|---|---|---|
-| tb | tt | 250 | 202 | 276 | 209 |
-| testmode | tt | 461 | 480 | 246 | 269 |
-| pedestal, one sample or run | tt | 6.5 | 6.4 | 7 | 6.8 |
-| wake | tt | 23.4 | 21.3 | 24.0 | 21.3 |
-| droop | ff_hot | 36.7 | 28.0 | 38.5 | 27.5 |
-| pdn | tt | 39.7 | 40.2 | 41.1 | 43.6 |
+| Bench | Runs | Longest run, s | Sum of runs, s |
+|---|---|---|---|
+| tb | 4 | 264 | 952 |
+| testmode | 4 | 337 | 1322 |
+| pedestal | 34 | 9 | 154 |
+| wake | 4 | 18 | 61 |
+| droop | 1 | 26 | 26 |
+| feedthrough | 4 | 21 | 72 |
+| sar | 4 | 16 | 50 |
+| pdn | 1 | 73 | 73 |
+| stress | 2 | 69 | 113 |
+| buffer_dc | 4 | 1 | 4 |
+| model | 1 | 85 | 85 |
+| logic | 1 | 2 | 2 |
+| flow | 1 | 200 | 200 |
+| core_wake | 4 | 14 | 52 |
 
-The decks before and after simulate the same elements and print the same figures, so the differences are the machine's. The CPU time of one run moved by up to 25% between repeats while the machine was shared. One run of the other benches, and of the tb and testmode at the other corners, took this CPU time in the same kind of scratch runs:
+The planted faults of the macro took 192 s. The earlier run-time table counted each run from the moment the sequencer was built (design notes, Run times counted from the sequencer's build), which put a pedestal sample at 137 s where it takes 6 s. The CPU time of one run before and after the decks moved into the shared fixture, from `/usr/bin/time` around scratch runs of `signoff sim signoff/taulis.toml BENCH --corner CORNER -j 1`, is:
 
-| Bench | Runs in CI | CPU of one run, s |
-|---|---|---|
-| tb | 4 | 185 at ss_cold, 176 at ss_hot, 206 at ff_hot |
-| testmode | 4 | 475 at ss_cold, 464 at ff_hot |
-| pedestal | 30 samples at tt and 4 runs with no mismatch | 6.4 |
-| stress | 2 | 29 at ff_hot, 22 at ss_cold and 1.98 V |
-| buffer_dc | 4 | 2.0 |
-| model | 1 | 92.5, on a copy that ran two of its block decks at once |
-| logic | 1 | 2.5 |
-| flow | 1 | 182, with two OpenROAD threads |
-| signoff/taulis_core.toml | whole run | 65, DRC, LVS, extraction, core_wake at four corners and its fault |
+| Bench | Corner | CPU before, s | CPU after, s |
+|---|---|---|---|
+| tb | tt | 250 | 202 |
+| testmode | tt | 461 | 480 |
+| pedestal, one sample or run | tt | 6.5 | 6.4 |
+| wake | tt | 23.4 | 21.3 |
+| droop | ff_hot | 36.7 | 28.0 |
+| pdn | tt | 39.7 | 40.2 |
 
-Each planted fault reruns its row alone. The boost-capacitor fault now reruns the tb at ss_cold only (158 s on the patched copy, against 768 s for four corners), and the width-mismatch fault reruns the pedestal with no mismatch at four corners (25 s, against 194 s for 30 samples). Summed over the runs that CI makes, with 71 s of setup and pytest, these times give 77 CPU-minutes for commit 7cc1b91, where the review's CI run measured 129, and 65 CPU-minutes for this revision. A CI run keeps every core busy, which these runs did not, so expect it to report about 1.7 times the sum, near 108 CPU-minutes. The testmode reads are half of the sum, and they keep their time step (design notes, Test-mode reads at a longer time step).
+The decks before and after simulate the same elements and print the same figures, so the differences are the machine's, whose CPU time for one run moved by up to 25% between repeats while it was shared. The testmode reads keep their 50 ps time step, because a 100 ps step moved single reads by up to 71 uV (design notes, Test-mode reads at a longer time step). The largest saving is in the faults: the boost-capacitor fault reruns the tb at ss_cold only, and the width-mismatch fault reruns the pedestal with no mismatch at four corners instead of 30 samples.
+
+On two cores: pending.
 
 ## Open items
 
-`signoff/pending` holds everything that is not met, and `make check` prints it. The project's stress rows are unmet. The static boosted levels keep about 175 mV below vdd, but Miller and coupling overshoots of tens of ps on the driver's inner nodes cross the supply by 72 mV at ff_hot and by 96 mV at ss with -40 C and 1.98 V after six recorded attempts (scratch runs of the stress bench after attempt 6). A skewed crossing (fs, -40 C, 1.98 V) that no row can express stands in the list with its figure. The SAR's duty to hold the bottom plates at vss and not to convert in test mode is a contract on later work.
+`signoff/pending` holds everything that is not met, and `make check` prints it. The project's stress rows are unmet. The static boosted levels keep about 175 mV below vdd, but Miller and coupling overshoots of tens of ps on the driver's inner nodes cross the supply by 72 mV at ff_hot and by 96 mV at ss with -40 C and 1.98 V after six recorded attempts (design notes, Short overshoots across the supply). A skewed crossing (fs, -40 C, 1.98 V) that no row can express stands in the list with its figure. The SAR's duty to hold the bottom plates at vss and not to convert in test mode is a contract on later work.
 
 ## Documents
 
