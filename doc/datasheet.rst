@@ -104,8 +104,9 @@ The falling edge of clk is the sampling edge. The switch gates fall through
 their inputs plus 0.45 V about 0.72 ns after the clock pin at tt, 0.55 ns at
 ff_hot and 1.12 ns at ss_cold, and through their top plates, after which the
 switches no longer conduct, at most 1.14 ns after it, at ss_cold (the stress
-bench's aperture_delay_ps and off_delay_ps over the corners and crossings,
-``doc/crossings.rst``).
+bench's aperture_delay_ps and off_delay_ps in scratch runs at the four corners
+and at the crossings of ``doc/crossings.rst``, and the sar bench's
+off_delay_ps in the |run|).
 
 The SAR converts in the hold. It may move a bottom plate between vss and vdd
 from 1.5 ns after the clock pin's falling edge, which leaves 0.36 ns beyond

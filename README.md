@@ -35,7 +35,7 @@ make check
 
 ## Operation
 
-The clock is high for 1.5 ns (track) and low for 3.5 ns (hold) at 200 MHz. While clk is high each switch gate sits at the input plus the boosted supply, so the on-resistance hardly depends on the signal. The falling edge of clk, through the driver's tapered chain, pulls both switch gates to ground through their protection devices. That edge is the sampling instant, 0.72 ns after the clock pin's edge at tt, from 0.55 ns at ff_hot to 1.12 ns at ss_cold (aperture_delay_ps of the stress bench). During hold the boost capacitors recharge to the supply and the arrays keep the sample, while the SAR converts. The bottom plates belong to the SAR's DAC drivers, which hold them at vss during tracking and may move them in the hold from 1.5 ns after the clock pin falls (Ports).
+The clock is high for 1.5 ns (track) and low for 3.5 ns (hold) at 200 MHz. While clk is high each switch gate sits at the input plus the boosted supply, so the on-resistance hardly depends on the signal. The falling edge of clk, through the driver's tapered chain, pulls both switch gates to ground through their protection devices. That edge is the sampling instant, 0.72 ns after the clock pin's edge at tt, from 0.55 ns at ff_hot to 1.12 ns at ss_cold (aperture_delay_ps of scratch runs of the stress bench at the four corners on this core, and 552 ps at ff_hot in the sign-off run under Results). During hold the boost capacitors recharge to the supply and the arrays keep the sample, while the SAR converts. The bottom plates belong to the SAR's DAC drivers, which hold them at vss during tracking and may move them in the hold from 1.5 ns after the clock pin falls (Ports).
 
 In test mode the sequencer lets one sample through after start, then holds track_en low for 2^k cycles (k = hold_exp). During the first hold cycle atest is pre-charged to vdd, then the transmission gate of the requested side connects its follower to the pin, and it opens again one cycle before the hold ends. You read atest just before that instant, which is the falling edge of busy less one clock period. A valid read needs k of 6 or 7. For k below 2 the hold is stretched but no gate closes. The buffer is biased for the whole of test mode.
 
@@ -68,7 +68,7 @@ Each group's DAC driver carries that group's share of the tracking current, so i
 | botp1, botn1 | 1 | 5 kohm |
 | botp0, botn0 | 1 | 5 kohm |
 
-The SAR converts in the hold and may move a bottom plate no earlier than 1.5 ns after the clock pin's falling edge (its 50% point). Every plate must be back at vss, settled, before the clock pin rises, so at 200 MHz the SAR has the 2.0 ns from 1.5 to 3.5 ns after the falling edge. The switches stop conducting, each gate falling through its top plate, at most 1.14 ns after the falling edge, at ss_cold, the latest of the four corners, the eight crossings and both sides (off_delay_ps of the stress and sar benches). The remaining 0.36 ns covers mismatch between the sides and the clock pin's edge. A plate moved while its switch still conducts is pulled back by the input, and when it returns the top plate lands below the input by the same step, a full-scale error.
+The SAR converts in the hold and may move a bottom plate no earlier than 1.5 ns after the clock pin's falling edge (its 50% point). Every plate must be back at vss, settled, before the clock pin rises, so at 200 MHz the SAR has the 2.0 ns from 1.5 to 3.5 ns after the falling edge. The switches stop conducting, each gate falling through its top plate, at most 1.14 ns after the falling edge, at ss_cold, the latest of the four corners, the eight crossings and both sides (off_delay_ps of the sar bench in the sign-off run under Results, and of the stress bench at the crossings in doc/crossings.rst). The remaining 0.36 ns covers mismatch between the sides and the clock pin's edge. A plate moved while its switch still conducts is pulled back by the input, and when it returns the top plate lands below the input by the same step, a full-scale error.
 
 While the plates move, each top plate must stay between vss and vdd. In that range the off switch stays off, no device of the switch, the buffer's input or the comparator load sees more than vdd, and the held charge returns when the plates return to vss. Lifting a group of n units raises its top plate by about n/64 x 0.91 x vdd, so a trial of the top bit with its reference at vdd takes the highest held level, 0.75 V, to about 0.75 V + 0.46 vdd, inside the range. A switching order that would lift a top plate above vdd must not be used, and no differential conversion needs one.
 
