@@ -292,7 +292,12 @@ The planted faults of the macro took 192 s. The earlier run-time table counted e
 
 The decks before and after simulate the same elements and print the same figures, so the differences are the machine's, whose CPU time for one run moved by up to 25% between repeats while it was shared. The testmode reads keep their 50 ps time step, because a 100 ps step moved single reads by up to 71 uV (design notes, Test-mode reads at a longer time step). The largest saving is in the faults: the boost-capacitor fault reruns the tb at ss_cold only, and the width-mismatch fault reruns the pedestal with no mismatch at four corners instead of 30 samples.
 
-On two cores: pending.
+A second clean-clone run of the same commit, confined to two cores with `taskset -c 0,1 bash .ci/run`, passed with the same verdicts in 30 min 17 s, with 57.2 CPU-minutes of user and 1.4 of system time. There `make check` ran two simulations at a time, and the longest single run, a testmode read set at 474 s, kept well inside its 30-minute time-out.
+
+| CI run of commit 5193638 | Wall time | CPU time, user plus sys |
+|---|---|---|
+| 8 cores | 11 min 42 s | 59.3 min |
+| 2 cores (`taskset -c 0,1`) | 30 min 17 s | 58.6 min |
 
 ## Open items
 
