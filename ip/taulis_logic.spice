@@ -1,4 +1,4 @@
-* Taulis sequencer bridges
+* Taulis sequencer, co-simulation view
 .subckt taulis_logic vdd vss clk_seq rst_n en test_en start side hold_exp2 hold_exp1 hold_exp0 busy track_en buf_en pre sel_p sel_n
 
 * sense the inputs

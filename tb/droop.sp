@@ -1,6 +1,7 @@
 Taulis held-node droop over a 32-cycle test-mode hold
 
 .include ../ip/taulis.spice
+.include ../ip/taulis_logic.spice
 .include loads.spice
 .include fixture.spice
 

@@ -1,6 +1,7 @@
 Taulis power-down current with the clock and input running
 
 .include ../ip/taulis.spice
+.include ../ip/taulis_logic.spice
 .include loads.spice
 .include fixture.spice
 

@@ -1,5 +1,6 @@
 Taulis differential pedestal at mid-scale
 .include ../ip/taulis.spice
+.include ../ip/taulis_logic.spice
 .include loads.spice
 .include fixture.spice
 

@@ -1,5 +1,6 @@
 Taulis full-scale sampling at 61/128 fs
 .include ../ip/taulis.spice
+.include ../ip/taulis_logic.spice
 .include loads.spice
 .include fixture.spice
 

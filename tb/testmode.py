@@ -54,9 +54,9 @@ def inline(path, given, sequencer):
 
 def write_macro(env):
     """Write the macro with sign-off's leaf cells into the run folder."""
-    # Stop when sign-off does not give the core, because the inlined schematic core would
-    # run without its wiring while the report calls it extracted.
-    given = given_cells(env, ["taulis_core"])
+    # Stop when sign-off does not give the core and the buffer, because an inlined schematic
+    # would run without its wiring while the report calls it extracted.
+    given = given_cells(env, ["taulis_core", "taulis_buffer"])
 
     run = Path(env["SIGNOFF_DIR"])
     vvp = ROOT / "build" / "rtl" / "taulis_sequencer.vvp"
@@ -69,7 +69,9 @@ def write_macro(env):
         link.unlink()
     link.symlink_to(vvp)
 
-    text = inline(ROOT / "ip" / "taulis.spice", given, "taulis_sequencer.vvp")
+    # add the sequencer's co-simulation view, which the macro's netlist leaves out
+    text = "\n".join(inline(ROOT / "ip" / name, given, "taulis_sequencer.vvp")
+                     for name in ("taulis.spice", "taulis_logic.spice"))
     macro = run / "macro.spice"
     macro.write_text(text + "\n")
     return macro

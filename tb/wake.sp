@@ -1,5 +1,6 @@
 Taulis wake-up from power-down with the clock running
 .include ../ip/taulis.spice
+.include ../ip/taulis_logic.spice
 .include loads.spice
 .include fixture.spice
 
