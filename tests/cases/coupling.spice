@@ -1,0 +1,13 @@
+* small extracted netlist with a known coupling
+.subckt other inp topp
+C1 inp topp 9f
+.ends
+.subckt macro vdd vss inp inn topp topn
+C1 inp topp 1.5e-15
+C2 topp inp 0.5f
+C3 inn topp 1.75e-15
+C4 topn inp 2f
+C5 inn topn 3e-15
+C6 inp vss 7e-15
+X1 inp topp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
+.ends
