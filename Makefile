@@ -23,7 +23,7 @@ SKEWED_BENCHES := stress
 corner_name = $(if $(filter ss,$(CORNER)),ss_hot,$(if $(filter ff,$(CORNER)),ff_hot,$(CORNER)))
 at_args = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all venv rtl layout layout-png tb wake testmode model sweep logic datasheet crossings crossings-stress stress-deck pytest check clean
+.PHONY: all venv rtl layout layout-png views tb wake testmode model sweep logic datasheet crossings crossings-stress stress-deck pytest check clean
 
 all: venv rtl layout
 
@@ -42,12 +42,39 @@ $(BUILD)/rtl/taulis_sequencer.vvp: rtl/taulis_sequencer.sv rtl/taulis_sequencer_
 
 layout: $(BUILD)/layout/taulis_core.gds
 
-$(BUILD)/layout/taulis_core.gds: $(VENV)/.done $(wildcard layout/*.py)
+$(BUILD)/layout/taulis_core.gds: $(VENV)/.done $(filter-out layout/lef.py,$(wildcard layout/*.py))
 	mkdir -p $(dir $@)
 	python3 layout/taulis_core.py $@
 
 layout-png: layout
 	python3 layout/render.py $(BUILD)/layout/taulis_core.gds doc/taulis_core_layout.png
+
+# the macro's drawn layout and the sequencer's netlist from the flow
+MACRO_GDS ?= $(BUILD)/layout/taulis.gds
+LOGIC_NETLIST ?= $(BUILD)/flow/taulis_logic.spice
+VIEWS := $(BUILD)/views
+
+views: layout $(VIEWS)/taulis.gds $(VIEWS)/taulis.lef $(VIEWS)/taulis.spice $(VIEWS)/taulis.v
+	python3 -m tools.views check $(VIEWS)
+
+$(VIEWS)/taulis.gds: $(MACRO_GDS)
+	mkdir -p $(dir $@)
+	cp $< $@
+
+$(VIEWS)/taulis.lef: $(VIEWS)/taulis.gds layout/lef.py layout/lef.tcl ip/taulis.spice tools/views.py $(VENV)/.done
+	python3 layout/lef.py $< $@ --log $(BUILD)/views_lef.log
+
+$(VIEWS)/taulis.spice: ip/taulis.spice $(wildcard ip/taulis_*.spice) $(LOGIC_NETLIST) tools/views.py $(VENV)/.done
+	mkdir -p $(dir $@)
+	python3 -m tools.views netlist ip/taulis.spice $(LOGIC_NETLIST) $@
+
+# Compile the view with both readers an integrator may use before it is kept
+$(VIEWS)/taulis.v: rtl/taulis.sv rtl/taulis_sequencer.sv
+	mkdir -p $(dir $@)
+	cat $^ > $@.new
+	iverilog -g2012 -o /dev/null -s taulis $@.new
+	yosys -q -p "read_slang $@.new --top taulis; hierarchy -check -top taulis"
+	mv $@.new $@
 
 tb: all
 	signoff sim signoff/taulis.toml tb --corner $(corner_name) $(at_args) -j $(JOBS) --out $(OUT)
@@ -93,7 +120,7 @@ stress-deck:
 pytest: venv
 	python3 -m pytest -q tests
 
-check: all pytest
+check: all views pytest
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 	set -o pipefail; status=0; \
