@@ -1,0 +1,11 @@
+// Small macro, Verilog view
+module taulis (
+    inout  wire vdd,
+    inout  wire vss,
+    input  wire inp,
+    output wire topp,
+    inout  wire botp0,
+    input  wire clk,
+    output wire busy
+);
+endmodule
