@@ -207,8 +207,9 @@ Review of the plan beyond the specification
 Once every row of the specification was met, the plan for the work beyond it
 (hold feedthrough, device stress, the SAR's use of the held nodes, CI time) was
 reviewed against the netlists, the benches and the design notes. Rows 20 to 24
-cover its findings on the core and the benches. Its findings on the drawn macro
-and on the model away from its tuned point belong to later work.
+cover its findings on the core and the benches, and row 25 its finding on the
+macro's Verilog view. Its other findings on the drawn macro and on the model
+away from its tuned point belong to later work.
 
 .. list-table::
    :header-rows: 1
@@ -277,3 +278,11 @@ and on the model away from its tuned point belong to later work.
      - The budget is stated in user plus system CPU time, as ``time bash
        .ci/run`` reports it.
      - The README's run-time table.
+   * - 25
+     - Sign-off's analog kind has no logic check, so nothing checks the
+       macro's Verilog view.
+     - minor
+     - tests/test_views.py checks that the Verilog view, the netlist for LVS
+       and the LEF carry the same ports in the same directions, and runs a
+       short testbench on the Verilog view.
+     - The views test on build/views, which ``make check`` builds first.

@@ -31,7 +31,7 @@ make all
 make check
 ```
 
-`bash .ci/run` does the same from a clean clone, and installs the system packages and Python packages that it needs first. `make check` runs pytest, then `signoff run` on signoff/taulis_core.toml (the drawn core) and on signoff/taulis.toml (the macro), prints the list of open items in `signoff/pending` and the run time of each bench, and ends with the verdict line of each run. It starts as many simulations at once as `nproc` reports, the processors that the process may use, and `JOBS=N` sets another count. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+`bash .ci/run` does the same from a clean clone, and installs the system packages and Python packages that it needs first. `make check` builds the macro's views (Views), runs pytest, then `signoff run` on signoff/taulis_core.toml (the drawn core) and on signoff/taulis.toml (the macro), prints the list of open items in `signoff/pending` and the run time of each bench, and ends with the verdict line of each run. It starts as many simulations at once as `nproc` reports, the processors that the process may use, and `JOBS=N` sets another count. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 ## Operation
 
@@ -94,6 +94,7 @@ The sar bench (tb/sar.sp) holds the macro to this at every corner. Its DAC drive
 | taulis_logic | ip/taulis_logic.spice | bridges and the d_cosim instance of the sequencer |
 | taulis | ip/taulis.spice | top level |
 | taulis_sequencer | rtl/taulis_sequencer.sv | hold-extend sequencer, 17 falling-edge flip-flops |
+| taulis (Verilog view) | rtl/taulis.sv | the macro's ports, the sequencer and the enable gate on its clock (Views) |
 
 ## Layout
 
@@ -193,6 +194,57 @@ The sequencer has its own testbenches in Icarus and its own pass through the kit
 
 The tester's inputs are constrained to arrive 1 ns after the falling edge, because they are static during a read or pass a synchroniser, and the outputs must settle 1 ns before the next rising edge, because track_en must reach the driver's track gate before clk rises.
 
+## Views
+
+An integrator takes the macro as four views, which `make views` writes into build/views. None of them is committed.
+
+| View | Contents | Written by |
+|---|---|---|
+| taulis.gds | the macro's layout, a copy of build/layout/taulis.gds | the macro's layout script |
+| taulis.lef | the abstract for placement and routing | Magic, from taulis.gds (layout/lef.py with layout/lef.tcl) |
+| taulis.spice | the netlist for LVS: ip/taulis.spice with its included blocks inlined, and the flow's netlist of the sequencer (build/flow/taulis_logic.spice) in place of the co-simulation view | tools/views.py |
+| taulis.v | the Verilog view for the SAR's digital simulation: rtl/taulis.sv followed by the sequencer's RTL | `make views`, which compiles it with Icarus and with Yosys's read_slang first |
+
+`make views` fails while build/layout/taulis.gds or build/flow/taulis_logic.spice is missing, and so does `make check`, which builds the views before pytest. To try the writers on other files, name them with `make views MACRO_GDS=... LOGIC_NETLIST=...` after removing build/views, because make compares file times only.
+
+### Verilog view
+
+rtl/taulis.sv has the ports of ip/taulis.spice in the same order and direction, all scalar wires. It contains the sequencer as its real RTL, clocked by clk AND en as the driver's enable NAND and buffer make clk_seq, and nothing else. The view has no delays. In the macro, busy follows the falling edge of clk through the driver and the routed sequencer, and the flow holds every output to settle 1 ns before the next rising edge. A SAR's simulation sees:
+
+| Port | In the Verilog view |
+|---|---|
+| vdd, vss | inout wires, never driven |
+| inp, inn, ibias | inputs, ignored |
+| topp, topn, atest | outputs, never driven, so they read z |
+| botp6 to botp0, botn6 to botn0 | inout wires, never driven by the view, so they carry what the SAR's DAC drivers drive |
+| clk, en | the sequencer's clock, clk AND en, and en as the sequencer's enable |
+| test_en, start, side, hold_exp2 to hold_exp0, rst_n | the sequencer's inputs |
+| busy | the sequencer's busy, changing on the falling edge of clk with no delay |
+
+The sequencer's reset acts on a falling edge of rst_n or en. A testbench that holds either low from time zero makes no such edge, and busy stays x until one comes. Drive rst_n or en high at time zero and low a moment later. tests/cases/views/view_tb.sv does so, and checks these levels and a 4-cycle hold.
+
+### LEF
+
+layout/lef.py runs Magic with the kit's technology on the GDS. Magic makes every label of the top cell a port, takes each port's direction from the PININFO lines of ip/taulis.spice, marks vdd as power, vss as ground and every other pin as signal, and writes the abstract with `lef write -hide`. There each pin is the largest rectangle of its label's metal that contains the label (or its pin shape), and every other shape of a routing layer lies under one obstruction for that layer, cut back by the layer's spacing around each pin. The writer then reads the abstract back and keeps it only if all of the following hold. Otherwise it prints each fault, leaves the abstract as taulis.lef.rejected and fails.
+
+| Check | Why |
+|---|---|
+| every port of ip/taulis.spice has a pin, and every label is a port | the views agree |
+| each pin has its PININFO direction and its use | the flow connects vdd and vss as supplies |
+| each signal pin has a shape on the macro's edge, with no obstruction of its layer over it or over its outer side | the router reaches it from outside |
+| vdd and vss have pins on met4 alone that cover the whole met4 shape under their labels | the flow's macro grid reaches the straps from its met5 stripes |
+| nothing lies on met5 | met5 belongs to the flow's grid |
+
+Draw every port as a pin shape on its metal's pin purpose (datatype 16) with its label on it, at the macro's edge, and make the pin shapes of vdd and vss the whole met4 straps. Magic gives a label with no area a pin of the largest rectangle of its metal around the label, and that rectangle stops at the first via. A strap labelled by a point therefore comes out as a pin on part of the strap, with the rest under the met4 obstruction.
+
+### Netlist for LVS
+
+tools/views.py inlines every .include of ip/taulis.spice and appends the flow's netlist of taulis_logic. It refuses XSPICE instances, a subcircuit defined twice, an instance of a subcircuit that is neither defined there nor a device or standard cell of the kit, and an instance with the wrong number of nodes. The standard cells themselves are not inlined, so your LVS reads them from the kit.
+
+### Checks of the views
+
+`python3 -m tools.views check build/views`, the last step of `make views`, and tests/test_views.py check that the Verilog view, the SPICE netlist (ports from its .subckt line, directions from PININFO) and the LEF (PIN and DIRECTION) carry the same ports in the same directions, and that the Verilog view lists them in the netlist's order. The test runs the readers on the small sets in tests/cases/views, which include a port missing from each view and a swapped direction, and on build/views, where missing views fail the test.
+
 ## Make targets
 
 | Target | What it does |
@@ -200,6 +252,7 @@ The tester's inputs are constrained to arrive 1 ns after the falling edge, becau
 | `make all` | Python environment in build/venv, build/rtl/taulis_sequencer.vvp and the layout |
 | `make layout` | the drawn core in build/layout/taulis_core.gds |
 | `make layout-png` | the layout picture in doc/ |
+| `make views` | the macro's GDS, LEF, netlist for LVS and Verilog view in build/views, checked against each other |
 | `make tb CORNER=ss VDD=1.62 TEMP=-40` | the whole macro at one condition, through `signoff sim`. CORNER is tt, ss or ff, and takes the passives of the locked corner of that process |
 | `make wake` | enable while the clock runs, at every corner, with the held value of each edge and the first settled edge |
 | `make testmode` | the test-mode reads at every corner, with each read and the fit of each side |
@@ -210,7 +263,7 @@ The tester's inputs are constrained to arrive 1 ns after the falling edge, becau
 | `make logic` | the sequencer's testbench, its reset test and its OpenROAD flow in build/flow |
 | `make datasheet RUN=build/signoff` | the datasheet's table of characteristics and its plots, from the sign-off run in RUN |
 | `make stress-deck` | regenerates tb/stress.sp from the driver and switch netlists, which you must do after changing a device there |
-| `make check` | pytest and the whole sign-off of both configurations |
+| `make check` | the views, pytest and the whole sign-off of both configurations |
 
 ## Results
 
