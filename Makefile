@@ -23,7 +23,7 @@ SKEWED_BENCHES := stress
 corner_name = $(if $(filter ss,$(CORNER)),ss_hot,$(if $(filter ff,$(CORNER)),ff_hot,$(CORNER)))
 at_args = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all venv rtl layout layout-png tb wake testmode model sweep logic datasheet crossings crossings-stress stress-deck pytest check clean
+.PHONY: all venv rtl layout layout-png tb wake testmode model sweep logic flow datasheet crossings crossings-stress stress-deck pytest check clean
 
 all: venv rtl layout
 
@@ -74,6 +74,10 @@ sweep: all
 logic: venv
 	python3 tb/logic.py $(BUILD)/logic --strict
 	python3 flow/run.py $(BUILD)/flow --strict
+
+flow: venv
+	python3 flow/run.py $(BUILD)/flow --strict
+	python3 flow/lvs_netlist.py $(BUILD)/flow
 
 datasheet: venv
 	python3 -m tools.datasheet_table $(RUN) --run-name "$(RUN_NAME)"
