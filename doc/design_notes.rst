@@ -616,6 +616,25 @@ Sequencer inputs too late for the slow corner
    read or pass a synchroniser, so they are now constrained at 1.0 ns, which
    gives 0.235 ns of setup slack.
 
+Flow cells that differ from the kit
+   The first stand-alone check of the routed sequencer found 22 of Magic's
+   licon.8a errors, two in each of the eleven clkdlybuf4s15_1 delay buffers
+   of the block. The flow's platform ships its own GDS of
+   the standard cells, and six of its cells differ from the kit's (a2111o_1,
+   a2111oi_0, and2_0, buf_16, clkdlybuf4s15_1 and clkdlybuf4s18_1). Magic finds
+   licon.8a in the platform's two delay buffers and not in the kit's. The flow
+   now leaves all six out, so every cell in the routed GDS equals the kit's.
+
+Pin labels off the routed metal
+   In the same check pre and sel_n had no driver in LVS. The flow draws its pin
+   rectangles on datatype 16 only, which sign-off drops, and the router had
+   reached both pins from the side, 0.34 um inside the die edge, so their
+   labels at the pins' centres lay on no drawn metal and became nets of their
+   own. Both pins lay under a met4 stripe then. With the pins 1 um clear of the
+   stripes every route ends at its pin's centre, where the label lies, but
+   that is the router's choice, so the top level draws met2 over each whole
+   pin rectangle on the drawing layer.
+
 Step sources in the read deck
    When the test-mode read deck was moved out of Python, its en, test_en,
    start and bias steps were first written as equal pulse sources, and the

@@ -190,8 +190,52 @@ The sequencer has its own testbenches in Icarus and its own pass through the kit
 | tb/sequencer_dut.svh | the sequencer's signals and instance, included by both testbenches |
 | tb/logic.py | compiles and runs both testbenches and prints both figures |
 | flow/run.py, flow/config.mk, flow/constraint.sdc | the stock flow on sky130hd, clocked on the falling edge of clk_seq at 200 MHz, repaired and timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate, then setup_slack_ns and hold_slack_ns (worst of both corners) and route_violations |
+| flow/pdn.tcl | the block's supply grid, met1 rails and met4 stripes |
+| flow/pins.tcl | the pins on the south and north edges, clear of the stripes |
+| flow/lvs_netlist.tcl, flow/lvs_netlist.py | the routed cells as the sequencer's LVS netlist, build/flow/taulis_logic.spice |
 
 The tester's inputs are constrained to arrive 1 ns after the falling edge, because they are static during a read or pass a synchroniser, and the outputs must settle 1 ns before the next rising edge, because track_en must reach the driver's track gate before clk rises.
+
+### The routed block
+
+The routed block is placed inside the drawn macro, so its die, pins and supplies are fixed for the top level. The die is 60 x 60 um with its cell rows from (5.06, 5.44) to (54.74, 54.40) um, which the cells fill to 80% after routing, so a smaller die leaves the repair no room. The outputs to the core and the test buffer leave on the south edge and the tester's inputs on the north edge, each edge in the order of the table from west to east, so that the wires of the top level do not cross. Every pin is a met2 rectangle of 0.28 x 1.0 um at the die edge, on a met2 track and at least 1 um clear of each supply stripe. The flow puts a buffer on every port, so the pin buffers that the co-simulation view models with two unit inverters belong to the routed block. Coordinates are in um from the die's lower left corner, and the cells are the kit's sky130_fd_sc_hd cells.
+
+| Port | Edge | Pin (x1, y1, x2, y2) | Buffer cell on the pin |
+|---|---|---|---|
+| clk_seq | south | 7.91, 0.00, 8.19, 1.00 | clkbuf_8 |
+| en | south | 15.73, 0.00, 16.01, 1.00 | clkdlybuf4s25_1 |
+| track_en | south | 21.25, 0.00, 21.53, 1.00 | buf_2 |
+| buf_en | south | 29.53, 0.00, 29.81, 1.00 | clkdlybuf4s25_1 |
+| pre | south | 35.05, 0.00, 35.33, 1.00 | clkdlybuf4s25_1 |
+| sel_p | south | 43.79, 0.00, 44.07, 1.00 | clkdlybuf4s25_1 |
+| sel_n | south | 52.99, 0.00, 53.27, 1.00 | clkdlybuf4s25_1 |
+| rst_n | north | 7.91, 59.00, 8.19, 60.00 | clkdlybuf4s25_1 |
+| test_en | north | 14.35, 59.00, 14.63, 60.00 | clkdlybuf4s25_1 |
+| start | north | 20.33, 59.00, 20.61, 60.00 | clkdlybuf4s25_1 |
+| side | north | 26.77, 59.00, 27.05, 60.00 | clkdlybuf4s25_1 |
+| hold_exp[2] | north | 32.75, 59.00, 33.03, 60.00 | clkbuf_4 |
+| hold_exp[1] | north | 39.19, 59.00, 39.47, 60.00 | clkbuf_2 |
+| hold_exp[0] | north | 45.17, 59.00, 45.45, 60.00 | dlymetal6s2s_1 |
+| busy | north | 52.99, 59.00, 53.27, 60.00 | buf_6 |
+
+The supplies are met1 rails along the rows and four met4 stripes, 1.6 um wide, which run over the whole die height so that the top level can join them at either edge. They are the block's supply pins. Nothing of the block is on met5, because the macro leaves met5 to the integrator's power grid, and signals are routed on met1 to met4 only.
+
+| Net | Stripe x (um) | Stripe y (um) |
+|---|---|---|
+| VSS | 9.26 to 10.86 | 0 to 60 |
+| VDD | 22.83 to 24.43 | 0 to 60 |
+| VSS | 36.40 to 38.00 | 0 to 60 |
+| VDD | 49.97 to 51.57 | 0 to 60 |
+
+The pins are placed by flow/pins.tcl once the grid exists, because it reads the stripes from the database and keeps each pin clear of them, so that no signal wire of the top level runs under the met4 that joins a stripe. The flow leaves out six kit cells (DONT_USE_CELLS in flow/config.mk) whose layouts in the flow's platform differ from the kit's. The delay buffers among them break Magic's licon.8a, and the other four are left out so that every cell in the GDS equals the kit's.
+
+6_final.gds has one top cell, taulis_sequencer. Its pin rectangles lie on datatype 16 (69/16 for met2, 71/16 for met4) and their labels on datatype 5 (69/5 and 71/5), with one label for each supply. The routed met2 on the drawing layer (69/20) covers only part of each signal pin, from 0.34 um inside the south edge and only the middle of a north pin. Datatype 16 is no mask layer, and sign-off drops it before DRC and extraction, so the top level must draw met2 on 69/20 over the whole pin rectangle where its wire lands. A label that lies off the drawn metal is lost in extraction, and its port is left unconnected. The labels keep the flow's names (VDD, VSS, hold_exp[2] to hold_exp[0]), which differ from the macro's (vdd, vss, hold_exp2 to hold_exp0).
+
+### The sequencer's LVS netlist
+
+Kind analog has no key for a routed block, so the drawn macro's schematic takes the sequencer as flat standard cells. `make flow` runs the flow into build/flow and then flow/lvs_netlist.py, which has OpenROAD write every placed cell of 6_final.odb as CDL in the pin order of the kit's own cell netlists (flow/lvs_netlist.tcl), and converts that into build/flow/taulis_logic.spice. The result is one subcircuit taulis_logic with exactly the ports and port order of the Xlogic instance in ip/taulis.spice, one X line for each placed cell that holds devices (decaps and antenna diodes included), and VPWR and VPB on vdd and VGND and VNB on vss. Bus bits lose their brackets (hold_exp[2] becomes hold_exp2), and so do Yosys's names. Fill and tap cells hold no devices in the kit's netlists and are left out, and the netlist's header lists them. The script fails on a netlist that it can't read: a cut or garbled line, a cell that is not in the kit, a pin count that differs from the kit's, a supply pin on the wrong net, ports that differ from the macro's, or two nets that would share a name.
+
+The netlist includes no kit cells, because sign-off takes each cell's subcircuit from the kit. A stand-alone check of the routed block (a configuration of kind analog with the GDS as one cell and this netlist as its schematic) found no DRC error in the kit's KLayout deck or Magic's full rules and matched 2229 devices and 17 ports in LVS. It needed a copy of the GDS with its top cell renamed taulis_logic and the labels hold_exp[2] to hold_exp[0] renamed hold_exp2 to hold_exp0. The labels VDD and VSS matched vdd and vss as they were. Every label of this layout lies on routed met2, so the check passed with the pin rectangles on datatype 16 alone and also with them copied onto the drawing layers, as the top level must do.
 
 ## Make targets
 
@@ -208,13 +252,14 @@ The tester's inputs are constrained to arrive 1 ns after the falling edge, becau
 | `make model CORNER=tt` | the model bench and the tb at one corner, with the model's figures beside the transistors' SFDR |
 | `make sweep CORNER=tt` | the model bench, then the model's 4096-sample spectra over input frequency and amplitude into doc/model_sweep.csv |
 | `make logic` | the sequencer's testbench, its reset test and its OpenROAD flow in build/flow |
+| `make flow` | the sequencer's OpenROAD flow in build/flow and its LVS netlist, build/flow/taulis_logic.spice |
 | `make datasheet RUN=build/signoff` | the datasheet's table of characteristics and its plots, from the sign-off run in RUN |
 | `make stress-deck` | regenerates tb/stress.sp from the driver and switch netlists, which you must do after changing a device there |
 | `make check` | pytest and the whole sign-off of both configurations |
 
 ## Results
 
-Every figure below is from the sign-off run that `.ci/run` made on a clean clone of commit 5193638 on 8 cores, whose circuits, layout, benches and model this revision keeps (the later commits change documents, plots and the model's sweep table only). In that run the core (both switches, the driver and both arrays) is the netlist that Magic extracted from its layout, with wiring capacitance, and the test buffer runs from its schematic. signoff labels such a mixed run "on the schematic" because one block has no layout, while the core-alone run of signoff/taulis_core.toml is labelled "layout". Every bench returns the bottom plates through the DAC driver stand-ins, except the sar bench, whose drivers switch. The pedestal row draws 30 fixed-seed mismatch samples at tt. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high passives at ss and low at ff.
+Every figure below is from the sign-off run that `.ci/run` made on a clean clone of commit 5193638 on 8 cores, whose circuits, layout, benches and model this revision keeps (the later commits change documents, plots and the model's sweep table only), except the sequencer's flow. The flow now places the pins and supply stripes for the macro and leaves out six cells (The routed block), and `make flow` on this revision gives a setup slack of 0.2025 ns, a hold slack of 0.1041 ns and no route violations, which no sign-off run has recorded yet. In that run the core (both switches, the driver and both arrays) is the netlist that Magic extracted from its layout, with wiring capacitance, and the test buffer runs from its schematic. signoff labels such a mixed run "on the schematic" because one block has no layout, while the core-alone run of signoff/taulis_core.toml is labelled "layout". Every bench returns the bottom plates through the DAC driver stand-ins, except the sar bench, whose drivers switch. The pedestal row draws 30 fixed-seed mismatch samples at tt. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high passives at ss and low at ff.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
