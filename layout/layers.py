@@ -30,3 +30,11 @@ LABEL = {
     MET3: (70, 5),
     MET4: (71, 5),
 }
+
+# pin shapes of each conductor, under their labels
+PIN = {
+    MET1: (68, 16),
+    MET2: (69, 16),
+    MET3: (70, 16),
+    MET4: (71, 16),
+}

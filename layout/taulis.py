@@ -8,13 +8,14 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from devices import rect, via  # noqa: E402
-from layers import LABEL, MET1, MET2, MET3, MET4  # noqa: E402
+from layers import LABEL, MET1, MET2, MET3, MET4, PIN  # noqa: E402
 
 # Coordinates are the core's own, with the axis of symmetry at x = 0 and the core's south
 # edge at y = 0, until the finished macro is moved to the origin.
 
-# south edge, which faces the SAR
+# south edge, which faces the SAR, and the length of each pin from the edge
 SOUTH = -3.0
+PIN_LENGTH = 0.5
 
 # bottom-plate collectors of the P array, met1, west edge and the lowest point of each
 COLLECTORS = {6: (-30.68, 0.505), 5: (-30.28, 0.955), 4: (-29.88, 1.405), 3: (-29.48, 1.855),
@@ -84,8 +85,9 @@ def label(cell, layer, box, text):
 
 
 def pin(cell, layer, box, text):
-    """Label a pin shape at its end on the macro's edge."""
-    end = db.DBox(box.left, box.bottom, box.right, box.bottom + min(0.5, box.height()))
+    """Draw and label a pin where a wire meets the macro's south edge."""
+    end = db.DBox(box.left, box.bottom, box.right, box.bottom + min(PIN_LENGTH, box.height()))
+    cell.shapes(cell.layout().layer(*PIN[layer])).insert(end)
     label(cell, layer, end, text)
 
 
