@@ -40,18 +40,34 @@ $(BUILD)/rtl/taulis_sequencer.vvp: rtl/taulis_sequencer.sv rtl/taulis_sequencer_
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s taulis_sequencer_cosim $^
 
-layout: $(BUILD)/layout/taulis_core.gds
+# drawn blocks, and the macro around them
+CORE_SCRIPTS := layout/taulis_core.py layout/capacitors.py layout/switch.py layout/driver.py layout/devices.py layout/layers.py
+MACRO_SCRIPTS := layout/taulis.py layout/devices.py layout/layers.py
+FLOW_RESULTS := $(BUILD)/flow/results/sky130hd/taulis_sequencer/base
+SEQUENCER_GDS := $(FLOW_RESULTS)/6_final.gds
+LOGIC_NETLIST ?= $(BUILD)/flow/taulis_logic.spice
 
-$(BUILD)/layout/taulis_core.gds: $(VENV)/.done $(filter-out layout/lef.py,$(wildcard layout/*.py))
+layout: $(BUILD)/layout/taulis_core.gds $(BUILD)/layout/taulis.gds
+
+$(BUILD)/layout/taulis_core.gds: $(VENV)/.done $(CORE_SCRIPTS)
 	mkdir -p $(dir $@)
 	python3 layout/taulis_core.py $@
+
+$(BUILD)/layout/taulis.gds: $(VENV)/.done $(MACRO_SCRIPTS) $(BUILD)/layout/taulis_core.gds $(SEQUENCER_GDS)
+	python3 layout/taulis.py $(BUILD)/layout/taulis_core.gds $(BUILD)/layout/taulis_buffer.gds $(SEQUENCER_GDS) $@
 
 layout-png: layout
 	python3 layout/render.py $(BUILD)/layout/taulis_core.gds doc/taulis_core_layout.png
 
-# the macro's drawn layout and the sequencer's netlist from the flow
+# the sequencer's routed block and its netlist for the macro's LVS
+flow: $(SEQUENCER_GDS) $(LOGIC_NETLIST)
+
+$(SEQUENCER_GDS) $(LOGIC_NETLIST) &: $(VENV)/.done rtl/taulis_sequencer.sv $(wildcard flow/*)
+	python3 flow/run.py $(BUILD)/flow --strict
+	python3 flow/lvs_netlist.py $(BUILD)/flow
+
+# views of the macro for an integrator
 MACRO_GDS ?= $(BUILD)/layout/taulis.gds
-LOGIC_NETLIST ?= $(BUILD)/flow/taulis_logic.spice
 VIEWS := $(BUILD)/views
 
 views: layout $(VIEWS)/taulis.gds $(VIEWS)/taulis.lef $(VIEWS)/taulis.spice $(VIEWS)/taulis.v
@@ -101,10 +117,6 @@ sweep: all
 logic: venv
 	python3 tb/logic.py $(BUILD)/logic --strict
 	python3 flow/run.py $(BUILD)/flow --strict
-
-flow: venv
-	python3 flow/run.py $(BUILD)/flow --strict
-	python3 flow/lvs_netlist.py $(BUILD)/flow
 
 datasheet: venv
 	python3 -m tools.datasheet_table $(RUN) --run-name "$(RUN_NAME)"
