@@ -40,11 +40,15 @@ $(BUILD)/rtl/taulis_sequencer.vvp: rtl/taulis_sequencer.sv rtl/taulis_sequencer_
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s taulis_sequencer_cosim $^
 
-layout: $(BUILD)/layout/taulis_core.gds
+layout: $(BUILD)/layout/taulis_core.gds $(BUILD)/layout/taulis_buffer.gds
 
 $(BUILD)/layout/taulis_core.gds: $(VENV)/.done $(wildcard layout/*.py)
 	mkdir -p $(dir $@)
 	python3 layout/taulis_core.py $@
+
+$(BUILD)/layout/taulis_buffer.gds: $(VENV)/.done $(wildcard layout/*.py)
+	mkdir -p $(dir $@)
+	python3 layout/taulis_buffer.py $@
 
 layout-png: layout
 	python3 layout/render.py $(BUILD)/layout/taulis_core.gds doc/taulis_core_layout.png
