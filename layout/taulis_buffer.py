@@ -7,59 +7,76 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from devices import IMPLANT, NFET, PFET, TAP_HEIGHT, WELL, mos, rect, strap, tap, via  # noqa: E402
+from devices import (BAR_GAP, BAR_HEIGHT, IMPLANT, NFET, PFET, TAP_GAP, TAP_HEIGHT, WELL,  # noqa: E402
+                     mos, rect, strap, tap, via)
 from driver import bar_via, bridge, riser, stripe_via, upright_via  # noqa: E402
 from layers import LABEL, LVTN, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM  # noqa: E402
 
+
+
+def span(nf, length):
+    return 0.57 + nf * length + (nf - 1) * 0.28
+
+
 SWITCH_L = 0.15
+BAR = BAR_GAP + BAR_HEIGHT
 # The kit grows a low-threshold gate by 0.18 um into its LVTN marker (Magic's LVTN layer).
 LVTN_MARGIN = 0.18
+# difftap.3: diffusions of neighbouring devices keep 0.27 um apart
+DIFF_SPACE = 0.27
 # nwell.2a: wells of different nets keep 1.27 um apart
 WELL_SPACE = 1.27
-# the kit's n-diffusion to n-well spacing (difftap.9)
+# difftap.9: n diffusion keeps 0.34 um from an n-well
 NDIFF_TO_WELL = 0.34
-# the kit's p-tap to n-well spacing (difftap.10)
+# difftap.10: a p tap keeps 0.13 um from an n-well
 PTAP_TO_WELL = 0.13
-TAP_GAP = 0.27
+# m1.2 and npc.2: met1 keeps 0.14 um apart, and the npc of two facing gate bars 0.27 um
+MET1_SPACE = 0.14
+BAR_SPACE = 0.27 + 0.1 + 0.03
 
-# rows, as the lower edge of each diffusion
-VDD_TAP = 0.18
-ROW_B = 0.74
+# analog row of 10 um pfet fingers, its vdd tap on the south edge inside its well
 FINGER_B = 10.0
-LOGIC_TAP = 11.6
-ROW_P = LOGIC_TAP + TAP_HEIGHT + TAP_GAP
-VSS_TAP = 19.9
-ROW_N_TOP = VSS_TAP - TAP_GAP
-HEIGHT = VSS_TAP + TAP_HEIGHT + IMPLANT
-VSS_RAIL = (VSS_TAP - 0.1, HEIGHT)
+VDD_TAP = WELL
+ROW_B = VDD_TAP + TAP_HEIGHT + TAP_GAP
+BAR_B = ROW_B + FINGER_B + BAR
 VDD_RAIL = (0.0, 0.6)
 
-# the follower's own tap sits this far under the vss tap, outside its well spacing
+# logic pfets on their tap over the analog row's gate bars, logic nfets under the vss tap
+# The pre-charge gating's 2 um pfets and 4 um nfets share columns and set the height.
+LOGIC_TAP = BAR_B + MET1_SPACE
+ROW_P = LOGIC_TAP + TAP_HEIGHT + TAP_GAP
+ROW_N_TOP = ROW_P + 2 + BAR + BAR_SPACE + BAR + 4
+VSS_TAP = ROW_N_TOP + TAP_GAP
+HEIGHT = VSS_TAP + TAP_HEIGHT + IMPLANT
+VSS_RAIL = (VSS_TAP - 0.1, HEIGHT)
+
+# the follower's own tap, under the vss tap by the p tap's spacing to its well
 FOLLOWER_TAP = VSS_TAP - PTAP_TO_WELL - WELL - TAP_HEIGHT - 0.05
 
-# west edges of the analog row, from the west end to the axis
-GAP_B = 0.35
-SOURCE_X = -12.245
-ROW_A_OFF = -8.6
-ROW_A_GATE = -7.6
+# west edges: analog row from the west end, switch nfets beside the logic, logic columns
+WIDTHS_B = [span(6, 0.5), span(4, 0.35), span(2, 0.5), span(8, 0.35), span(4, 0.35), span(6, 0.5)]
+SOURCE_X = -(sum(WIDTHS_B) + (len(WIDTHS_B) - 1) * DIFF_SPACE) / 2
 COLUMN_PITCH = 1.0
-FIRST_COLUMN = -6.36
+COLUMNS = 13
+FIRST_COLUMN = -(COLUMNS * COLUMN_PITCH - (COLUMN_PITCH - span(1, SWITCH_L))) / 2
+ROW_A_GATE = FIRST_COLUMN - WELL - NDIFF_TO_WELL - span(1, SWITCH_L)
+ROW_A_OFF = ROW_A_GATE - COLUMN_PITCH
 
-# met2 straps in the analog row, and the tracks above it
-SOURCE_STRAP = (8.9, 9.2)
-ATEST_STRAP = (9.6, 9.9)
-BIAS_TRACK = (10.9, 11.3)
-IBIAS_TRACK = (11.65, 11.99)
-LOCAL_TRACK = 16.07
-PRE_TRACK = 14.9
-EN_TRACK = 17.0
-BIAS_OFF_TRACK = 18.275
+# met2 straps in the analog row, met3 tracks over it and among the logic columns
+# A strap is as tall as a via1 pad, so that no pad leaves a notch beside a riser.
+STRAP = 0.32
+ATEST_STRAP = (ROW_B + FINGER_B - 1.14, ROW_B + FINGER_B - 1.14 + STRAP)
+SOURCE_STRAP = (ATEST_STRAP[0] - 0.7, ATEST_STRAP[0] - 0.7 + STRAP)
+BIAS_TRACK = (BAR_B - 0.33, BAR_B + 0.07)
+IBIAS_TRACK = (BIAS_TRACK[1] + 0.3, BIAS_TRACK[1] + 0.64)
+BIAS_OFF_TRACK = ROW_N_TOP - 1 - BAR + 0.135
+EN_TRACK = BIAS_OFF_TRACK - 1.0
+LOCAL_TRACK = EN_TRACK - 0.8
+PRE_TRACK = ROW_N_TOP - 4 - BAR - BAR_SPACE / 2
 TRACK = 0.34
 
 # vertical wires
-SOURCE_SPINE = -9.6
 TOP_WIRE = 0.4
-FOLLOWER_VIA_X = -11.6
 IBIAS_RISER = -0.215
 ATEST_RISER = 1.5
 VDD_JUMPERS = ((0, (-1.915, -1.085)), (8, (3.085, 3.915)))
@@ -80,10 +97,6 @@ CENTRE_COLUMNS = [
     ("en", (4, "vss pre_mid"), (2, "vdd pre_off")),
     ("pre", (4, "pre_mid pre_off"), (2, "pre_off vdd")),
 ]
-
-
-def span(nf, length):
-    return 0.57 + nf * length + (nf - 1) * 0.28
 
 
 def stripes(device):
@@ -120,8 +133,7 @@ def track(cell, y, west, east):
 class Column:
     """One logic gate input: an nfet hanging from the vss tap and a pfet standing on the logic tap."""
 
-    def __init__(self, cell, x, gate, n, p):
-        self.gate = gate
+    def __init__(self, cell, x, n, p):
         self.x = x
         self.link = x + 0.125
         self.n = self.p = None
@@ -157,7 +169,7 @@ class Column:
 
 
 def columns(cell, specs, first):
-    return [Column(cell, first + i * COLUMN_PITCH, gate, n, p) for i, (gate, n, p) in enumerate(specs)]
+    return [Column(cell, first + i * COLUMN_PITCH, n, p) for i, (_, n, p) in enumerate(specs)]
 
 
 def join(cell, column_a, net_a, column_b, net_b, side):
@@ -187,7 +199,7 @@ def draw_half(layout):
 
     # place the source and the transmission gate's pfet in the analog row
     source = mos(half, PFET, 60, 0.5, 6, SOURCE_X, ROW_B, gate="top", body=None, well=False)
-    gate_x = SOURCE_X + span(6, 0.5) + GAP_B
+    gate_x = SOURCE_X + span(6, 0.5) + DIFF_SPACE
     gate_p = mos(half, PFET, 40, 0.35, 4, gate_x, ROW_B, gate="top", body=None, well=False)
     lvtn(half, gate_p)
 
@@ -195,6 +207,7 @@ def draw_half(layout):
     follower_y = FOLLOWER_TAP - TAP_GAP - 6
     follower = mos(half, PFET, 12, 0.5, 2, SOURCE_X, follower_y, gate="bottom", body="top")
     lvtn(half, follower)
+    assert follower.well.bottom - (ROW_B + FINGER_B + WELL) >= WELL_SPACE
 
     # place the off device and the transmission gate's nfet under the vss tap
     off = mos(half, NFET, 1, SWITCH_L, 1, ROW_A_OFF, ROW_N_TOP - 1, gate="bottom", body=None)
@@ -231,7 +244,7 @@ def draw_half(layout):
     via(half, tap_via, MET1, MET2)
     strap(half, [stripes(off)[0], stripes(gate_n)[0]], *row_a)
     rect(half, MET2, tap_via.left, row_a[0], stripes(gate_n)[0].right, row_a[1])
-    riser(half, SOURCE_SPINE, SOURCE_STRAP[0], row_a[1])
+    riser(half, (follower.well.right + ROW_A_OFF) / 2, SOURCE_STRAP[0], row_a[1])
 
     # join atest from the transmission gate's pfet to its nfet
     atest = stripes(gate_n)[1]
@@ -273,8 +286,9 @@ def draw_half(layout):
     # bring the held node in from the west edge on met4
     bar = follower.gate[0]
     y = (bar.bottom + bar.top) / 2
-    stack(half, FOLLOWER_VIA_X, y, MET1, MET4, joined=(MET4,))
-    pin = rect(half, MET4, SOURCE_X - WELL, y - TOP_WIRE / 2, FOLLOWER_VIA_X + 0.2, y + TOP_WIRE / 2)
+    x = bar.left + 0.25
+    stack(half, x, y, MET1, MET4, joined=(MET4,))
+    pin = rect(half, MET4, SOURCE_X - WELL, y - TOP_WIRE / 2, x + 0.2, y + TOP_WIRE / 2)
 
     ports = {"top": pin, "sel": db.DBox(select.link - 0.13, HEIGHT - PIN_LENGTH, select.link + 0.13, HEIGHT)}
     return half, ports, logic
@@ -282,9 +296,9 @@ def draw_half(layout):
 
 def draw_centre(top):
     """Draw the shared devices on the axis: reference, pre-charge and the bias and pre gating."""
-    ref_x = -(span(2, 0.5) + GAP_B + span(8, 0.35)) / 2
+    ref_x = -(span(2, 0.5) + DIFF_SPACE + span(8, 0.35)) / 2
     ref = mos(top, PFET, 20, 0.5, 2, ref_x, ROW_B, gate="top", body=None, well=False)
-    pre = mos(top, PFET, 80, 0.35, 8, ref_x + span(2, 0.5) + GAP_B, ROW_B, gate="top", body=None,
+    pre = mos(top, PFET, 80, 0.35, 8, ref_x + span(2, 0.5) + DIFF_SPACE, ROW_B, gate="top", body=None,
               well=False)
     logic = columns(top, CENTRE_COLUMNS, FIRST_COLUMN + 3 * COLUMN_PITCH)
     enable, buffer, inverter, switch, switch_p, pre_enable, pre_gate = logic
@@ -382,7 +396,7 @@ def draw_centre(top):
     ports["atest"] = db.DBox(ATEST_RISER - 0.13, HEIGHT - PIN_LENGTH, ATEST_RISER + 0.13, HEIGHT)
     ports["ibias"] = db.DBox(switch.stripe("n", "ibias").left, HEIGHT - PIN_LENGTH,
                              switch.stripe("n", "ibias").right, HEIGHT)
-    return ref, pre, logic, ports
+    return logic, ports
 
 
 def draw_rows(top, edge, logic):
@@ -425,7 +439,7 @@ def draw_buffer(layout):
     half, half_ports, side_logic = draw_half(layout)
     top.insert(db.DCellInstArray(half.cell_index(), db.DTrans()))
     top.insert(db.DCellInstArray(half.cell_index(), db.DTrans(db.DTrans.M90, 0.0, 0.0)))
-    ref, pre, logic, ports = draw_centre(top)
+    logic, ports = draw_centre(top)
     edge = -SOURCE_X + WELL
     vdd, vss = draw_rows(top, edge, side_logic + logic)
 
