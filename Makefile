@@ -102,11 +102,14 @@ check: all pytest
 	@cat signoff/pending
 	set -o pipefail; status=0; \
 	signoff run signoff/taulis_core.toml -j $(JOBS) | tee $(BUILD)/signoff_core.log || status=$$?; \
+	signoff run signoff/taulis_buffer.toml -j $(JOBS) | tee $(BUILD)/signoff_buffer.log || status=$$?; \
 	signoff run signoff/taulis.toml -j $(JOBS) | tee $(BUILD)/signoff.log || status=$$?; \
 	echo "Run time of each bench:"; \
 	python3 tools/bench_times.py $(BUILD)/signoff/taulis_core/spec || status=1; \
+	python3 tools/bench_times.py $(BUILD)/signoff/taulis_buffer/spec || status=1; \
 	python3 tools/bench_times.py $(BUILD)/signoff/taulis/spec || status=1; \
 	tail -n 1 $(BUILD)/signoff_core.log; \
+	tail -n 1 $(BUILD)/signoff_buffer.log; \
 	tail -n 1 $(BUILD)/signoff.log; \
 	exit $$status
 

@@ -31,7 +31,7 @@ make all
 make check
 ```
 
-`bash .ci/run` does the same from a clean clone, and installs the system packages and Python packages that it needs first. `make check` runs pytest, then `signoff run` on signoff/taulis_core.toml (the drawn core) and on signoff/taulis.toml (the macro), prints the list of open items in `signoff/pending` and the run time of each bench, and ends with the verdict line of each run. It starts as many simulations at once as `nproc` reports, the processors that the process may use, and `JOBS=N` sets another count. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+`bash .ci/run` does the same from a clean clone, and installs the system packages and Python packages that it needs first. `make check` runs pytest, then `signoff run` on signoff/taulis_core.toml (the drawn core), signoff/taulis_buffer.toml (the drawn buffer) and signoff/taulis.toml (the macro), prints the list of open items in `signoff/pending` and the run time of each bench, and ends with the verdict line of each run. It starts as many simulations at once as `nproc` reports, the processors that the process may use, and `JOBS=N` sets another count. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 ## Operation
 
@@ -101,9 +101,28 @@ The sar bench (tb/sar.sp) holds the macro to this at every corner. Its DAC drive
 
 The core is drawn by layout/taulis_core.py, a klayout.db script that `make layout` runs into build/layout/taulis_core.gds. The driver sits on the axis of symmetry, each switch beside its array, and the N half is the mirror image of the P half, so the turn-off node reaches both switch gates through equal wires. Each array is an 8 x 8 common-centroid grid of its 64 units inside a ring of dummy units whose plates are tied to vss. Every unit, dummies included, sits at one 3.6 um pitch (1.75 um between capm edges), because the kit's MIM rules keep bottom plates of different nets 1.2 um apart and Magic keeps a capm 1.34 um from foreign met3. Bottom plates leave through via2 tabs to met2 group buses, and top plates join on narrow met4 straps. The single-unit groups b1 and b0 take the two units beside the centre on one diagonal, and every other group is placed in point-symmetric pairs about the centre. In the strip under the switches and the driver, a met4 plate of each top plate lies over a met3 plate of the other side's input. That copy of the off switch's input-to-top coupling cancels its hold feedthrough in the held difference (design notes, Hold feedthrough). The two inputs cross on the axis, the one place where the halves are not mirror images. The core measures 125.1 x 35.1 um (4396 um2).
 
+The test buffer is drawn by layout/taulis_buffer.py into build/layout/taulis_buffer.gds. Its axis of symmetry is at x = 0 and its south edge at y = 0, so that the top level can place it on the macro's axis. The P follower, its current source, off device and transmission gate are in the west half, and the N ones are their mirror image in the east half. The reference diode, the pre-charge device, the mirror gate switches and the en gating sit on the axis, with the select gating of each side beside it. The 10 um pfet fingers (current sources, transmission-gate pfets, reference and pre-charge device) stand in one row on the vdd rail along the south edge, and the gating logic, the off devices and the transmission-gate nfets hang from the vss rail along the north edge. Each follower sits at the outer corner of its half in a well of its own, tied to its source, so that topp and topn reach the follower gates on short met4 wires from the west and east edges, over no metal of another net. The buffer measures 24.45 x 20.0 um (489 um2). Its pins are:
+
+| Port | Layer | Pin shape, x1, y1 to x2, y2 (um) |
+|---|---|---|
+| vdd | met1 | -12.225, 0 to 12.225, 0.6 (rail along the south edge) |
+| vss | met1 | -12.225, 19.48 to 12.225, 19.995 (rail along the north edge) |
+| topp | met4 | -12.225, 12.105 to -11.175, 12.505 (west edge) |
+| topn | met4 | 11.175, 12.105 to 12.225, 12.505 (east edge) |
+| sel_p | met2 | -4.365, 19.495 to -4.105, 19.995 |
+| en | met2 | -3.365, 19.495 to -3.105, 19.995 |
+| buf_en | met2 | -2.365, 19.495 to -2.105, 19.995 |
+| ibias | met2 | -0.345, 19.495 to -0.085, 19.995 |
+| atest | met2 | 1.37, 19.495 to 1.63, 19.995 |
+| pre | met2 | 2.635, 19.495 to 2.895, 19.995 |
+| sel_n | met2 | 4.105, 19.495 to 4.365, 19.995 |
+
+The met2 pins end on the north edge, and the met4 pins on the west and east edges. The buffer uses met1 to met4 only.
+
 | File | Contents |
 |---|---|
 | layout/taulis_core.py | placement, the wiring between the blocks, port labels |
+| layout/taulis_buffer.py | the test buffer |
 | layout/capacitors.py | the array and the boost capacitor |
 | layout/switch.py | the bootstrapped switch |
 | layout/driver.py | the driver |
@@ -111,7 +130,7 @@ The core is drawn by layout/taulis_core.py, a klayout.db script that `make layou
 | layout/layers.py | the kit's layer numbers |
 | layout/render.py | the picture above (`make layout-png`) |
 
-signoff/taulis_core.toml judges the drawn core: DRC in the kit's KLayout deck and Magic's full rules, LVS against ip/taulis_core.spice, capacitance extraction, and the wake-up row on the extracted core alone (bench core_wake). signoff/taulis.toml gives the core its layout, so every bench of the macro simulates the extracted core with the buffer on its schematic.
+signoff/taulis_core.toml judges the drawn core: DRC in the kit's KLayout deck and Magic's full rules, LVS against ip/taulis_core.spice, capacitance extraction, and the wake-up row on the extracted core alone (bench core_wake). signoff/taulis_buffer.toml judges the drawn buffer in the same way, against ip/taulis_buffer.spice, with the buffer_residual row on the extracted buffer alone (bench buffer_read). signoff/taulis.toml gives both blocks their layouts, so every bench of the macro simulates the extracted core and buffer.
 
 ## Testbenches
 
@@ -133,6 +152,7 @@ Every testbench is a plain ngspice deck under tb/ with the comparator pair on th
 | logic | tb/logic.py with tb/sequencer_tb.sv and tb/sequencer_reset_tb.sv | the sequencer's testbench and reset test in Icarus |
 | flow | flow/run.py | the sequencer through the stock OpenROAD flow |
 | core_wake | tb/core_wake.sp | the wake-up row on the extracted core alone (signoff/taulis_core.toml) |
+| buffer_read | tb/buffer_read.sp | the DC read from each held node through its follower and transmission gate to atest, 0.15 to 0.75 V, on the extracted buffer alone (signoff/taulis_buffer.toml) |
 
 Beside the stress margin the stress bench prints these figures at every corner, each the worst over the 16 clock periods of its run and both sides. A phase crosses at vdd/2, a switch gate starts to rise at 10% of vdd, and it falls from 90% to 10% of its level at the clock pin's falling edge. A margin is the time by which an order that protects the switch holds, and a negative margin means that the order broke.
 
@@ -198,7 +218,7 @@ The tester's inputs are constrained to arrive 1 ns after the falling edge, becau
 | Target | What it does |
 |---|---|
 | `make all` | Python environment in build/venv, build/rtl/taulis_sequencer.vvp and the layout |
-| `make layout` | the drawn core in build/layout/taulis_core.gds |
+| `make layout` | the drawn core and buffer in build/layout/taulis_core.gds and build/layout/taulis_buffer.gds |
 | `make layout-png` | the layout picture in doc/ |
 | `make tb CORNER=ss VDD=1.62 TEMP=-40` | the whole macro at one condition, through `signoff sim`. CORNER is tt, ss or ff, and takes the passives of the locked corner of that process |
 | `make wake` | enable while the clock runs, at every corner, with the held value of each edge and the first settled edge |
@@ -210,7 +230,7 @@ The tester's inputs are constrained to arrive 1 ns after the falling edge, becau
 | `make logic` | the sequencer's testbench, its reset test and its OpenROAD flow in build/flow |
 | `make datasheet RUN=build/signoff` | the datasheet's table of characteristics and its plots, from the sign-off run in RUN |
 | `make stress-deck` | regenerates tb/stress.sp from the driver and switch netlists, which you must do after changing a device there |
-| `make check` | pytest and the whole sign-off of both configurations |
+| `make check` | pytest and the whole sign-off of the three configurations |
 
 ## Results
 
