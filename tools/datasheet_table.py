@@ -11,11 +11,11 @@ from pathlib import Path
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TYPICAL = "tt"
 
-# Every macro bench runs the extracted core with the buffer's schematic, and sign-off labels
-# such a run "schematic" because the buffer has no layout.
+# Every macro bench runs the extracted core and buffer, which sign-off labels "layout". Runs
+# from before the buffer was drawn are labelled "schematic", because the buffer had no layout.
 SOURCES = {
     ("taulis", "schematic"): "extracted core, buffer schematic",
-    ("taulis", "layout"): "extracted layout",
+    ("taulis", "layout"): "extracted core and buffer",
     ("taulis_core", "layout"): "extracted core",
     ("taulis_core", "schematic"): "core schematic",
 }
