@@ -13,7 +13,6 @@ from driver import bar_via, bridge, riser, stripe_via, upright_via  # noqa: E402
 from layers import LABEL, LVTN, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM  # noqa: E402
 
 
-
 def span(nf, length):
     return 0.57 + nf * length + (nf - 1) * 0.28
 
@@ -30,9 +29,12 @@ WELL_SPACE = 1.27
 NDIFF_TO_WELL = 0.34
 # difftap.10: a p tap keeps 0.13 um from an n-well
 PTAP_TO_WELL = 0.13
-# m1.2 and npc.2: met1 keeps 0.14 um apart, and the npc of two facing gate bars 0.27 um
+# m1.2 and m3.2: met1 keeps 0.14 um apart, met3 0.3 um
 MET1_SPACE = 0.14
-BAR_SPACE = 0.27 + 0.1 + 0.03
+MET3_SPACE = 0.3
+# npc.2: the npc of two facing gate bars, 0.05 um past each bar, keeps 0.27 um apart
+NPC_SPACE = 0.27
+BAR_SPACE = NPC_SPACE + 2 * 0.05 + 0.03
 
 # analog row of 10 um pfet fingers, its vdd tap on the south edge inside its well
 FINGER_B = 10.0
@@ -63,17 +65,18 @@ ROW_A_GATE = FIRST_COLUMN - WELL - NDIFF_TO_WELL - span(1, SWITCH_L)
 ROW_A_OFF = ROW_A_GATE - COLUMN_PITCH
 
 # met2 straps in the analog row, met3 tracks over it and among the logic columns
+TRACK = 0.34
 # A strap is as tall as a via1 pad, so that no pad leaves a notch beside a riser.
 STRAP = 0.32
 ATEST_STRAP = (ROW_B + FINGER_B - 1.14, ROW_B + FINGER_B - 1.14 + STRAP)
 SOURCE_STRAP = (ATEST_STRAP[0] - 0.7, ATEST_STRAP[0] - 0.7 + STRAP)
+# The bias track lies over the analog row's gate bars, so that a via stack reaches each source's.
 BIAS_TRACK = (BAR_B - 0.33, BAR_B + 0.07)
-IBIAS_TRACK = (BIAS_TRACK[1] + 0.3, BIAS_TRACK[1] + 0.64)
+IBIAS_TRACK = (BIAS_TRACK[1] + MET3_SPACE, BIAS_TRACK[1] + MET3_SPACE + TRACK)
 BIAS_OFF_TRACK = ROW_N_TOP - 1 - BAR + 0.135
 EN_TRACK = BIAS_OFF_TRACK - 1.0
 LOCAL_TRACK = EN_TRACK - 0.8
 PRE_TRACK = ROW_N_TOP - 4 - BAR - BAR_SPACE / 2
-TRACK = 0.34
 
 # vertical wires
 TOP_WIRE = 0.4
