@@ -42,18 +42,23 @@ $(BUILD)/rtl/taulis_sequencer.vvp: rtl/taulis_sequencer.sv rtl/taulis_sequencer_
 
 # drawn blocks, and the macro around them
 CORE_SCRIPTS := layout/taulis_core.py layout/capacitors.py layout/switch.py layout/driver.py layout/devices.py layout/layers.py
+BUFFER_SCRIPTS := layout/taulis_buffer.py layout/driver.py layout/devices.py layout/layers.py
 MACRO_SCRIPTS := layout/taulis.py layout/devices.py layout/layers.py
 FLOW_RESULTS := $(BUILD)/flow/results/sky130hd/taulis_sequencer/base
 SEQUENCER_GDS := $(FLOW_RESULTS)/6_final.gds
 LOGIC_NETLIST ?= $(BUILD)/flow/taulis_logic.spice
 
-layout: $(BUILD)/layout/taulis_core.gds $(BUILD)/layout/taulis.gds
+layout: $(BUILD)/layout/taulis_core.gds $(BUILD)/layout/taulis_buffer.gds $(BUILD)/layout/taulis.gds
 
 $(BUILD)/layout/taulis_core.gds: $(VENV)/.done $(CORE_SCRIPTS)
 	mkdir -p $(dir $@)
 	python3 layout/taulis_core.py $@
 
-$(BUILD)/layout/taulis.gds: $(VENV)/.done $(MACRO_SCRIPTS) $(BUILD)/layout/taulis_core.gds $(SEQUENCER_GDS)
+$(BUILD)/layout/taulis_buffer.gds: $(VENV)/.done $(BUFFER_SCRIPTS)
+	mkdir -p $(dir $@)
+	python3 layout/taulis_buffer.py $@
+
+$(BUILD)/layout/taulis.gds: $(VENV)/.done $(MACRO_SCRIPTS) $(BUILD)/layout/taulis_core.gds $(BUILD)/layout/taulis_buffer.gds $(SEQUENCER_GDS)
 	python3 layout/taulis.py $(BUILD)/layout/taulis_core.gds $(BUILD)/layout/taulis_buffer.gds $(SEQUENCER_GDS) $@
 
 layout-png: layout
@@ -141,12 +146,18 @@ check: all views pytest
 	@cat signoff/pending
 	set -o pipefail; status=0; \
 	signoff run signoff/taulis_core.toml -j $(JOBS) | tee $(BUILD)/signoff_core.log || status=$$?; \
+	signoff run signoff/taulis_buffer.toml -j $(JOBS) | tee $(BUILD)/signoff_buffer.log || status=$$?; \
 	signoff run signoff/taulis.toml -j $(JOBS) | tee $(BUILD)/signoff.log || status=$$?; \
+	signoff run signoff/taulis_macro.toml -j $(JOBS) | tee $(BUILD)/signoff_macro.log || status=$$?; \
 	echo "Run time of each bench:"; \
 	python3 tools/bench_times.py $(BUILD)/signoff/taulis_core/spec || status=1; \
+	python3 tools/bench_times.py $(BUILD)/signoff/taulis_buffer/spec || status=1; \
 	python3 tools/bench_times.py $(BUILD)/signoff/taulis/spec || status=1; \
+	python3 tools/bench_times.py $(BUILD)/signoff/taulis_macro/spec || status=1; \
 	tail -n 1 $(BUILD)/signoff_core.log; \
+	tail -n 1 $(BUILD)/signoff_buffer.log; \
 	tail -n 1 $(BUILD)/signoff.log; \
+	tail -n 1 $(BUILD)/signoff_macro.log; \
 	exit $$status
 
 clean:
