@@ -13,7 +13,7 @@ from layers import LABEL, MET1, MET2, MET3, MET4, PIN  # noqa: E402
 # Coordinates are the core's own, with the axis of symmetry at x = 0 and the core's south
 # edge at y = 0, until the finished macro is moved to the origin.
 
-# south edge, which faces the SAR, and the length of each pin from the edge
+# south edge, which faces the SAR, and the length of each pin from its edge
 SOUTH = -3.0
 PIN_LENGTH = 0.5
 
@@ -45,32 +45,57 @@ PIN_DROP = 1.9
 GAP_TRACKS = {"track_en": (-8.65, 2.55), "en": (-7.95, 3.4), "clk_seq": (-7.25, 4.25)}
 WIRE = 0.3
 
-# the driver's vdd rail, met1, and the gap column that feeds it from the north
-VDD_RAIL = (24.71, 25.18)
-VDD_FEED = (-6.95, -6.55)
-
-# core top edge, the array's vss bus along it (met2), and the capm clearance of met3
-CORE_TOP = 35.13
-ARRAY_VSS = (34.78, 35.08)
-ARRAY_SPAN = (-62.515, -26.4)
-VSS_TAPS = [-60.0, -53.0, -46.0, -39.0, -32.0]
-
-# supply bars north of the core, met3, kept 1.34 um from the arrays' capm (Magic's capm.11)
-VSS_BAR = (36.1, 38.1)
-VDD_BAR = (38.7, 40.7)
-BAR_END = 62.5
-
 # Inner wires turn west above the switch, each at its own height so that none crosses
 # another, and run north beside the buffer.
 TURNS = {"track_en": (31.0, -24.6), "en": (31.7, -23.9), "clk_seq": (32.4, -23.2)}
 
-# top-plate wire over the vss bar, which shields it from the inner wires that cross below
-TOP_WIRE = 0.6
+# the driver's vdd rail, met1, and the gap column that feeds it from the north
+VDD_RAIL = (24.71, 25.18)
+VDD_FEED = (-8.9, -6.55)
+
+# the arrays' vss bus along the core's top edge, met2
+ARRAY_VSS = (34.78, 35.08)
+VSS_TAPS = [-60.0, -53.0, -46.0, -39.0, -32.0]
+
+# supply bars north of the core, met3, kept 1.34 um from the arrays' capm (Magic's capm.11)
+SOUTH_VSS = (36.1, 38.1)
+SOUTH_VDD = (38.7, 40.7)
+BAR_END = 62.5
+
+# top-plate wires over the vss bar, which shields them from the inner wires below
 TOP_RUN = (36.8, 37.4)
+TOP_CLIMB = (-14.6, -14.0)
+TOP_WIRE = 0.6
+
+# test buffer on the axis above the bars
+BUFFER_ORIGIN = (0.0, 41.5)
+RAIL_JOG = (-13.5, -12.7)
+
+# channel between the buffer and the sequencer: supply bars, then one met3 track a signal
+NORTH_VSS = (62.3, 63.9)
+NORTH_VDD = (64.5, 66.1)
+TRACK_FIRST = 66.9
+TRACK_PITCH = 0.7
+TRACKS = ["clk_seq", "en", "track_en", "buf_en", "pre", "sel_p", "sel_n"]
+
+# sequencer's routed block west of the axis, so that ibias and atest pass it on the east
+SEQUENCER_ORIGIN = (-62.5, 73.0)
+SEQUENCER_SIZE = 60.0
+SEQUENCER_PINS = {"hold_exp[2]": "hold_exp2", "hold_exp[1]": "hold_exp1", "hold_exp[0]": "hold_exp0"}
+
+# supply straps on met4, the macro's power pins, at both ends of the macro
+STRAPS = {"vss": (60.5, 62.5), "vdd": (58.0, 60.0)}
+STRAP_WEST_TOP = 72.5
+
+BLOCK_LAYERS = {68: MET1, 69: MET2, 71: MET4}
 
 
 def mirror(box):
     return db.DBox(-box.right, box.bottom, -box.left, box.top)
+
+
+def moved(box, dx, dy):
+    return db.DBox(box.left + dx, box.bottom + dy, box.right + dx, box.top + dy)
 
 
 def both(cell, layer, box):
@@ -79,20 +104,48 @@ def both(cell, layer, box):
     rect(cell, layer, -box.right, box.bottom, -box.left, box.top)
 
 
-def label(cell, layer, box, text):
-    centre = box.center()
-    cell.shapes(cell.layout().layer(*LABEL[layer])).insert(db.DText(text, db.DTrans(centre.x, centre.y)))
-
-
 def pin(cell, layer, box, text):
-    """Draw and label a pin where a wire meets the macro's south edge."""
-    end = db.DBox(box.left, box.bottom, box.right, box.bottom + min(PIN_LENGTH, box.height()))
-    cell.shapes(cell.layout().layer(*PIN[layer])).insert(end)
-    label(cell, layer, end, text)
+    """Draw a pin shape over box and label it."""
+    cell.shapes(cell.layout().layer(*PIN[layer])).insert(box)
+    centre = box.center()
+    label = db.DText(text, db.DTrans(centre.x, centre.y))
+    cell.shapes(cell.layout().layer(*LABEL[layer])).insert(label)
+
+
+def edge_pin(cell, layer, box, text, edge):
+    """Draw a pin where a wire meets the macro's south or north edge."""
+    if edge == "south":
+        end = db.DBox(box.left, box.bottom, box.right, box.bottom + PIN_LENGTH)
+    else:
+        end = db.DBox(box.left, box.top - PIN_LENGTH, box.right, box.top)
+    pin(cell, layer, end, text)
+
+
+def shape_under(layout, top, number, point):
+    """The pin shape under a label, or else the largest shape of its metal there."""
+    for datatype in (16, 20):
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            continue
+        under = []
+        shapes = top.begin_shapes_rec(index)
+        while not shapes.at_end():
+            box = shapes.shape().dbbox().transformed(shapes.dtrans())
+            if box.contains(point):
+                under.append(box)
+            shapes.next()
+        if under:
+            return max(under, key=lambda box: box.area())
+    raise SystemExit(f"label at {point} lies on no metal")
 
 
 def read_block(layout, path):
-    """Read a drawn block's GDS into the macro and return its top cell."""
+    """Read a drawn block into the macro, with its pins and labels taken off.
+
+    Returns the block's top cell and its ports as {name: [(layer, box)]}, from its
+    labels and the pin shapes or metal under them. The macro labels only its own
+    ports, so that the blocks' inner ports do not become the macro's.
+    """
     options = db.LoadLayoutOptions()
     options.cell_conflict_resolution = db.LoadLayoutOptions.RenameCell
     before = {cell.cell_index() for cell in layout.each_cell()}
@@ -100,7 +153,35 @@ def read_block(layout, path):
     tops = [cell for cell in layout.top_cells() if cell.cell_index() not in before]
     if len(tops) != 1:
         raise SystemExit(f"{path}: expected one top cell, found {len(tops)}")
-    return tops[0]
+    top = tops[0]
+
+    # find each label's pin shape, or else the merged metal under it
+    ports = {}
+    for number, layer in BLOCK_LAYERS.items():
+        labels = layout.find_layer(number, 5)
+        if labels is None:
+            continue
+        for text in top.shapes(labels).each():
+            if not text.is_text():
+                continue
+            point = db.DPoint(text.dtext.x, text.dtext.y)
+            ports.setdefault(text.text_string, []).append((layer, shape_under(layout, top, number, point)))
+
+    # take off every label and pin shape of the block
+    cells = [top.cell_index()] + list(top.called_cells())
+    for info in [layout.get_info(index) for index in layout.layer_indexes()]:
+        if info.datatype in (5, 16):
+            index = layout.find_layer(info)
+            for cell_index in cells:
+                layout.cell(cell_index).shapes(index).clear()
+    return top, ports
+
+
+def port(ports, name, layer):
+    found = [box for shape_layer, box in ports.get(name, []) if shape_layer == layer]
+    if not found:
+        raise SystemExit(f"no port {name} on layer {layer}")
+    return found[0]
 
 
 def draw_south_pins(top):
@@ -108,18 +189,18 @@ def draw_south_pins(top):
     for group, (left, bottom) in COLLECTORS.items():
         box = db.DBox(left, SOUTH, left + COLLECTOR, bottom + 0.2)
         both(top, MET1, box)
-        pin(top, MET1, box, f"botp{group}")
-        pin(top, MET1, mirror(box), f"botn{group}")
+        edge_pin(top, MET1, box, f"botp{group}", "south")
+        edge_pin(top, MET1, mirror(box), f"botn{group}", "south")
 
     box = db.DBox(SPINE[0], SOUTH, SPINE[1], SPINE_BOTTOM + 0.4)
     both(top, MET4, box)
-    pin(top, MET4, box, "topp")
-    pin(top, MET4, mirror(box), "topn")
+    edge_pin(top, MET4, box, "topp", "south")
+    edge_pin(top, MET4, mirror(box), "topn", "south")
 
     box = db.DBox(INPUT[0], SOUTH, INPUT[1], INPUT_BOTTOM + 0.4)
     both(top, MET2, box)
-    pin(top, MET2, box, "inp")
-    pin(top, MET2, mirror(box), "inn")
+    edge_pin(top, MET2, box, "inp", "south")
+    edge_pin(top, MET2, mirror(box), "inn", "south")
 
     for name in ("clk", "en"):
         x = STUBS[name]
@@ -127,13 +208,14 @@ def draw_south_pins(top):
         via(top, db.DBox(x - STUB / 2, PIN_DROP - 0.2, x + STUB / 2, PIN_DROP + 0.2), MET1, MET2,
             joined=(MET1, MET2))
         box = rect(top, MET1, x - STUB / 2, SOUTH, x + STUB / 2, PIN_DROP + 0.2)
-        pin(top, MET1, box, name)
+        edge_pin(top, MET1, box, name, "south")
 
 
-def draw_inner_wires(top):
-    """Take en, clk_seq and track_en from the driver up the P gap and west under the bars."""
+def draw_inner_wires(top, track_y):
+    """Take en, clk_seq and track_en from the driver up the P gap to their channel tracks."""
     for name, (x, y) in GAP_TRACKS.items():
         stub = STUBS[name]
+
         # drop from the stub to met1 under the driver's rail
         if name != "en":
             rect(top, MET2, stub - STUB / 2, y - WIRE / 2, stub + STUB / 2, DRIVER_SOUTH + 0.2)
@@ -147,61 +229,162 @@ def draw_inner_wires(top):
         turn, west = TURNS[name]
         rect(top, MET2, x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, turn + WIRE / 2)
 
-        # turn west above the switch and run north across the bars
+        # turn west above the switch and climb beside the buffer to the channel
         rect(top, MET2, west - WIRE / 2, turn - WIRE / 2, x + WIRE / 2, turn + WIRE / 2)
-        rect(top, MET2, west - WIRE / 2, turn - WIRE / 2, west + WIRE / 2, VDD_BAR[1] + 1.0)
+        rect(top, MET2, west - WIRE / 2, turn - WIRE / 2, west + WIRE / 2, track_y[name] + WIRE / 2)
 
 
-def draw_supplies(top):
+def draw_south_supplies(top):
     """Draw the supply bars north of the core and tie the core to them."""
-    vss = rect(top, MET3, -BAR_END, VSS_BAR[0], BAR_END, VSS_BAR[1])
-    vdd = rect(top, MET3, -BAR_END, VDD_BAR[0], BAR_END, VDD_BAR[1])
+    rect(top, MET3, -BAR_END, SOUTH_VSS[0], BAR_END, SOUTH_VSS[1])
+    rect(top, MET3, -BAR_END, SOUTH_VDD[0], BAR_END, SOUTH_VDD[1])
 
     # vss from both arrays' buses along the core's top edge
     for x in VSS_TAPS:
-        box = db.DBox(x - 0.3, ARRAY_VSS[0], x + 0.3, VSS_BAR[1] - 0.1)
+        box = db.DBox(x - 0.3, ARRAY_VSS[0], x + 0.3, SOUTH_VSS[1] - 0.1)
         both(top, MET2, box)
-        tap = db.DBox(x - 0.3, VSS_BAR[0] + 0.2, x + 0.3, VSS_BAR[1] - 0.2)
+        tap = db.DBox(x - 0.3, SOUTH_VSS[0] + 0.2, x + 0.3, SOUTH_VSS[1] - 0.2)
         via(top, tap, MET2, MET3, joined=(MET2, MET3))
         via(top, mirror(tap), MET2, MET3, joined=(MET2, MET3))
 
     # vdd from the driver's rail up both gaps
-    box = db.DBox(VDD_FEED[0], VDD_RAIL[0], VDD_FEED[1], VDD_BAR[1] - 0.1)
+    box = db.DBox(VDD_FEED[0], VDD_RAIL[0], VDD_FEED[1], SOUTH_VDD[1] - 0.1)
     both(top, MET1, box)
-    tap = db.DBox(VDD_FEED[0], VDD_BAR[0] + 0.2, VDD_FEED[1], VDD_BAR[1] - 0.2)
+    tap = db.DBox(VDD_FEED[0], SOUTH_VDD[0] + 0.2, VDD_FEED[1], SOUTH_VDD[1] - 0.2)
     via(top, tap, MET1, MET3, joined=(MET1, MET2, MET3))
     via(top, mirror(tap), MET1, MET3, joined=(MET1, MET2, MET3))
-    return vdd, vss
 
 
-def draw_top_wires(top, entry_x):
-    """Run each held node from its spine over the vss bar towards the buffer."""
-    box = db.DBox(SPINE[0], SPINE_TOP - 0.4, SPINE[1], TOP_RUN[1])
-    both(top, MET4, box)
-    box = db.DBox(SPINE[0], TOP_RUN[0], entry_x, TOP_RUN[1])
-    both(top, MET4, box)
+def draw_buffer(top, buffer, ports):
+    """Place the buffer, join its held-node inputs and tie its rails to the bars."""
+    dx, dy = BUFFER_ORIGIN
+    top.insert(db.DCellInstArray(buffer.cell_index(), db.DTrans(dx, dy)))
+
+    # held nodes from each spine over the vss bar, up beside the buffer and into its side
+    entry = moved(port(ports, "topp", MET4), dx, dy)
+    y = entry.center().y
+    both(top, MET4, db.DBox(SPINE[0], SPINE_TOP - 0.4, SPINE[1], TOP_RUN[1]))
+    both(top, MET4, db.DBox(SPINE[0], TOP_RUN[0], TOP_CLIMB[1], TOP_RUN[1]))
+    both(top, MET4, db.DBox(TOP_CLIMB[0], TOP_RUN[0], TOP_CLIMB[1], y + TOP_WIRE / 2))
+    both(top, MET4, db.DBox(TOP_CLIMB[0], y - TOP_WIRE / 2, entry.left + 0.2, y + TOP_WIRE / 2))
+
+    # vdd rail down to the south bar, vss rail up to the north bar
+    for name, bar in (("vdd", SOUTH_VDD), ("vss", NORTH_VSS)):
+        rail = moved(port(ports, name, MET1), dx, dy)
+        low, high = min(rail.bottom, bar[0]), max(rail.top, bar[1])
+        both(top, MET1, db.DBox(RAIL_JOG[0], low, RAIL_JOG[1], high))
+        both(top, MET1, db.DBox(RAIL_JOG[0], rail.bottom, rail.left + 0.5, rail.top))
+        tap = db.DBox(RAIL_JOG[0], bar[0] + 0.2, RAIL_JOG[1], bar[1] - 0.2)
+        via(top, tap, MET1, MET3, joined=(MET1, MET2, MET3))
+        via(top, mirror(tap), MET1, MET3, joined=(MET1, MET2, MET3))
 
 
-def draw_macro(layout, core_gds):
+def draw_sequencer(top, sequencer, ports):
+    """Place the routed sequencer and extend its supply stripes to the north bars."""
+    dx, dy = SEQUENCER_ORIGIN
+    top.insert(db.DCellInstArray(sequencer.cell_index(), db.DTrans(dx, dy)))
+    placed = {name: [(layer, moved(box, dx, dy)) for layer, box in shapes] for name, shapes in ports.items()}
+
+    # stripes down to their bars, and each a power pin over its whole length
+    for name, bar in (("VDD", NORTH_VDD), ("VSS", NORTH_VSS)):
+        stripes = {(box.left, box.right) for layer, box in placed[name] if layer == MET4}
+        for left, right in stripes:
+            rect(top, MET4, left, bar[0], right, dy + 0.3)
+            via(top, db.DBox(left, bar[0] + 0.2, right, bar[1] - 0.2), MET3, MET4, joined=(MET3, MET4))
+            pin(top, MET4, db.DBox(left, bar[0], right, dy + SEQUENCER_SIZE), name.lower())
+    return placed
+
+
+def track(top, y, xs, name):
+    """Run one channel track on met3 between the x of its ends, with a via2 at each."""
+    rect(top, MET3, min(xs) - WIRE / 2, y - WIRE / 2, max(xs) + WIRE / 2, y + WIRE / 2)
+    for x in xs:
+        via(top, db.DBox(x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2), MET2, MET3,
+            joined=(MET2, MET3))
+
+
+def draw_channel(top, buffer_ports, sequencer_ports, track_y):
+    """Join the sequencer to the driver's wires and to the buffer, and draw the north bars."""
+    rect(top, MET3, -BAR_END, NORTH_VSS[0], BAR_END, NORTH_VSS[1])
+    rect(top, MET3, -BAR_END, NORTH_VDD[0], BAR_END, NORTH_VDD[1])
+    dx, dy = BUFFER_ORIGIN
+
+    for name in TRACKS:
+        y = track_y[name]
+        pin_box = next(box for layer, box in sequencer_ports[name] if layer == MET2)
+        xs = [pin_box.center().x]
+
+        # up to the sequencer's pin, covering it on the drawing layer
+        rect(top, MET2, pin_box.left, y - WIRE / 2, pin_box.right, pin_box.top)
+        if name in TURNS:
+            xs.append(TURNS[name][1])
+        if name in ("en", "buf_en", "pre", "sel_p", "sel_n"):
+            target = moved(port(buffer_ports, name, MET2), dx, dy)
+            rect(top, MET2, target.left, target.bottom, target.right, y + WIRE / 2)
+            xs.append(target.center().x)
+        track(top, y, xs, name)
+
+
+def draw_tester_pins(top, buffer_ports, sequencer_ports, north):
+    """Label the sequencer's tester pins and bring ibias and atest to the north edge."""
+    for name, shapes in sequencer_ports.items():
+        for layer, box in shapes:
+            if layer == MET2 and box.top > north - 1.0:
+                rect(top, MET2, box.left, box.bottom, box.right, box.top)
+                edge_pin(top, MET2, box, SEQUENCER_PINS.get(name, name), "north")
+    dx, dy = BUFFER_ORIGIN
+    for name in ("ibias", "atest"):
+        start = moved(port(buffer_ports, name, MET2), dx, dy)
+        box = rect(top, MET2, start.left, start.bottom, start.right, north)
+        edge_pin(top, MET2, box, name, "north")
+
+
+def draw_straps(top, north):
+    """Draw the supply straps at both ends of the macro, each a power pin."""
+    for name, (left, right) in STRAPS.items():
+        for sign in (1, -1):
+            top_y = north if sign > 0 else STRAP_WEST_TOP
+            box = db.DBox(left, SOUTH_VSS[0], right, top_y) if sign > 0 else \
+                db.DBox(-right, SOUTH_VSS[0], -left, top_y)
+            rect(top, MET4, box.left, box.bottom, box.right, box.top)
+            for bar in ((SOUTH_VSS, NORTH_VSS) if name == "vss" else (SOUTH_VDD, NORTH_VDD)):
+                via(top, db.DBox(box.left, bar[0] + 0.2, box.right, bar[1] - 0.2), MET3, MET4,
+                    joined=(MET3, MET4))
+            pin(top, MET4, box, name)
+
+
+def draw_macro(layout, core_gds, buffer_gds, sequencer_gds):
     top = layout.create_cell("taulis")
-    core = read_block(layout, core_gds)
+    core, _ = read_block(layout, core_gds)
+    buffer, buffer_ports = read_block(layout, buffer_gds)
+    sequencer, sequencer_ports = read_block(layout, sequencer_gds)
     top.insert(db.DCellInstArray(core.cell_index(), db.DTrans()))
 
+    track_y = {name: TRACK_FIRST + index * TRACK_PITCH for index, name in enumerate(TRACKS)}
+    north = SEQUENCER_ORIGIN[1] + SEQUENCER_SIZE
     draw_south_pins(top)
-    draw_inner_wires(top)
-    draw_supplies(top)
-    draw_top_wires(top, -20.0)
+    draw_inner_wires(top, track_y)
+    draw_south_supplies(top)
+    draw_buffer(top, buffer, buffer_ports)
+    placed = draw_sequencer(top, sequencer, sequencer_ports)
+    draw_channel(top, buffer_ports, placed, track_y)
+    draw_tester_pins(top, buffer_ports, placed, north)
+    draw_straps(top, north)
+
+    # move the macro's lower left corner to the origin
+    box = top.dbbox()
+    top.transform(db.DTrans(-box.left, -box.bottom))
     return top
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: taulis.py CORE.gds OUTPUT.gds", file=sys.stderr)
+    if len(argv) != 5:
+        print("usage: taulis.py CORE.gds BUFFER.gds SEQUENCER.gds OUTPUT.gds", file=sys.stderr)
         return 2
-    core_gds, out = Path(argv[1]), Path(argv[2])
+    core_gds, buffer_gds, sequencer_gds, out = (Path(arg) for arg in argv[1:])
     layout = db.Layout()
     layout.dbu = 0.001
-    top = draw_macro(layout, core_gds)
+    top = draw_macro(layout, core_gds, buffer_gds, sequencer_gds)
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
     box = top.dbbox()
