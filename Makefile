@@ -23,7 +23,7 @@ SKEWED_BENCHES := stress
 corner_name = $(if $(filter ss,$(CORNER)),ss_hot,$(if $(filter ff,$(CORNER)),ff_hot,$(CORNER)))
 at_args = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all venv rtl layout layout-png views tb wake testmode model sweep logic flow datasheet crossings crossings-stress stress-deck pytest check clean
+.PHONY: all venv rtl layout layout-png coupling views tb wake testmode model sweep logic flow datasheet crossings crossings-stress stress-deck pytest check clean
 
 all: venv rtl layout
 
@@ -61,8 +61,16 @@ $(BUILD)/layout/taulis_buffer.gds: $(VENV)/.done $(BUFFER_SCRIPTS)
 $(BUILD)/layout/taulis.gds: $(VENV)/.done $(MACRO_SCRIPTS) $(BUILD)/layout/taulis_core.gds $(BUILD)/layout/taulis_buffer.gds $(SEQUENCER_GDS)
 	python3 layout/taulis.py $(BUILD)/layout/taulis_core.gds $(BUILD)/layout/taulis_buffer.gds $(SEQUENCER_GDS) $@
 
+# input-to-top-plate coupling of the core and of the macro, from Magic's extraction
+coupling: layout flow
+	signoff extract signoff/taulis_core.toml taulis_core
+	signoff extract signoff/taulis_macro.toml taulis
+	python3 -m tools.coupling $(BUILD)/extracted/taulis_core.spice --cell taulis_core
+	python3 -m tools.coupling $(BUILD)/extracted/taulis.spice --cell taulis
+
 layout-png: layout
 	python3 layout/render.py $(BUILD)/layout/taulis_core.gds doc/taulis_core_layout.png
+	python3 layout/render.py $(BUILD)/layout/taulis.gds doc/taulis_layout.png 800 860
 
 # the sequencer's routed block and its netlist for the macro's LVS
 flow: $(SEQUENCER_GDS) $(LOGIC_NETLIST)

@@ -8,8 +8,14 @@ sample the differential input onto the top plates of two binary MIM arrays of
 sets the turn-off edge of both switches, so both sides sample at the same
 instant. For a production tester, a PMOS source follower on each side and a
 transmission-gate multiplexer read either held node to the analog test pin
-atest, while a small sequencer stretches the hold phase. The core measures
-125.1 x 35.1 um.
+atest, while a small sequencer stretches the hold phase. The macro measures
+125.13 x 136.00 um, and its core 125.1 x 35.1 um.
+
+.. figure:: taulis_layout.png
+   :width: 70%
+
+   Layout of the macro: the core along the south edge, the test buffer on the
+   axis above it, and the sequencer's routed cells in the north-west corner.
 
 .. figure:: taulis_core_layout.png
    :width: 90%
@@ -69,6 +75,23 @@ Pins
    * - atest
      - analog out
      - Test pin
+
+Pin placement and views
+-----------------------
+
+The south edge faces the SAR. It carries the bottom plates (met1, at a 0.4 um
+pitch), the held nodes (met4), the inputs (met2), clk and en (met1), with the
+P side's pins the mirror image of the N side's about the macro's axis. The
+north edge carries the tester's pins, rst_n, test_en, start, side, hold_exp2
+to hold_exp0, busy, ibias and atest, all on met2. vdd and vss are vertical met4
+straps at both ends of the macro and in the sequencer, and the macro uses
+nothing on met5, so that the met5 stripes of your power grid cross the straps.
+The pin shapes are in the LEF.
+
+`make views` writes the macro's GDS, its LEF (written by Magic from the
+layout), its netlist for LVS and its Verilog view into build/views. In the
+Verilog view the sequencer is its RTL, clocked by clk AND en, and every analog
+pin is a plain wire.
 
 Operating conditions
 --------------------
@@ -133,9 +156,11 @@ drivers well below the bound to keep the SFDR.
 Electrical characteristics
 --------------------------
 
-Every bench of the macro simulates the core on the netlist extracted from its
-layout, with wiring capacitance, and the test buffer on its schematic. The
-core-alone row runs the extracted core by itself. The pedestal row draws 30
+Every bench of the macro simulates the core and the test buffer on the
+netlists extracted from their layouts, with wiring capacitance, and the
+sequencer in co-simulation. The core-alone and buffer-alone rows run each
+extracted block by itself, and the macro_wake row runs the whole drawn macro,
+with the sequencer as its extracted standard cells. The pedestal row draws 30
 fixed-seed mismatch samples at tt. The corners are listed below, with high
 resistor and capacitor values at ss and low ones at ff.
 

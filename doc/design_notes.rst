@@ -643,6 +643,58 @@ Step sources in the read deck
    time steps and not the circuit. The steps are pwl sources again, with a
    comment in the deck that says so, and the figures equal the old ones.
 
+Drawn buffer and macro
+----------------------
+
+Buffer read at the default tolerance
+   The buffer_read bench's DC sweep stopped up to 0.3 uV short of a point at
+   the default reltol, so the two mirror-image sides gave different residuals.
+   The deck sets reltol = 1e-6.
+
+Current-source probe in the extracted buffer
+   The buffer_dc bench read the current source's vdsat through an ``@m``
+   probe of the schematic's device, which the extracted netlist renumbers. A
+   bench-side replica of the same size, with its gate and drain on the
+   extracted device's nodes, gives the same headroom to the printed digit on
+   the schematic (464.73, 101.81, 281.75 and 811.49 mV over the corners).
+
+Buffer rails found through merged metal
+   The first LVS of the macro found both followers' sources on vss and one
+   device of each kind missing. The macro's script found the buffer's vdd and
+   vss rails as the merged met1 under their labels, whose bounding boxes
+   reached halfway into the buffer, and drew its rail extensions over the
+   followers' met1. It now takes the largest single shape under a label.
+
+Held-node pins beside the cancellation plate
+   The first drawing of the macro took each held node south from its array's
+   spine, 0.8 um from the met3 plate that carries the other input under the
+   feedthrough cancellation. The macro's extraction gave 0.059 fF more cross
+   coupling and 0.025 fF more own coupling than the core's, so own less cross
+   went from 0.0014 to -0.0325 fF, about 85 dB of rejection at tt against the
+   core's 106.6 dB. Scratch extractions without the south pins or without the
+   input pins put the cross coupling on the held node's pin. Moving the pin
+   0.16 um west alone gave -0.0221 fF, a grounded met3 strip between pin and
+   plate alone gave -0.0092 fF, and both together give -0.0035 fF.
+
+Supply pins cut at the first via
+   Magic gives a label with no area a pin of the largest rectangle of its metal
+   around it, which stops at the first via. On a stand-in layout, a point label
+   on a met4 supply strap came out as a pin on part of the strap, with the rest
+   under the obstruction. Every pin of the macro is a pin shape under its
+   label, and each supply pin covers its whole strap.
+
+Wake bench on the routed cells
+   The wake bench on the drawn macro, with the sequencer's 2229 devices as
+   extracted transistors, ran at 0.19 s a time point with the default solver,
+   at the 10 ps step cap of the deck: about 26 CPU-minutes a corner (the run at
+   tt took MINUTES). KLU cut the factor time 13 times, and a 100 ps cap cut the
+   time points from 1029 to 133 in the first 10 ns, where en is low, so a
+   corner takes about 2 minutes. The reads keep their 10 ps grid, which comes
+   from the step of tran through linearize. On the co-simulated macro at tt the
+   third edge's error moved from 0.00091 to 0.00098 mV and the first settled
+   edge stayed the second. The macro's configuration sets KLU, and the deck
+   caps the step at 100 ps for both configurations.
+
 Model
 -----
 

@@ -207,9 +207,9 @@ Review of the plan beyond the specification
 Once every row of the specification was met, the plan for the work beyond it
 (hold feedthrough, device stress, the SAR's use of the held nodes, CI time) was
 reviewed against the netlists, the benches and the design notes. Rows 20 to 24
-cover its findings on the core and the benches, and row 25 its finding on the
-macro's Verilog view. Its other findings on the drawn macro and on the model
-away from its tuned point belong to later work.
+cover its findings on the core and the benches, and rows 25 to 27 its findings
+on the drawn macro and its views. Its finding on the model away from its tuned
+point belongs to later work.
 
 .. list-table::
    :header-rows: 1
@@ -286,3 +286,35 @@ away from its tuned point belong to later work.
        and the LEF carry the same ports in the same directions, and runs a
        short testbench on the Verilog view.
      - The views test on build/views, which ``make check`` builds first.
+   * - 26
+     - Sign-off could not serve the macro's LVS as first planned.
+       ip/taulis.spice included the co-simulation view, whose d_cosim
+       instance and bridges LVS refuses and whose 24 pin-buffer transistors
+       the routed block lacks, while every deck of signoff/taulis.toml needs
+       the co-simulation. Kind analog has no key for a routed block, so the
+       sequencer can enter only as flat cells, whose schematic must list
+       buffers, antenna diodes and decaps with power pins.
+     - serious
+     - ip/taulis.spice instantiates taulis_logic without including it. The
+       decks of signoff/taulis.toml include the co-simulation view, whose two
+       inverters an output stand for the routed block's own output buffers.
+       signoff/taulis_macro.toml takes build/flow/taulis_logic.spice, which
+       the flow writes from the routed design with power pins and every placed
+       cell that holds devices (flow/lvs_netlist.tcl and flow/lvs_netlist.py).
+       The new rows stand in their own limits files, which sign-off reads as
+       the configuration's own limits until they are locked.
+     - LVS of signoff/taulis_macro.toml, and the run folders of
+       signoff/taulis.toml, whose decks run the sequencer in co-simulation
+       with the extracted core and buffer.
+   * - 27
+     - A buffer on the axis needs top-plate wires that can run beside the
+       input wires and add hold feedthrough that the core's cancellation does
+       not see.
+     - minor
+     - The inputs leave the macro on its south edge, and the held-node wires
+       to the buffer run north over the vss bar, away from them. The
+       extraction found the held node's own south pin coupling to the
+       cancellation's plate, which was fixed by moving the pin and shielding
+       it.
+     - ``make coupling``, with the core's and the macro's figures in the
+       README (Layout, The macro).

@@ -14,7 +14,7 @@ Aseq [d_clk_seq d_rst_n d_en d_test_en d_start d_side d_hold_exp2 d_hold_exp1 d_
 Aout [d_busy d_track_en d_buf_en d_pre d_sel_p d_sel_n] [busy_b track_en_b buf_en_b pre_b sel_p_b sel_n_b] taulis_logic_out
 .model taulis_logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 
-* output buffers, as a standard cell would drive the pins
+* output buffers, standing for the routed block's own (buf_2, buf_6 and delay buffers)
 Xbusy_a busy_m busy_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ 0.65/0.15 and 1/0.15: unit drive
 Xbusy_b busy_m busy_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit drive
 Xbusy_c busy busy_m vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ unit drive

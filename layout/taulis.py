@@ -27,6 +27,15 @@ SPINE = (-27.0, -26.4)
 SPINE_BOTTOM = 6.565
 SPINE_TOP = 28.565
 
+# The held node leaves south 0.16 um west of the spine, as far as the nearest dummy's met4
+# allows (m4.2), and a vss met3 shield lies between it and the feedthrough cancellation's
+# met3 plate. Both keep the other input's plate from coupling to this held node, which
+# added 0.059 fF of cross coupling (0.025 fF of own) and undid the cancellation's balance.
+TOP_PIN = (-27.16, -26.56)
+SHIELD = (-26.2, -25.9)
+SHIELD_TOP = 6.0
+ARRAY_VSS_SOUTH = (0.05, 0.35)
+
 # the P switch's input access, met2, which the core runs down to this level
 INPUT = (-23.4, -22.95)
 INPUT_BOTTOM = 0.1
@@ -192,10 +201,16 @@ def draw_south_pins(top):
         edge_pin(top, MET1, box, f"botp{group}", "south")
         edge_pin(top, MET1, mirror(box), f"botn{group}", "south")
 
-    box = db.DBox(SPINE[0], SOUTH, SPINE[1], SPINE_BOTTOM + 0.4)
+    box = db.DBox(TOP_PIN[0], SOUTH, TOP_PIN[1], SPINE_BOTTOM + 0.4)
     both(top, MET4, box)
     edge_pin(top, MET4, box, "topp", "south")
     edge_pin(top, MET4, mirror(box), "topn", "south")
+
+    # shield it from the cancellation's plate, tied to the arrays' vss bus
+    both(top, MET3, db.DBox(SHIELD[0], SOUTH, SHIELD[1], SHIELD_TOP))
+    tie = db.DBox(SHIELD[0], ARRAY_VSS_SOUTH[0], SHIELD[1], ARRAY_VSS_SOUTH[1])
+    via(top, tie, MET2, MET3, joined=(MET2, MET3))
+    via(top, mirror(tie), MET2, MET3, joined=(MET2, MET3))
 
     box = db.DBox(INPUT[0], SOUTH, INPUT[1], INPUT_BOTTOM + 0.4)
     both(top, MET2, box)

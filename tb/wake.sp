@@ -34,7 +34,9 @@ Ibias ibias 0 0
 .control
 set num_threads=1
 save v(topp) v(topn)
-tran 10p 82n 0 10p
+* Cap the step at 100 ps. The reads below take a 10 ps grid from tstep, and a 10 ps cap
+* gave the drawn macro, whose sequencer runs as transistors, eight times the time points.
+tran 10p 82n 0 100p
 
 * read each edge after en 0.2 ns before the next track
 * linearize puts held on the 10 ps grid of tstep, so each read instant is an index.

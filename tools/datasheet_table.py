@@ -18,6 +18,8 @@ SOURCES = {
     ("taulis", "layout"): "extracted core and buffer",
     ("taulis_core", "layout"): "extracted core",
     ("taulis_core", "schematic"): "core schematic",
+    ("taulis_buffer", "layout"): "extracted buffer",
+    ("taulis_macro", "layout"): "extracted macro, sequencer as its routed cells",
 }
 BENCH_SOURCES = {"model": "model", "logic": "sequencer RTL", "flow": "sequencer, routed by the stock flow"}
 STATUS_WORDS = ("not measured", "measured", "met", "missed")
@@ -268,7 +270,8 @@ def main(argv=None):
     parser.add_argument("run", type=Path, help="folder of a sign-off run, for example build/signoff")
     parser.add_argument("--run-name", required=True, help="run named in the table, for example 'CI run of commit 39ceaa9'")
     parser.add_argument("--root", type=Path, default=Path("."), help="project root, where included limits files are found")
-    parser.add_argument("--config", nargs="+", default=["signoff/taulis.toml", "signoff/taulis_core.toml"])
+    parser.add_argument("--config", nargs="+", default=["signoff/taulis.toml", "signoff/taulis_core.toml",
+                                                          "signoff/taulis_buffer.toml", "signoff/taulis_macro.toml"])
     parser.add_argument("--out", type=Path, default=Path("doc/characteristics.rst"))
     args = parser.parse_args(argv)
 

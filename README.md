@@ -122,6 +122,7 @@ The met2 pins end on the north edge, and the met4 pins on the west and east edge
 
 | File | Contents |
 |---|---|
+| layout/taulis.py | the macro: placement of the three blocks, the wiring between them, supplies and pins |
 | layout/taulis_core.py | placement, the wiring between the blocks, port labels |
 | layout/taulis_buffer.py | the test buffer |
 | layout/capacitors.py | the array and the boost capacitor |
@@ -129,9 +130,37 @@ The met2 pins end on the north edge, and the met4 pins on the west and east edge
 | layout/driver.py | the driver |
 | layout/devices.py | MOS transistors, taps and via stacks |
 | layout/layers.py | the kit's layer numbers |
-| layout/render.py | the picture above (`make layout-png`) |
+| layout/render.py | the pictures above (`make layout-png`) |
 
 signoff/taulis_core.toml judges the drawn core: DRC in the kit's KLayout deck and Magic's full rules, LVS against ip/taulis_core.spice, capacitance extraction, and the wake-up row on the extracted core alone (bench core_wake). signoff/taulis_buffer.toml judges the drawn buffer in the same way, against ip/taulis_buffer.spice, with the buffer_residual row on the extracted buffer alone (bench buffer_read). signoff/taulis.toml gives both blocks their layouts, so every bench of the macro simulates the extracted core and buffer.
+
+### The macro
+
+![Layout of the macro](doc/taulis_layout.png)
+
+layout/taulis.py places the drawn core, the drawn buffer and the sequencer's routed block (build/flow, `make flow`) into build/layout/taulis.gds and joins them with short drawn wires. The macro measures 125.13 x 136.00 um (17018 um2), with its origin at the lower left corner. The core lies along the south edge, which faces the SAR. The buffer sits on the axis north of the core, between two pairs of met3 supply bars, and the routed sequencer fills the north-west corner. The sub-blocks' own labels are taken off, so only the macro's ports are labelled, each on a pin shape at the edge.
+
+| Edge | Pins, west to east | Layer |
+|---|---|---|
+| south | botp6 to botp0, topp, inp, en, clk, inn, topn, botn0 to botn6 | met1 for the bottom plates, clk and en, met2 for the inputs, met4 for the held nodes |
+| north | rst_n, test_en, start, side, hold_exp2 to hold_exp0, busy, ibias, atest | met2 |
+| supplies | vss and vdd straps at the west and east ends, and one met4 stripe of each in the sequencer | met4, nothing on met5 |
+
+inp and inn are mirror images about the axis, and so are the two held nodes and the bottom-plate groups, which leave on the arrays' own met1 collectors at a 0.4 um pitch. The exact pin shapes are in the LEF (Views). The vdd and vss pins are vertical met4 straps, so that the met5 stripes of the integrator's grid cross them. The east straps run the whole height from the bars north of the core to the north edge. The core takes vss from both arrays' buses along its top edge and vdd from the driver's rail through two met1 columns in the gaps beside the driver.
+
+en, clk_seq and track_en leave the driver on met1 under its south rail, climb the gap between the P switch and the driver on met2, between the met4 columns of the driver's phases, and turn west above the switch to reach the sequencer beside the buffer. The held-node wires to the buffer rise from each array's spine, run east over the vss bar and enter the buffer's sides. Where en, clk_seq and track_en cross the P wire, the vss bar lies between them. No input wire runs near them, because the inputs leave on the south edge.
+
+The macro's own wiring changes the input-to-top-plate coupling that the cancellation balances. tools/coupling.py sums it from an extracted netlist, and `make coupling` prints it for the core and the macro:
+
+| Coupling, fF | own (inp to topp) | cross (inn to topp) | own less cross |
+|---|---|---|---|
+| core alone (build/extracted/taulis_core.spice) | 2.3967 | 2.3952 | 0.0014 |
+| macro, first drawing | 2.4219 | 2.4543 | -0.0325 |
+| macro | 2.4208 | 2.4243 | -0.0035 |
+
+The N side mirrors the P side to the last digit. In the first drawing the held node's south pin ran 0.8 um from the met3 plate that carries the other input under the cancellation, which added 0.059 fF of cross coupling. The pin now leaves 0.16 um further west, as far as the nearest dummy's met4 allows, and a vss met3 strip lies between it and the plate (design notes, Held-node pins beside the cancellation plate). The remaining 0.0035 fF is 6 ppm of the 579 fF held node at tt, under the 0.1% that the feedthrough row allows. These figures are from Magic extractions of build/layout/taulis.gds at commit COMMIT.
+
+signoff/taulis_macro.toml judges the drawn macro: DRC in both decks, LVS against ip/taulis.spice with the flow's netlist of the sequencer (build/flow/taulis_logic.spice) in place of the co-simulation view, capacitance extraction, the LEF (build/views/taulis.lef), and the row macro_wake, the wake bench on the whole extracted macro with the sequencer running as its extracted standard cells.
 
 ## Testbenches
 
