@@ -249,6 +249,16 @@ def draw_inner_wires(top, track_y):
         rect(top, MET2, west - WIRE / 2, turn - WIRE / 2, west + WIRE / 2, track_y[name] + WIRE / 2)
 
 
+def feed(top, layer, span, start, bar):
+    """Run a column on both sides from start to a met3 supply bar and drop it onto the bar."""
+    left, right = span
+    both(top, layer, db.DBox(left, min(start, bar[0]), right, max(start, bar[1]) - 0.1))
+    tap = db.DBox(left, bar[0] + 0.2, right, bar[1] - 0.2)
+    joined = (MET1, MET2, MET3) if layer == MET1 else (MET2, MET3)
+    via(top, tap, layer, MET3, joined=joined)
+    via(top, mirror(tap), layer, MET3, joined=joined)
+
+
 def draw_south_supplies(top):
     """Draw the supply bars north of the core and tie the core to them."""
     rect(top, MET3, -BAR_END, SOUTH_VSS[0], BAR_END, SOUTH_VSS[1])
@@ -256,18 +266,10 @@ def draw_south_supplies(top):
 
     # vss from both arrays' buses along the core's top edge
     for x in VSS_TAPS:
-        box = db.DBox(x - 0.3, ARRAY_VSS[0], x + 0.3, SOUTH_VSS[1] - 0.1)
-        both(top, MET2, box)
-        tap = db.DBox(x - 0.3, SOUTH_VSS[0] + 0.2, x + 0.3, SOUTH_VSS[1] - 0.2)
-        via(top, tap, MET2, MET3, joined=(MET2, MET3))
-        via(top, mirror(tap), MET2, MET3, joined=(MET2, MET3))
+        feed(top, MET2, (x - 0.3, x + 0.3), ARRAY_VSS[0], SOUTH_VSS)
 
     # vdd from the driver's rail up both gaps
-    box = db.DBox(VDD_FEED[0], VDD_RAIL[0], VDD_FEED[1], SOUTH_VDD[1] - 0.1)
-    both(top, MET1, box)
-    tap = db.DBox(VDD_FEED[0], SOUTH_VDD[0] + 0.2, VDD_FEED[1], SOUTH_VDD[1] - 0.2)
-    via(top, tap, MET1, MET3, joined=(MET1, MET2, MET3))
-    via(top, mirror(tap), MET1, MET3, joined=(MET1, MET2, MET3))
+    feed(top, MET1, VDD_FEED, VDD_RAIL[0], SOUTH_VDD)
 
 
 def draw_buffer(top, buffer, ports):
@@ -286,12 +288,8 @@ def draw_buffer(top, buffer, ports):
     # vdd rail down to the south bar, vss rail up to the north bar
     for name, bar in (("vdd", SOUTH_VDD), ("vss", NORTH_VSS)):
         rail = moved(port(ports, name, MET1), dx, dy)
-        low, high = min(rail.bottom, bar[0]), max(rail.top, bar[1])
-        both(top, MET1, db.DBox(RAIL_JOG[0], low, RAIL_JOG[1], high))
         both(top, MET1, db.DBox(RAIL_JOG[0], rail.bottom, rail.left + 0.5, rail.top))
-        tap = db.DBox(RAIL_JOG[0], bar[0] + 0.2, RAIL_JOG[1], bar[1] - 0.2)
-        via(top, tap, MET1, MET3, joined=(MET1, MET2, MET3))
-        via(top, mirror(tap), MET1, MET3, joined=(MET1, MET2, MET3))
+        feed(top, MET1, RAIL_JOG, rail.bottom if bar[0] > rail.top else rail.top, bar)
 
 
 def draw_sequencer(top, sequencer, ports):
