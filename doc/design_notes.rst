@@ -674,7 +674,10 @@ Held-node pins beside the cancellation plate
    core's 106.6 dB. Scratch extractions without the south pins or without the
    input pins put the cross coupling on the held node's pin. Moving the pin
    0.16 um west alone gave -0.0221 fF, a grounded met3 strip between pin and
-   plate alone gave -0.0092 fF, and both together give -0.0035 fF.
+   plate alone gave -0.0092 fF, and both together give -0.0035 fF. The strip
+   first lay 0.3 um from the plate, which both DRC decks refused, because a
+   met3 shape wider than 3 um needs 0.4 um (m3.3cd), and it now keeps 0.4 um
+   with the same coupling.
 
 Supply pins cut at the first via
    Magic gives a label with no area a pin of the largest rectangle of its metal

@@ -29,10 +29,11 @@ SPINE_TOP = 28.565
 
 # The held node leaves south 0.16 um west of the spine, as far as the nearest dummy's met4
 # allows (m4.2), and a vss met3 shield lies between it and the feedthrough cancellation's
-# met3 plate. Both keep the other input's plate from coupling to this held node, which
-# added 0.059 fF of cross coupling (0.025 fF of own) and undid the cancellation's balance.
+# met3 plate, 0.4 um from the plate because it is wider than 3 um (m3.3cd). Both keep the
+# other input's plate from coupling to this held node, which added 0.059 fF of cross
+# coupling (0.025 fF of own) and undid the cancellation's balance.
 TOP_PIN = (-27.16, -26.56)
-SHIELD = (-26.2, -25.9)
+SHIELD = (-26.3, -26.0)
 SHIELD_TOP = 6.0
 ARRAY_VSS_SOUTH = (0.05, 0.35)
 
