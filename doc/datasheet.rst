@@ -191,9 +191,9 @@ resistor and capacitor values at ss and low ones at ff.
 .. include:: characteristics.rst
 
 The model rows come from the model bench at tt, which fits the Python model
-to block decks of the extracted core and computes the SFDR of the same tone as
-the tb. In the CI run of commit 5193638 the model's SFDR was 0.62 dB
-from the transistors' at tt, where 3 dB is allowed. The noise row is the kT/C
+to block decks of the extracted core and buffer and computes the SFDR of the
+same tone as the tb. In the CI run of commit 8739bc2 the model's SFDR was
+0.67 dB from the transistors' at tt, where 3 dB is allowed. The noise row is the kT/C
 noise of the held difference, an estimate
 from .noise of the tracking network, because ngspice has no periodic noise
 analysis. The sequencer's rows come from its testbench, its reset test in

@@ -665,6 +665,20 @@ Buffer rails found through merged metal
    reached halfway into the buffer, and drew its rail extensions over the
    followers' met1. It now takes the largest single shape under a label.
 
+Droop from the pre-charge through the extracted buffer
+   With the buffer extracted, the droop row at ff_hot rose from 0.19 to
+   2.65 mV, and both held nodes moved down together (2.58 and 2.65 mV). In a
+   scratch rerun of the CI run's droop deck, the followers' sources stood at
+   1068 and 503 mV at the bench's first read, 1 ns into the hold, and at 1018
+   and 454 mV at its last, because the pre-charge lifts atest at the start of
+   the hold and the drawn transmission gates couple atest to each source
+   through 5.8 fF of wiring. The sources carry the held nodes with them through
+   the followers' gate capacitance. The same netlist without the buffer's
+   wiring capacitors gave 0.18 mV, and with only the couplings of atest to the
+   two sources kept it gave 2.50 mV. The coupling is the gates' interleaved
+   source and drain stripes, which the schematic does not hold. The row stays
+   met, and no change was made.
+
 Held-node pins beside the cancellation plate
    The first drawing of the macro took each held node south from its array's
    spine, 0.8 um from the met3 plate that carries the other input under the

@@ -11,11 +11,12 @@ from pathlib import Path
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TYPICAL = "tt"
 
-# Every macro bench runs the extracted core and buffer, which sign-off labels "layout". Runs
-# from before the buffer was drawn are labelled "schematic", because the buffer had no layout.
+# Every macro bench runs the extracted core and buffer, which sign-off labels "configured"
+# in a configuration of kind models. Runs from before the buffer was drawn are labelled
+# "schematic", because the buffer had no layout.
 SOURCES = {
     ("taulis", "schematic"): "extracted core, buffer schematic",
-    ("taulis", "layout"): "extracted core and buffer",
+    ("taulis", "configured"): "extracted core and buffer",
     ("taulis_core", "layout"): "extracted core",
     ("taulis_core", "schematic"): "core schematic",
     ("taulis_buffer", "layout"): "extracted buffer",

@@ -31,7 +31,7 @@ make all
 make check
 ```
 
-`bash .ci/run` does the same from a clean clone, and installs the system packages and Python packages that it needs first. `make check` runs pytest, then `signoff run` on signoff/taulis_core.toml (the drawn core), signoff/taulis_buffer.toml (the drawn buffer) and signoff/taulis.toml (the macro), prints the list of open items in `signoff/pending` and the run time of each bench, and ends with the verdict line of each run. It starts as many simulations at once as `nproc` reports, the processors that the process may use, and `JOBS=N` sets another count. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+`bash .ci/run` does the same from a clean clone, and installs the system packages and Python packages that it needs first. `make check` builds the sequencer's routed block, the layouts and the macro's views, runs pytest, then `signoff run` on signoff/taulis_core.toml (the drawn core), signoff/taulis_buffer.toml (the drawn buffer), signoff/taulis.toml (the macro's benches) and signoff/taulis_macro.toml (the drawn macro), prints the list of open items in `signoff/pending` and the run time of each bench, and ends with the verdict line of each run. It starts as many simulations at once as `nproc` reports, the processors that the process may use, and `JOBS=N` sets another count. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 ## Operation
 
@@ -91,7 +91,7 @@ The sar bench (tb/sar.sp) holds the macro to this at every corner. Its DAC drive
 | taulis_array | ip/taulis_array.spice | 64 separate 1.85 x 1.85 um MIM units in binary groups, top plate common |
 | taulis_core | ip/taulis_core.spice | both switches, the driver, both arrays (the drawn core) |
 | taulis_buffer | ip/taulis_buffer.spice | two pfet_01v8_lvt followers at 15 uA from a 3:1 mirror of ibias, pre-charge PMOS, transmission gate a side, en gating |
-| taulis_logic | ip/taulis_logic.spice | bridges and the d_cosim instance of the sequencer |
+| taulis_logic | ip/taulis_logic.spice | the sequencer's co-simulation view for the benches of signoff/taulis.toml: bridges, the d_cosim instance and the output buffers. The drawn macro takes the routed block's cells instead (The sequencer's LVS netlist) |
 | taulis | ip/taulis.spice | top level |
 | taulis_sequencer | rtl/taulis_sequencer.sv | hold-extend sequencer, 17 falling-edge flip-flops |
 | taulis (Verilog view) | rtl/taulis.sv | the macro's ports, the sequencer and the enable gate on its clock (Views) |
@@ -155,10 +155,10 @@ The macro's own wiring changes the input-to-top-plate coupling that the cancella
 | Coupling, fF | own (inp to topp) | cross (inn to topp) | own less cross |
 |---|---|---|---|
 | core alone (build/extracted/taulis_core.spice) | 2.3967 | 2.3952 | 0.0014 |
-| macro, first drawing | 2.4219 | 2.4543 | -0.0325 |
+| macro, first drawing (5eff95b) | 2.4219 | 2.4543 | -0.0325 |
 | macro | 2.4208 | 2.4243 | -0.0035 |
 
-The N side mirrors the P side to the last digit. In the first drawing the held node's south pin ran 0.8 um from the met3 plate that carries the other input under the cancellation, which added 0.059 fF of cross coupling. The pin now leaves 0.16 um further west, as far as the nearest dummy's met4 allows, and a vss met3 strip lies between it and the plate (design notes, Held-node pins beside the cancellation plate). The remaining 0.0035 fF is 6 ppm of the 579 fF held node at tt, under the 0.1% that the feedthrough row allows. These figures are from Magic extractions of build/layout/taulis.gds at commit COMMIT.
+The N side mirrors the P side to the last digit. In the first drawing the held node's south pin ran 0.8 um from the met3 plate that carries the other input under the cancellation, which added 0.059 fF of cross coupling. The pin now leaves 0.16 um further west, as far as the nearest dummy's met4 allows, and a vss met3 strip lies between it and the plate (design notes, Held-node pins beside the cancellation plate). The remaining 0.0035 fF is 6 ppm of the 580 fF held node at tt (c_hold_ff under Results), under the 0.1% that the feedthrough row allows. The first drawing's figures are from a Magic extraction of commit 5eff95b, and the others from `make coupling` on commit 8739bc2.
 
 signoff/taulis_macro.toml judges the drawn macro: DRC in both decks, LVS against ip/taulis.spice with the flow's netlist of the sequencer (build/flow/taulis_logic.spice) in place of the co-simulation view, capacitance extraction, the LEF (build/views/taulis.lef), and the row macro_wake, the wake bench on the whole extracted macro with the sequencer running as its extracted standard cells.
 
@@ -343,8 +343,9 @@ tools/views.py inlines every .include of ip/taulis.spice and appends the flow's 
 | Target | What it does |
 |---|---|
 | `make all` | Python environment in build/venv, build/rtl/taulis_sequencer.vvp and the layout |
-| `make layout` | the drawn core and buffer in build/layout/taulis_core.gds and build/layout/taulis_buffer.gds |
-| `make layout-png` | the layout picture in doc/ |
+| `make layout` | the drawn core and buffer in build/layout/taulis_core.gds and build/layout/taulis_buffer.gds, and the macro in build/layout/taulis.gds, after the flow has routed the sequencer |
+| `make coupling` | the input-to-top-plate coupling of the extracted core and macro |
+| `make layout-png` | the layout pictures of the core and the macro in doc/ |
 | `make views` | the macro's GDS, LEF, netlist for LVS and Verilog view in build/views, checked against each other |
 | `make tb CORNER=ss VDD=1.62 TEMP=-40` | the whole macro at one condition, through `signoff sim`. CORNER is tt, ss or ff, and takes the passives of the locked corner of that process |
 | `make wake` | enable while the clock runs, at every corner, with the held value of each edge and the first settled edge |
@@ -357,94 +358,90 @@ tools/views.py inlines every .include of ip/taulis.spice and appends the flow's 
 | `make flow` | the sequencer's OpenROAD flow in build/flow and its LVS netlist, build/flow/taulis_logic.spice |
 | `make datasheet RUN=build/signoff` | the datasheet's table of characteristics and its plots, from the sign-off run in RUN |
 | `make stress-deck` | regenerates tb/stress.sp from the driver and switch netlists, which you must do after changing a device there |
-| `make check` | pytest and the whole sign-off of the three configurations |
+| `make check` | the routed block, the layouts and the views, pytest, and the whole sign-off of the four configurations |
 
 ## Results
 
-Every figure below is from the sign-off run that `.ci/run` made on a clean clone of commit 5193638 on 8 cores, whose circuits, layout, benches and model this revision keeps (the later commits change documents, plots and the model's sweep table only), except the sequencer's flow. The flow now places the pins and supply stripes for the macro and leaves out six cells (The routed block), and `make flow` on this revision gives a setup slack of 0.2025 ns, a hold slack of 0.1041 ns and no route violations, which no sign-off run has recorded yet. In that run the core (both switches, the driver and both arrays) is the netlist that Magic extracted from its layout, with wiring capacitance, and the test buffer runs from its schematic. signoff labels such a mixed run "on the schematic" because one block has no layout, while the core-alone run of signoff/taulis_core.toml is labelled "layout". Every bench returns the bottom plates through the DAC driver stand-ins, except the sar bench, whose drivers switch. The pedestal row draws 30 fixed-seed mismatch samples at tt. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high passives at ss and low at ff.
+Every figure below is from the sign-off run that `.ci/run` made on a clean clone of commit 8739bc2 on 8 cores, whose circuits, layouts, benches and model this revision keeps (the later commits change documents, plots and the datasheet's generator only). In that run every bench of signoff/taulis.toml simulates the core and the test buffer on the netlists that Magic extracted from their layouts, with wiring capacitance, and the sequencer in co-simulation. signoff labels these rows "configured", the netlists that the configuration gives, while the rows of the three drawn configurations are labelled "layout". Every bench returns the bottom plates through the DAC driver stand-ins, except the sar bench, whose drivers switch. The pedestal row draws 30 fixed-seed mismatch samples at tt. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high passives at ss and low at ff.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
-|---|---|---|---|---|---|---|
-| SFDR, fin = 61/128 fs, full scale | at least 50 dB (stretch 56) | 84.07 | 85.08 | 85.22 | 80.58 | tb |
-| SNDR (no row) | | 82.15 | 84.83 | 83.79 | 80.11 | tb |
-| Differential pedestal, mean and 3 sigma | within 4.7 mV | -0.43 to 0.36 | | | | pedestal |
-| Pedestal with no mismatch (project row) | within 4.7 mV | -0.014 | -0.010 | -0.008 | -0.017 | pedestal |
-| Droop over a 32-cycle hold | at most 5 mV | | | | 0.19 | droop |
-| Hold feedthrough rejection (project row) | at least 60 dB | 106.6 | 115.1 | 98.1 | 89.0 | feedthrough |
-| Third edge after enable | at most 4.7 mV | 0.0009 | 0.0015 | 0.0013 | 0.0010 | wake |
-| Third edge after enable, core alone | at most 4.7 mV | 0.0009 | 0.0015 | 0.0013 | 0.0010 | core_wake |
-| Test-pin residual, two-point fit | at most 3 mV | 0.34 | 0.18 | 0.16 | 0.67 | testmode |
-| Supply power, test path off | at most 2.2 mW | 0.415 | | | | tb |
-| Power-down current | at most 1 uA | 0.015 | | | | pdn |
-| Held change after SAR moves (project row) | at most 0.94 mV | 0.47 | 0.22 | 0.44 | 0.37 | sar |
-| Stress margin during SAR moves (project row) | at least 0 mV | 161 | 137 | 100 | 211 | sar |
-| Model SFDR at the tb's condition | within 3 dB of the tb | 84.69 (0.62 dB from the tb) | | | | model |
-| Model on-resistance, quadratic part at full scale (project row) | at most 3 ohm | 0.09 | | | | model |
-| kT/C noise of the held difference, an estimate from .noise | no limit | 112 uV | | | | model |
-| Sequencer bench mismatches | 0 | 0 | | | | logic |
-| Unknown output bits after reset | 0 | 0 | | | | logic |
-| Setup and hold slack, slow and fast corners | at least 0 ns | 0.235 and 0.105 | | | | flow |
-| Detailed-route violations | 0 | 0 | | | | flow |
-| Stress margin below vdd (project row) | at least 0 mV | | | | -72.2 (unmet) | stress |
-| Stress margin at 1.98 V (project row) | at least 0 mV | | -96.3 (unmet) | | | stress |
-| Buffer DC residual (project row) | at most 3 mV | 0.34 | 0.32 | 0.17 | 0.64 | buffer_dc |
-| Buffer headroom (project row) | at least 0 mV | 465 | 102 | 282 | 811 | buffer_dc |
-| Read 100 ns after bias (project row) | at most 3 mV | 0.000 | 0.000 | 0.001 | 0.001 | testmode |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench | Netlist |
+|---|---|---|---|---|---|---|---|
+| SFDR, fin = 61/128 fs, full scale | at least 50 dB (stretch 56) | 84.10 | 85.04 | 85.37 | 80.62 | tb | configured |
+| SNDR (no row) | | 82.37 | 84.79 | 83.84 | 80.25 | tb | configured |
+| Differential pedestal, mean and 3 sigma | within 4.7 mV | -0.42 to 0.36 | | | | pedestal | configured |
+| Pedestal with no mismatch (project row) | within 4.7 mV | -0.014 | -0.010 | -0.008 | -0.017 | pedestal | configured |
+| Droop over a 32-cycle hold | at most 5 mV | | | | 2.65 | droop | configured |
+| Hold feedthrough rejection (project row) | at least 60 dB | 106.5 | 115.1 | 98.2 | 89.0 | feedthrough | configured |
+| Third edge after enable | at most 4.7 mV | 0.0010 | 0.0020 | 0.0005 | 0.0079 | wake | configured |
+| Third edge after enable, core alone | at most 4.7 mV | 0.0009 | 0.0015 | 0.0013 | 0.0010 | core_wake | layout |
+| Third edge after enable, whole drawn macro | at most 4.7 mV | 0.0003 | 0.0014 | 0.0013 | 0.0011 | macro_wake | layout |
+| Test-pin residual, two-point fit | at most 3 mV | 0.36 | 0.14 | 0.08 | 0.66 | testmode | configured |
+| Test-pin DC residual, buffer alone | at most 3 mV | 0.34 | 0.32 | 0.16 | 0.64 | buffer_read | layout |
+| Supply power, test path off | at most 2.2 mW | 0.415 | | | | tb | configured |
+| Power-down current | at most 1 uA | 0.016 | | | | pdn | configured |
+| Held change after SAR moves (project row) | at most 0.94 mV | 0.46 | 0.22 | 0.44 | 0.36 | sar | configured |
+| Stress margin during SAR moves (project row) | at least 0 mV | 166 | 142 | 105 | 218 | sar | configured |
+| Model SFDR at the tb's condition | within 3 dB of the tb | 84.77 (0.67 dB from the tb) | | | | model | model |
+| Model on-resistance, quadratic part at full scale (project row) | at most 3 ohm | 0.09 | | | | model | model |
+| kT/C noise of the held difference, an estimate from .noise | no limit | 112 uV | | | | model | model |
+| Sequencer bench mismatches | 0 | 0 | | | | logic | RTL |
+| Unknown output bits after reset | 0 | 0 | | | | logic | RTL |
+| Setup and hold slack, slow and fast corners | at least 0 ns | 0.2025 and 0.1041 | | | | flow | routed block |
+| Detailed-route violations | 0 | 0 | | | | flow | routed block |
+| Stress margin below vdd (project row) | at least 0 mV | | | | -72.2 (unmet) | stress | configured |
+| Stress margin at 1.98 V (project row) | at least 0 mV | | -96.3 (unmet) | | | stress | configured |
+| Buffer DC residual (project row) | at most 3 mV | 0.34 | 0.32 | 0.16 | 0.64 | buffer_dc | configured |
+| Buffer headroom (project row) | at least 0 mV | 465 | 101 | 281 | 812 | buffer_dc | configured |
+| Read 100 ns after bias (project row) | at most 3 mV | 0.000 | 0.000 | 0.007 | 0.265 | testmode | configured |
 
-The SFDR row at ss_cold alone (sfdr_ss_cold, a project row) judges the tb's run at that corner. signoff/taulis_core.toml found zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match in the same run. The core measures 4396 um2. The testmode bench also prints the held-node capacitance in hold, which sets every budget of its corner:
+The SFDR row at ss_cold alone (sfdr_ss_cold, a project row) judges the tb's run at that corner. signoff/taulis_core.toml, signoff/taulis_buffer.toml and signoff/taulis_macro.toml found zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match in the same run, and sign-off accepted the macro's LEF. The core measures 4396 um2, the buffer 489 um2 and the macro 17018 um2. The testmode bench also prints the held-node capacitance in hold, which sets every budget of its corner:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| c_hold_ff, buffer off | 579 | 698 | 694 | 477 |
-| c_hold_on_ff, buffer on | 562 | 677 | 678 | 463 |
-| c_buffer_ff, the buffer's input in its worse state | 24.5 | 34.9 | 23.8 | 19.3 |
+| c_hold_ff, buffer off | 580 | 700 | 695 | 478 |
+| c_hold_on_ff, buffer on | 563 | 678 | 679 | 464 |
+| c_buffer_ff, the buffer's input in its worse state | 26.2 | 36.7 | 25.6 | 21.0 |
+
+The droop row rose from 0.19 mV with the buffer's schematic to 2.65 mV with its extracted layout, still within its 5 mV limit. Both held nodes move down together, by 2.58 and 2.65 mV. The drawn transmission gates couple atest to each follower's source through 5.8 fF of wiring, so the pre-charge's swing of atest at the start of the hold lifts both sources, and through their followers' gates both held nodes, at the instant that the bench reads as the start of the hold (design notes, Droop from the pre-charge through the extracted buffer).
 
 The sar bench's switches stopped conducting 738, 1139, 1028 and 574 ps after the clock pin's falling edge at tt, ss_cold, ss_hot and ff_hot, and its first move came 1502 ps after it. The stress bench at ff_hot gave an aperture delay of 552 ps, a gate fall of 40 ps, a lowest boost-capacitor bottom plate of -91 mV, and phase-order margins of at least 13.6 ps (on rising after off). At ss_cold with 1.98 V the same figures were 722 ps, 37 ps, -99 mV and 17.6 ps.
 
-The model bench at tt fitted an own hold coupling of 0.415% and a cross coupling of 0.414% from the other input, so that the model's droop for the droop bench's condition is 6.4 uV. It holds the transistors within 0.62 dB at tt. A scratch run of the model bench at ff_hot on an earlier core gave 90.1 dB against the tb's 81.05 dB, a gap still unexplained (design notes, Model away from the typical corner), so the model is held to the transistors at tt only.
+The model bench at tt fitted an own hold coupling of 0.413% and a cross coupling of 0.413% from the other input, so that the model's droop for the droop bench's condition is 6.3 uV. It holds the transistors within 0.67 dB at tt. A scratch run of the model bench at ff_hot on an earlier core gave 90.1 dB against the tb's 81.05 dB, a gap still unexplained (design notes, Model away from the typical corner), so the model is held to the transistors at tt only.
 
-The tb runs at reltol = 1e-4. The five planted faults were caught in the same run. The boost capacitor at a tenth of its value gives 18.1 dB on the SFDR row at ss_cold and a quadratic on-resistance part of 107.6 ohm in the model, the N-side sampling device two fingers short gives a pedestal with no mismatch of -6.8 to -13.2 mV over the four corners, an array unit without its top-plate via fails LVS, and a sequencer that closes both transmission gates gives 18204 mismatches in the logic bench.
+The tb runs at reltol = 1e-4. The six planted faults were caught in the same run. The boost capacitor at a tenth of its value gives 18.1 dB on the SFDR row at ss_cold and a quadratic on-resistance part of 107.3 ohm in the model, the N-side sampling device two fingers short gives a pedestal with no mismatch of -6.8 to -13.2 mV over the four corners, an array unit without its top-plate via fails the core's LVS, a follower whose gate is left open fails the buffer's LVS, and a sequencer that closes both transmission gates gives 18204 mismatches in the logic bench.
 
 ### Run time
 
-The same CI run took 702 s from start to finish and 11 min 42 s as `time` reports it, with 57.7 CPU-minutes of user and 1.6 of system time, 59.3 CPU-minutes in all. The review's clean-clone run of commit 7cc1b91 took 129 CPU-minutes. A clean-clone run confined to two cores (`taskset -c 0,1 bash .ci/run`) is reported below the table. The sum of each bench's run times, from its run folders, is:
+The same CI run took 1084 s from start to finish and 18 min 3 s as `time` reports it, with 74.5 CPU-minutes of user and 2.3 of system time, 76.8 CPU-minutes in all, against 59.3 for commit 5193638 before the buffer and the macro were drawn. The increase is the flow, which `make layout` now runs before the macro can be drawn (3 CPU-minutes, beside the flow bench's own run), the macro's configuration (macro_wake at four corners with the sequencer as transistors, and the macro's DRC, LVS and extraction), the buffer's configuration, and the extracted buffer in every bench of the macro. The sum of each bench's run times, from its run folders, is:
 
 | Bench | Runs | Longest run, s | Sum of runs, s |
 |---|---|---|---|
-| tb | 4 | 264 | 952 |
-| testmode | 4 | 337 | 1322 |
-| pedestal | 34 | 9 | 154 |
-| wake | 4 | 18 | 61 |
-| droop | 1 | 26 | 26 |
-| feedthrough | 4 | 21 | 72 |
-| sar | 4 | 16 | 50 |
-| pdn | 1 | 73 | 73 |
-| stress | 2 | 69 | 113 |
+| tb | 4 | 332 | 1123 |
+| testmode | 4 | 388 | 1507 |
+| pedestal | 34 | 7 | 190 |
+| wake | 4 | 7 | 25 |
+| droop | 1 | 34 | 34 |
+| feedthrough | 4 | 20 | 67 |
+| sar | 4 | 11 | 38 |
+| pdn | 1 | 89 | 89 |
+| stress | 2 | 69 | 132 |
 | buffer_dc | 4 | 1 | 4 |
-| model | 1 | 85 | 85 |
-| logic | 1 | 2 | 2 |
-| flow | 1 | 200 | 200 |
-| core_wake | 4 | 14 | 52 |
+| model | 1 | 111 | 111 |
+| logic | 1 | 3 | 3 |
+| flow | 1 | 226 | 226 |
+| core_wake | 4 | 11 | 44 |
+| buffer_read | 4 | 1 | 2 |
+| macro_wake | 4 | 109 | 404 |
 
-The planted faults of the macro took 192 s. The earlier run-time table counted each run from the moment the sequencer was built (design notes, Run times counted from the sequencer's build), which put a pedestal sample at 137 s where it takes 6 s. The CPU time of one run before and after the decks moved into the shared fixture, from `/usr/bin/time` around scratch runs of `signoff sim signoff/taulis.toml BENCH --corner CORNER -j 1`, is:
+The planted faults of the macro's benches took 224 s, and the core's and the buffer's LVS faults 3 s each. The wake bench caps its step at 100 ps and the macro's configuration uses KLU, because with the default solver and a 10 ps cap every macro_wake run hit its 30-minute time-out (design notes, Wake bench on the routed cells). Runs on a shared machine move by up to 25% between repeats.
 
-| Bench | Corner | CPU before, s | CPU after, s |
-|---|---|---|---|
-| tb | tt | 250 | 202 |
-| testmode | tt | 461 | 480 |
-| pedestal, one sample or run | tt | 6.5 | 6.4 |
-| wake | tt | 23.4 | 21.3 |
-| droop | ff_hot | 36.7 | 28.0 |
-| pdn | tt | 39.7 | 40.2 |
-
-The decks before and after simulate the same elements and print the same figures, so the differences are the machine's, whose CPU time for one run moved by up to 25% between repeats while it was shared. The testmode reads keep their 50 ps time step, because a 100 ps step moved single reads by up to 71 uV (design notes, Test-mode reads at a longer time step). The largest saving is in the faults: the boost-capacitor fault reruns the tb at ss_cold only, and the width-mismatch fault reruns the pedestal with no mismatch at four corners instead of 30 samples.
-
-A second clean-clone run of the same commit, confined to two cores with `taskset -c 0,1 bash .ci/run`, passed with the same verdicts in 30 min 17 s, with 57.2 CPU-minutes of user and 1.4 of system time. There `make check` ran two simulations at a time, and the longest single run, a testmode read set at 474 s, kept well inside its 30-minute time-out.
-
-| CI run of commit 5193638 | Wall time | CPU time, user plus sys |
+| CI run | Wall time | CPU time, user plus sys |
 |---|---|---|
-| 8 cores | 11 min 42 s | 59.3 min |
-| 2 cores (`taskset -c 0,1`) | 30 min 17 s | 58.6 min |
+| commit 8739bc2, 8 cores | 18 min 3 s | 76.8 min |
+| commit 5193638, 8 cores | 11 min 42 s | 59.3 min |
+| commit 5193638, 2 cores (`taskset -c 0,1`) | 30 min 17 s | 58.6 min |
+
+A run of commit 8739bc2 confined to two cores was not made. At the same CPU time it would take about 40 minutes, with two simulations at a time and no single run longer than the 388 s testmode read set.
 
 ## Open items
 
