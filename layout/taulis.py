@@ -165,7 +165,7 @@ def read_block(layout, path):
         raise SystemExit(f"{path}: expected one top cell, found {len(tops)}")
     top = tops[0]
 
-    # find each label's pin shape, or else the merged metal under it
+    # find each label's pin shape, or else the metal under it
     ports = {}
     for number, layer in BLOCK_LAYERS.items():
         labels = layout.find_layer(number, 5)
@@ -299,7 +299,7 @@ def draw_sequencer(top, sequencer, ports):
     top.insert(db.DCellInstArray(sequencer.cell_index(), db.DTrans(dx, dy)))
     placed = {name: [(layer, moved(box, dx, dy)) for layer, box in shapes] for name, shapes in ports.items()}
 
-    # stripes down to their bars, and each a power pin over its whole length
+    # labelled stripes down to their bars, and each a power pin over its whole length
     for name, bar in (("VDD", NORTH_VDD), ("VSS", NORTH_VSS)):
         stripes = {(box.left, box.right) for layer, box in placed[name] if layer == MET4}
         for left, right in stripes:
@@ -309,7 +309,7 @@ def draw_sequencer(top, sequencer, ports):
     return placed
 
 
-def track(top, y, xs, name):
+def track(top, y, xs):
     """Run one channel track on met3 between the x of its ends, with a via2 at each."""
     rect(top, MET3, min(xs) - WIRE / 2, y - WIRE / 2, max(xs) + WIRE / 2, y + WIRE / 2)
     for x in xs:
@@ -336,7 +336,7 @@ def draw_channel(top, buffer_ports, sequencer_ports, track_y):
             target = moved(port(buffer_ports, name, MET2), dx, dy)
             rect(top, MET2, target.left, target.bottom, target.right, y + WIRE / 2)
             xs.append(target.center().x)
-        track(top, y, xs, name)
+        track(top, y, xs)
 
 
 def draw_tester_pins(top, buffer_ports, sequencer_ports, north):
@@ -356,12 +356,12 @@ def draw_tester_pins(top, buffer_ports, sequencer_ports, north):
 def draw_straps(top, north):
     """Draw the supply straps at both ends of the macro, each a power pin."""
     for name, (left, right) in STRAPS.items():
-        for sign in (1, -1):
-            top_y = north if sign > 0 else STRAP_WEST_TOP
-            box = db.DBox(left, SOUTH_VSS[0], right, top_y) if sign > 0 else \
-                db.DBox(-right, SOUTH_VSS[0], -left, top_y)
+        east = db.DBox(left, SOUTH_VSS[0], right, north)
+        west = mirror(db.DBox(left, SOUTH_VSS[0], right, STRAP_WEST_TOP))
+        bars = (SOUTH_VSS, NORTH_VSS) if name == "vss" else (SOUTH_VDD, NORTH_VDD)
+        for box in (east, west):
             rect(top, MET4, box.left, box.bottom, box.right, box.top)
-            for bar in ((SOUTH_VSS, NORTH_VSS) if name == "vss" else (SOUTH_VDD, NORTH_VDD)):
+            for bar in bars:
                 via(top, db.DBox(box.left, bar[0] + 0.2, box.right, bar[1] - 0.2), MET3, MET4,
                     joined=(MET3, MET4))
             pin(top, MET4, box, name)
