@@ -146,7 +146,7 @@ layout/taulis.py places the drawn core, the drawn buffer and the sequencer's rou
 | north | rst_n, test_en, start, side, hold_exp2 to hold_exp0, busy, ibias, atest | met2 |
 | supplies | vss and vdd straps at the west and east ends, and one met4 stripe of each in the sequencer | met4, nothing on met5 |
 
-inp and inn are mirror images about the axis, and so are the two held nodes and the bottom-plate groups, which leave on the arrays' own met1 collectors at a 0.4 um pitch. The exact pin shapes are in the LEF (Views). The vdd and vss pins are vertical met4 straps, so that the met5 stripes of the integrator's grid cross them. The east straps run the whole height from the bars north of the core to the north edge. The core takes vss from both arrays' buses along its top edge and vdd from the driver's rail through two met1 columns in the gaps beside the driver.
+inp and inn are mirror images about the axis, and so are the two held nodes and the bottom-plate groups, which leave on the arrays' own met1 collectors at a 0.4 um pitch. The exact pin shapes are in the LEF (Views). The vdd and vss pins are vertical met4 straps, so that the met5 stripes of the integrator's grid cross them. The east straps run the whole height from the bars north of the core to the north edge. The core takes vss from both arrays' buses along its top edge through ten met2 taps and vdd from the driver's rail through two met1 columns 2.35 um wide in the gaps beside the driver. The met3 bars are 2 um wide north of the core and 1.6 um wide north of the buffer, and the straps 2 um, for a macro that draws 0.23 mA from vdd at 200 MS/s (0.415 mW at tt) and the buffer's pre-charge, which charges the tester's 5 pF in one cycle in test mode.
 
 en, clk_seq and track_en leave the driver on met1 under its south rail, climb the gap between the P switch and the driver on met2, between the met4 columns of the driver's phases, and turn west above the switch to reach the sequencer beside the buffer. The held-node wires to the buffer rise from each array's spine, run east over the vss bar and enter the buffer's sides. Where en, clk_seq and track_en cross the P wire, the vss bar lies between them. No input wire runs near them, because the inputs leave on the south edge.
 
@@ -362,7 +362,7 @@ tools/views.py inlines every .include of ip/taulis.spice and appends the flow's 
 
 ## Results
 
-Every figure below is from the sign-off run that `.ci/run` made on a clean clone of commit 8739bc2 on 8 cores, whose circuits, layouts, benches and model this revision keeps (the later commits change documents, plots and the datasheet's generator only). In that run every bench of signoff/taulis.toml simulates the core and the test buffer on the netlists that Magic extracted from their layouts, with wiring capacitance, and the sequencer in co-simulation. signoff labels these rows "configured", the netlists that the configuration gives, while the rows of the three drawn configurations are labelled "layout". Every bench returns the bottom plates through the DAC driver stand-ins, except the sar bench, whose drivers switch. The pedestal row draws 30 fixed-seed mismatch samples at tt. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high passives at ss and low at ff.
+Every figure below is from the sign-off run that `.ci/run` made on a clean clone of commit 8739bc2 on 8 cores, whose circuits, layouts, benches and model this revision keeps (the later commits change documents, plots and the datasheet's generator, and tidy the macro's layout script, whose GDS was compared shape by shape and is unchanged). In that run every bench of signoff/taulis.toml simulates the core and the test buffer on the netlists that Magic extracted from their layouts, with wiring capacitance, and the sequencer in co-simulation. signoff labels these rows "configured", the netlists that the configuration gives, while the rows of the three drawn configurations are labelled "layout". Every bench returns the bottom plates through the DAC driver stand-ins, except the sar bench, whose drivers switch. The pedestal row draws 30 fixed-seed mismatch samples at tt. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high passives at ss and low at ff.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
