@@ -127,9 +127,11 @@ sweep: all
 	python3 -m model.sweep $(MODEL_OUT)/spec/model/$(corner_name)/model_parameters.json --out doc/model_sweep.csv \
 		--run-name "the model bench at $(corner_name) on commit $(shell git describe --always --dirty)"
 
+# Rewrite the sequencer's netlist after the flow, which shares build/flow with `make flow`
 logic: venv
 	python3 tb/logic.py $(BUILD)/logic --strict
 	python3 flow/run.py $(BUILD)/flow --strict
+	python3 flow/lvs_netlist.py $(BUILD)/flow
 
 datasheet: venv
 	python3 -m tools.datasheet_table $(RUN) --run-name "$(RUN_NAME)"

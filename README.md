@@ -248,7 +248,7 @@ The tester's inputs are constrained to arrive 1 ns after the falling edge, becau
 
 ### The routed block
 
-The routed block is placed inside the drawn macro, so its die, pins and supplies are fixed for the top level. The die is 60 x 60 um with its cell rows from (5.06, 5.44) to (54.74, 54.40) um, which the cells fill to 80% after routing, so a smaller die leaves the repair no room. The outputs to the core and the test buffer leave on the south edge and the tester's inputs on the north edge, each edge in the order of the table from west to east, so that the wires of the top level do not cross. Every pin is a met2 rectangle of 0.28 x 1.0 um at the die edge, on a met2 track and at least 1 um clear of each supply stripe. The flow puts a buffer on every port, so the pin buffers that the co-simulation view models with two unit inverters belong to the routed block. Coordinates are in um from the die's lower left corner, and the cells are the kit's sky130_fd_sc_hd cells.
+The routed block is placed inside the drawn macro, so its die, pins and supplies are fixed for the top level. The die is 60 x 60 um with its cell rows from (5.06, 5.44) to (54.74, 54.40) um, which the cells fill to 80% after routing (`make flow` on commit ba2fb8d), so a smaller die leaves the repair no room. The outputs to the core and the test buffer leave on the south edge and the tester's inputs on the north edge, each edge in the order of the table from west to east, so that the wires of the top level do not cross. Every pin is a met2 rectangle of 0.28 x 1.0 um at the die edge, on a met2 track and at least 1 um clear of each supply stripe. The flow puts a buffer on every port, so the pin buffers that the co-simulation view models with two unit inverters belong to the routed block. Coordinates are in um from the die's lower left corner, and the cells are the kit's sky130_fd_sc_hd cells.
 
 | Port | Edge | Pin (x1, y1, x2, y2) | Buffer cell on the pin |
 |---|---|---|---|
@@ -285,7 +285,7 @@ The pins are placed by flow/pins.tcl once the grid exists, because it reads the 
 
 Kind analog has no key for a routed block, so the drawn macro's schematic takes the sequencer as flat standard cells. `make flow` runs the flow into build/flow and then flow/lvs_netlist.py, which has OpenROAD write every placed cell of 6_final.odb as CDL in the pin order of the kit's own cell netlists (flow/lvs_netlist.tcl), and converts that into build/flow/taulis_logic.spice. The result is one subcircuit taulis_logic with exactly the ports and port order of the Xlogic instance in ip/taulis.spice, one X line for each placed cell that holds devices (decaps and antenna diodes included), and VPWR and VPB on vdd and VGND and VNB on vss. Bus bits lose their brackets (hold_exp[2] becomes hold_exp2), and so do Yosys's names. Fill and tap cells hold no devices in the kit's netlists and are left out, and the netlist's header lists them. The script fails on a netlist that it can't read: a cut or garbled line, a cell that is not in the kit, a pin count that differs from the kit's, a supply pin on the wrong net, ports that differ from the macro's, or two nets that would share a name.
 
-The netlist includes no kit cells, because sign-off takes each cell's subcircuit from the kit. A stand-alone check of the routed block (a configuration of kind analog with the GDS as one cell and this netlist as its schematic) found no DRC error in the kit's KLayout deck or Magic's full rules and matched 2229 devices and 17 ports in LVS. It needed a copy of the GDS with its top cell renamed taulis_logic and the labels hold_exp[2] to hold_exp[0] renamed hold_exp2 to hold_exp0. The labels VDD and VSS matched vdd and vss as they were. Every label of this layout lies on routed met2, so the check passed with the pin rectangles on datatype 16 alone and also with them copied onto the drawing layers, as the top level must do.
+The netlist includes no kit cells, because sign-off takes each cell's subcircuit from the kit. A scratch stand-alone check of the routed block on commit ba2fb8d, not kept in CI (a configuration of kind analog with the GDS as one cell and this netlist as its schematic) found no DRC error in the kit's KLayout deck or Magic's full rules and matched 2229 devices and 17 ports in LVS. It needed a copy of the GDS with its top cell renamed taulis_logic and the labels hold_exp[2] to hold_exp[0] renamed hold_exp2 to hold_exp0. The labels VDD and VSS matched vdd and vss as they were. Every label of this layout lies on routed met2, so the check passed with the pin rectangles on datatype 16 alone and also with them copied onto the drawing layers, as the top level must do.
 
 ## Views
 
@@ -445,7 +445,7 @@ A run of commit 8739bc2 confined to two cores was not made. At the same CPU time
 
 ## Open items
 
-`signoff/pending` holds everything that is not met, and `make check` prints it. The project's stress rows are unmet. The static boosted levels keep about 175 mV below vdd, but Miller and coupling overshoots of tens of ps on the driver's inner nodes cross the supply by 72 mV at ff_hot and by 96 mV at ss with -40 C and 1.98 V after six recorded attempts (design notes, Short overshoots across the supply). A skewed crossing (fs, -40 C, 1.98 V) that no row can express stands in the list with its figure. The SAR's duty to hold the bottom plates at vss and not to convert in test mode is a contract on later work.
+`signoff/pending` holds everything that is not met, and `make check` prints it. The project's stress rows are unmet. The static boosted levels keep about 175 mV below vdd, but Miller and coupling overshoots of tens of ps on the driver's inner nodes cross the supply by 72 mV at ff_hot and by 96 mV at ss with -40 C and 1.98 V after six recorded attempts (design notes, Short overshoots across the supply). A skewed crossing (fs, -40 C, 1.98 V) that no row can express stands in the list with its figure. The SAR's duty to hold the bottom plates at vss and not to convert in test mode is a contract on later work. The limits files of the drawn buffer and the drawn macro (signoff/taulis_buffer.limits.toml and signoff/taulis_macro.limits.toml) are new and not yet in the locked set. Sign-off reads each as its configuration's own limits, with a note, and refuses a pending row for a lock, so they stand here and not in `signoff/pending` until they are locked.
 
 ## Documents
 
