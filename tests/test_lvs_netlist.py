@@ -1,23 +1,17 @@
 """Checks of the sequencer's LVS netlist writer."""
 
-import importlib.util
 import os
 from pathlib import Path
 
 import pytest
+
+from conftest import load
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 MACRO_PORTS = ("vdd vss clk_seq rst_n en test_en start side hold_exp2 hold_exp1 hold_exp0 "
                "busy track_en buf_en pre sel_p sel_n").split()
-
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 lvs = load("lvs_netlist", ROOT / "flow" / "lvs_netlist.py")

@@ -1,6 +1,5 @@
 """Checks of the macro's views and of their readers."""
 
-import importlib.util
 import shutil
 import subprocess
 from pathlib import Path
@@ -8,17 +7,11 @@ from pathlib import Path
 import pytest
 
 from tools import views
+from conftest import load
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "views"
 BUILT = ROOT / "build" / "views"
-
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 lef_writer = load("lef_writer", ROOT / "layout" / "lef.py")
