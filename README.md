@@ -438,10 +438,11 @@ The planted faults of the macro's benches took 224 s, and the core's and the buf
 | CI run | Wall time | CPU time, user plus sys |
 |---|---|---|
 | commit 8739bc2, 8 cores | 18 min 3 s | 76.8 min |
+| commit 18324db, 2 cores (`taskset -c 0,1`) | 43 min 1 s | 81.8 min |
 | commit 5193638, 8 cores | 11 min 42 s | 59.3 min |
 | commit 5193638, 2 cores (`taskset -c 0,1`) | 30 min 17 s | 58.6 min |
 
-A run of commit 8739bc2 confined to two cores was not made. At the same CPU time it would take about 40 minutes, with two simulations at a time and no single run longer than the 388 s testmode read set.
+A clean clone of commit 18324db, which adds only the tidy-ups and documents described above, the sequencer's netlist in `make logic` and a shared loader in the tests, passed `taskset -c 0,1 bash .ci/run` with an empty HOME and the same verdicts, with 79.8 CPU-minutes of user and 2.0 of system time. There `make check` ran two simulations at a time, and the longest single run, a testmode read set at 580 s, kept well inside its 30-minute time-out.
 
 ## Open items
 
