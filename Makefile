@@ -34,11 +34,11 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-rtl: $(BUILD)/rtl/taulis_sequencer.vvp
+rtl: $(BUILD)/rtl/taulis_logic.vvp
 
-$(BUILD)/rtl/taulis_sequencer.vvp: rtl/taulis_sequencer.sv rtl/taulis_sequencer_cosim.sv
+$(BUILD)/rtl/taulis_logic.vvp: rtl/taulis_sequencer.sv rtl/taulis_zero.sv rtl/taulis_logic.sv rtl/taulis_logic_cosim.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ -s taulis_sequencer_cosim $^
+	iverilog -g2012 -o $@ -s taulis_logic_cosim $^
 
 # drawn blocks, and the macro around them
 CORE_SCRIPTS := layout/taulis_core.py layout/capacitors.py layout/switch.py layout/driver.py layout/devices.py layout/layers.py

@@ -6,10 +6,10 @@
 .subckt taulis_core vdd vss inp inn topp topn
 + botp6 botp5 botp4 botp3 botp2 botp1 botp0
 + botn6 botn5 botn4 botn3 botn2 botn1 botn0
-+ clk en track_en clk_seq
++ clk en track_en clk_seq zero
 
 * drive both sides from one turn-off node
-Xdriver vdd vss clk en track_en off on follow late clk_seq taulis_driver
+Xdriver vdd vss clk en track_en off on follow late clk_seq zero short taulis_driver
 
 * sample both inputs
 * Hold feedthrough is cancelled by drawn wiring with no device of its own, so it is
@@ -23,5 +23,13 @@ Xswitch_n vdd vss inn topn gaten off on follow late taulis_switch
 * hold the samples on the arrays
 Xarray_p topp botp6 botp5 botp4 botp3 botp2 botp1 botp0 vss taulis_array
 Xarray_n topn botn6 botn5 botn4 botn3 botn2 botn1 botn0 vss taulis_array
+
+* short the top plates for a zero-input sample
+* One finger, so that its two diffusions, and so the two top plates' junctions and
+* overlaps, are mirror images. The differential settling, (R/2) C_held + R_return C_array,
+* must reach 0.1 LSB from a 0.6 V difference in the 1.3 ns of track at ss with high
+* passives and the bottom-plate stand-ins at their bound.
+* W/0.15: see the sizing in the design notes
+Xshort topp short topn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .ends taulis_core

@@ -1,5 +1,5 @@
 * Switch driver
-.subckt taulis_driver vdd vss clk en track_en off on follow late clk_seq
+.subckt taulis_driver vdd vss clk en track_en off on follow late clk_seq zero short
 
 * gate the clock with en
 * The NAND is the only gate on the clock pin, so that nothing switches in power-down
@@ -100,5 +100,17 @@ Xlate_pu1 late_stack track vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.
 Xlate_pu2 late off_late late_stack vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 Xlate_pd1 late track vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xlate_pd2 late off_late vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* gate the short with zero and the gated clock
+* zero changes only while clk is low, so the short conducts for the whole clock-high
+* phase of a zero-input period and opens with the clock's fall, as the switches do.
+* n 0.84 stack, p 0.65: a small load on the clock beside the track gate
+Xshort_pu1 short_n clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+Xshort_pu2 short_n zero vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+Xshort_pd1 short_n clock short_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xshort_pd2 short_stack zero vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* n 1, p 2: drives the short's 10/0.15 gate, about 20 fF, in about 50 ps
+Xshort_inv_pu short short_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xshort_inv_pd short short_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends taulis_driver

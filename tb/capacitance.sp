@@ -18,8 +18,10 @@ Vbuf_en buf_en 0 0
 Vlow low 0 0
 Iibias ibias 0 5u
 Ctester atest 0 5p
+* no zero-input period
+Vzero zero 0 0
 Xcore vdd 0 inp inn topp topn botp6 botp5 botp4 botp3 botp2 botp1 botp0 botn6 botn5 botn4 botn3 botn2 botn1 botn0
-+ clk en track_en clk_seq taulis_core
++ clk en track_en clk_seq zero taulis_core
 Xbuffer vdd 0 topp topn ibias atest en buf_en low low low taulis_buffer
 
 * comparator input pair on both held nodes

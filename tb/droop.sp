@@ -25,6 +25,7 @@ Rside low side 50
 Rexp2 high hold_exp2 50
 Rexp1 low hold_exp1 50
 Rexp0 high hold_exp0 50
+Rcal low cal 50
 Ibias ibias 0 pwl(0 0 20n 0 20.1n 5u)
 
 .control

@@ -39,6 +39,8 @@ Vhold_exp1 hold_exp1_source 0 0
 Rhold_exp1 hold_exp1_source hold_exp1 50
 Vhold_exp0 hold_exp0_source 0 0
 Rhold_exp0 hold_exp0_source hold_exp0 50
+Vcal cal_source 0 0
+Rcal cal_source cal 50
 
 * tester: bias from 50 ns to 350 ns and pin load
 Iibias ibias 0 pwl(0 0 50n 0 50.1n 5u 350n 5u 350.1n 0)

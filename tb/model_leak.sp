@@ -17,8 +17,10 @@ Vtopp topp 0 0.45
 Vtopn topn 0 0.45
 
 * core with its next stages: comparator pair, test buffer off, DAC driver stand-ins
+* no zero-input period
+Vzero zero 0 0
 Xdut vdd 0 inp inn topp topn botp6 botp5 botp4 botp3 botp2 botp1 botp0 botn6 botn5 botn4 botn3 botn2 botn1 botn0
-+ clk high high clk_seq taulis_core
++ clk high high clk_seq zero taulis_core
 Xcmp topp topn vcmp vbias 0 taulis_cmp_load
 Vlow low 0 0
 Ibias ibias 0 0

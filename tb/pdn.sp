@@ -26,6 +26,7 @@ Rside low side 50
 Rexp2 high hold_exp2 50
 Rexp1 high hold_exp1 50
 Rexp0 low hold_exp0 50
+Rcal high cal 50
 Ibias ibias 0 pwl(0 0 20n 0 20.1n 5u 200n 5u 200.1n 0)
 
 .control

@@ -33,6 +33,10 @@ Rhold_exp1 hold_exp1_source hold_exp1 50
 Vhold_exp0 hold_exp0_source 0 {hold_exp0}
 Rhold_exp0 hold_exp0_source hold_exp0 50
 
+* zero-input request, held from the start
+Vcal cal_source 0 {cal_pin}
+Rcal cal_source cal 50
+
 * tester: bias sink, pin discharged
 Iibias ibias 0 pwl(0 0 {valid} 0 {valid_end} 5u)
 .ic v(atest)=0

@@ -38,8 +38,10 @@ Ren high en 50
 Rtrack high track_en 50
 
 * core, bottom plates on switching DAC drivers
+* no zero-input period
+Vzero zero 0 0
 Xcore vdd 0 inp inn topp topn botp6 botp5 botp4 botp3 botp2 botp1 botp0 botn6 botn5 botn4 botn3 botn2 botn1 botn0
-+ clk en track_en clk_seq taulis_core
++ clk en track_en clk_seq zero taulis_core
 
 * comparator input pair on both held nodes
 Xcmp topp topn vcmp vbias 0 taulis_cmp_load

@@ -21,6 +21,7 @@ Rside low side 50
 Rexp2 low hold_exp2 50
 Rexp1 low hold_exp1 50
 Rexp0 low hold_exp0 50
+Rcal low cal 50
 Ibias ibias 0 0
 
 * Tighten reltol, because at the default the SFDR moved by 2.9 dB between runs that

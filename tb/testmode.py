@@ -41,7 +41,7 @@ def inline(path, given, sequencer):
     for line in path.read_text().splitlines():
         match = re.match(r"^\s*\.include\s+\"?([^\"\s]+)\"?", line, re.I)
         if not match:
-            lines.append(line.replace("$ROOT/build/rtl/taulis_sequencer.vvp", sequencer))
+            lines.append(line.replace("$ROOT/build/rtl/taulis_logic.vvp", sequencer))
             continue
         child = (path.parent / match.group(1)).resolve()
         defined = subckt_names(child.read_text())
@@ -59,18 +59,18 @@ def write_macro(env):
     given = given_cells(env, ["taulis_core", "taulis_buffer"])
 
     run = Path(env["SIGNOFF_DIR"])
-    vvp = ROOT / "build" / "rtl" / "taulis_sequencer.vvp"
+    vvp = ROOT / "build" / "rtl" / "taulis_logic.vvp"
     if not vvp.is_file():
         raise BenchError(f"{vvp} is missing (make rtl)")
 
     # Link the sequencer into the run folder, because ngspice lowers the case of the path.
-    link = run / "taulis_sequencer.vvp"
+    link = run / "taulis_logic.vvp"
     if link.is_symlink() or link.exists():
         link.unlink()
     link.symlink_to(vvp)
 
     # add the sequencer's co-simulation view, which the macro's netlist leaves out
-    text = "\n".join(inline(ROOT / "ip" / name, given, "taulis_sequencer.vvp")
+    text = "\n".join(inline(ROOT / "ip" / name, given, "taulis_logic.vvp")
                      for name in ("taulis.spice", "taulis_logic.spice"))
     macro = run / "macro.spice"
     macro.write_text(text + "\n")
@@ -85,7 +85,7 @@ def write_fixture(env):
     return fixture
 
 
-def read_values(env, macro, fixture, name, side, level, delay):
+def read_values(env, macro, fixture, name, side, level, delay, cal=False):
     """Fields of one test-mode read of one side at k = 6 from a discharged pin."""
     other = 2 * MID_SCALE - level
     level_p, level_n = (level, other) if side == "p" else (other, level)
@@ -99,6 +99,7 @@ def read_values(env, macro, fixture, name, side, level, delay):
         "level_p": f"{level_p:.4g}",
         "level_n": f"{level_n:.4g}",
         "side_pin": vdd if side == "n" else 0,
+        "cal_pin": vdd if cal else 0,
         "hold_exp2": vdd if HOLD_EXP & 4 else 0,
         "hold_exp1": vdd if HOLD_EXP & 2 else 0,
         "hold_exp0": vdd if HOLD_EXP & 1 else 0,
@@ -141,6 +142,10 @@ def report(results):
     lines.append(f"first_read_error_mv = {abs(first - settled) * 1e3:.4f}")
     lines.append(f"start_delay_ns = {START_DELAY * 1e9:.0f}")
 
+    # Compare the read with cal held high directly with the same read with cal low
+    cal_change = abs(results["read_cal"]["read_v"] - settled)
+    lines.append(f"cal_read_change_mv = {cal_change * 1e3:.4f}")
+
     # Add the capacitance and bias figures
     figures = results["capacitance"]
     lines.append(f"c_hold_ff = {figures['c_hold_ff']:.3f}")
@@ -167,6 +172,9 @@ def main():
     for name, side, level, delay in reads:
         text = fill(TB / "read.sp", read_values(env, macro, fixture, name, side, level, delay))
         jobs[name] = (run, name, text, env, READ_FIGURES)
+    # The same full-scale read with cal held high from the start
+    text = fill(TB / "read.sp", read_values(env, macro, fixture, "read_cal", "p", LEVELS[-1], READ_DELAY, cal=True))
+    jobs["read_cal"] = (run, "read_cal", text, env, READ_FIGURES)
     jobs["capacitance"] = (capacitance, env)
     jobs["ibias"] = (run, "ibias", fill(TB / "ibias.sp", common_values(env, macro=macro)), env, IBIAS_FIGURES)
     print(f"testmode: {len(jobs)} decks at {os.environ.get('SIGNOFF_CORNER', 'unknown corner')}", flush=True)

@@ -26,6 +26,7 @@ Rside low side 50
 Rexp2 low hold_exp2 50
 Rexp1 low hold_exp1 50
 Rexp0 low hold_exp0 50
+Rcal low cal 50
 Ibias ibias 0 0
 
 * held nodes left at negative full scale

@@ -39,8 +39,9 @@ Rtrack high track_en 50
 * core, bottom plates held at vss by the DAC driver stand-ins
 * The core is instantiated here, not through the macro, so that sign-off can rename the
 * probes below to the nets of its extracted netlist.
+Vzero zero 0 0
 Xcore vdd 0 inp inn topp topn botp6 botp5 botp4 botp3 botp2 botp1 botp0 botn6 botn5 botn4 botn3 botn2 botn1 botn0
-+ clk en track_en clk_seq taulis_core
++ clk en track_en clk_seq zero taulis_core
 
 * comparator input pair on both held nodes
 Xcmp topp topn vcmp vbias 0 taulis_cmp_load
@@ -57,7 +58,7 @@ Xdacn botn6 botn5 botn4 botn3 botn2 botn1 botn0 vdd 0 taulis_dac_load"""
 
 # Nets of the core instance in the bench above
 CORE_NETS = ("vdd 0 inp inn topp topn botp6 botp5 botp4 botp3 botp2 botp1 botp0 "
-             "botn6 botn5 botn4 botn3 botn2 botn1 botn0 clk en track_en clk_seq").split()
+             "botn6 botn5 botn4 botn3 botn2 botn1 botn0 clk en track_en clk_seq zero").split()
 
 # Instance paths of the watched blocks below the core
 WATCHED = [
