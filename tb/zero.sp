@@ -88,7 +88,7 @@ while k < reads
   let common_v[k] = common[index]
   let k = k + 1
 end
-if held_v[3] < 0.5 or held_v[8] > -0.5
+if held_v[2] < 0.5 or held_v[7] > -0.5
   echo "zero: the full-scale samples before the zero-input periods did not settle"
   quit 1
 end
@@ -102,14 +102,23 @@ if abs(zero_neg_mv) > abs(zero_pos_mv)
 end
 print zero_pos_mv zero_neg_mv zero_offset_mv
 
-* the sample after each zero-input sample, against the sample before it of the same input
-let recovery_pos_mv = (held_v[5] - held_v[3]) * 1e3
-let recovery_neg_mv = (held_v[10] - held_v[8]) * 1e3
+* Judge the samples around each zero-input sample against the sample two periods before
+* it, whose hold sees no change of track_en or zero. The request rises in the hold of the
+* sample just before the zero-input period, which a SAR is converting then.
+let recovery_pos_mv = (held_v[5] - held_v[2]) * 1e3
+let recovery_neg_mv = (held_v[10] - held_v[7]) * 1e3
 let zero_recovery_mv = abs(recovery_pos_mv)
 if abs(recovery_neg_mv) > zero_recovery_mv
   let zero_recovery_mv = abs(recovery_neg_mv)
 end
+let lead_pos_mv = (held_v[3] - held_v[2]) * 1e3
+let lead_neg_mv = (held_v[8] - held_v[7]) * 1e3
+let zero_lead_mv = abs(lead_pos_mv)
+if abs(lead_neg_mv) > zero_lead_mv
+  let zero_lead_mv = abs(lead_neg_mv)
+end
 print recovery_pos_mv recovery_neg_mv zero_recovery_mv
+print lead_pos_mv lead_neg_mv zero_lead_mv
 
 * common mode of the zero-input samples beside the normal samples before them
 let zero_common_pos_v = common_v[4]

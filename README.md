@@ -1,22 +1,24 @@
 # Taulis
 
-Taulis is the sampling front end of a 7-bit, 200 MS/s top-plate-sampled SAR converter for a duty-cycled wireless receiver, built as a hard macro on SKY130. Two bootstrapped NMOS switches sample the differential input onto the top plates of two binary MIM arrays, which later serve as the converter's DAC. One driver sets the turn-off edge of both switches, so both sides sample at the same instant (common-clock bootstrapping). A PMOS source follower on each side and a transmission-gate multiplexer read the held nodes to an analog test pin, and a small SystemVerilog sequencer stretches the hold phase for a production tester.
+Taulis is the sampling front end of a 7-bit, 200 MS/s top-plate-sampled SAR converter for a duty-cycled wireless receiver, built as a hard macro on SKY130. Two bootstrapped NMOS switches sample the differential input onto the top plates of two binary MIM arrays, which later serve as the converter's DAC. One driver sets the turn-off edge of both switches, so both sides sample at the same instant (common-clock bootstrapping). A PMOS source follower on each side and a transmission-gate multiplexer read the held nodes to an analog test pin, and a small SystemVerilog sequencer stretches the hold phase for a production tester. On request the macro takes a zero-input sample, with which the converter measures its comparator's offset without silencing its input.
 
 ```
- clk   en                                test_en start side hold_exp[2:0] rst_n
-  │    │                                             │
-  ▼    ▼                    clk_seq       ┌──────────▼─────────┐
- ┌──────────────────┐ ───────────────────►│  taulis_sequencer  │ SystemVerilog
- │  taulis_driver   │ ◄───────────────────┤  (falling edge)    │ (d_cosim in benches)
- │  enable NAND,    │       track_en      └──┬──────────┬──────┘
- │  tapered chain   │                 buf_en, pre   sel_p, sel_n
- └─┬─────────────┬──┘                        │          │
-   │ phases      │ one turn-off node         ▼          ▼
- ┌─▼───────────┐ ┌▼────────────┐      ┌────────────────────────┐
- │taulis_switch│ │taulis_switch│      │     taulis_buffer      │──► atest (5 pF)
- │     P       │ │     N       │      │ two PMOS followers,    │◄── ibias
- └▲─────┬──────┘ └▲─────┬──────┘      │ mirror, pre-charge, TG │
- inp    │ topp   inn    │ topn ──────►└────────────────────────┘
+ clk   en                       cal test_en start side hold_exp[2:0] rst_n
+  │    │                                     │
+  ▼    ▼                    clk_seq       ┌──▼─────────────────┐
+ ┌──────────────────┐ ───────────────────►│    taulis_logic    │ SystemVerilog
+ │  taulis_driver   │ ◄───────────────────┤ sequencer and zero │ (d_cosim in benches)
+ │  enable NAND,    │   track_en, zero    │ request, on the    │
+ │  tapered chain,  │                     │ falling edge       │
+ │  short gate      │                     └──┬──────────┬──────┘
+ └─┬─────────────┬──┘                 buf_en, pre   sel_p, sel_n
+   │ phases      │ one turn-off node         │          │
+ ┌─▼───────────┐ ┌▼────────────┐             ▼          ▼
+ │taulis_switch│ │taulis_switch│      ┌────────────────────────┐
+ │     P       │ │     N       │      │     taulis_buffer      │──► atest (5 pF)
+ └▲─────┬──────┘ └▲─────┬──────┘      │ two PMOS followers,    │◄── ibias
+ inp    │ topp   inn    │ topn ──────►│ mirror, pre-charge, TG │
+        ├───[short]─────┤             └────────────────────────┘
     ┌───▼────┐      ┌───▼────┐
     │array P │      │array N │   bottom plates botp[6:0], botn[6:0]
     └────────┘      └────────┘   topp, topn to the comparator
@@ -38,6 +40,8 @@ make check
 The clock is high for 1.5 ns (track) and low for 3.5 ns (hold) at 200 MHz. While clk is high each switch gate sits at the input plus the boosted supply, so the on-resistance hardly depends on the signal. The falling edge of clk, through the driver's tapered chain, pulls both switch gates to ground through their protection devices. That edge is the sampling instant, 0.72 ns after the clock pin's edge at tt, from 0.55 ns at ff_hot to 1.12 ns at ss_cold (aperture_delay_ps of scratch runs of the stress bench at the four corners on this core, and 552 ps at ff_hot in the sign-off run under Results). During hold the boost capacitors recharge to the supply and the arrays keep the sample, while the SAR converts. The bottom plates belong to the SAR's DAC drivers, which hold them at vss during tracking and may move them in the hold from 1.5 ns after the clock pin falls (Ports).
 
 In test mode the sequencer lets one sample through after start, then holds track_en low for 2^k cycles (k = hold_exp). During the first hold cycle atest is pre-charged to vdd, then the transmission gate of the requested side connects its follower to the pin, and it opens again one cycle before the hold ends. You read atest just before that instant, which is the falling edge of busy less one clock period. A valid read needs k of 6 or 7. For k below 2 the hold is stretched but no gate closes. The buffer is biased for the whole of test mode.
+
+A zero-input sample replaces one track by a short between the held nodes. Raise cal before a falling edge of clk. The logic registers it on that edge, and in the next period track_en stays low, so both switches stay open, while a short device between topp and topn conducts for as long as clk is high and opens with its falling edge. The held difference is then zero apart from the short's charge injection, which splits equally between the two arrays, and its mismatch. The SAR converts it as usual, and the result is the comparator's offset. Its common mode is the mean of the previous sample's two held levels. The input is neither loaded nor disturbed, and the next period samples it again. With cal held high every period is a zero-input sample. The request is ignored while en or rst_n is low and until the third sampling edge after en rises, so that at least one whole track comes first, and while test_en is high, so that a test-mode read is never averaged. A zero-input sample does not contain the sampling switches' own differential pedestal (the pedestal row under Results, under 0.05 LSB), because the switches do not open in that period.
 
 With en low the clock stops at the enable NAND, the switches are open, the boost capacitors stay charged, the sequencer is held in reset and the buffer is off, whatever test_en says.
 
