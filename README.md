@@ -177,11 +177,14 @@ Every testbench is a plain ngspice deck under tb/ with the comparator pair on th
 | wake | tb/wake.sp | en rising while the clock runs, the error of each sampling edge |
 | droop | tb/droop.sp | a 32-cycle test-mode hold with the input moved across the range |
 | feedthrough | tb/feedthrough.sp | the core and its next stages in a hold with no tracking, the input moved across the full range both ways, the held difference's change against the input's |
-| pdn | tb/pdn.sp | power-down entered in the middle of a read |
+| pdn | tb/pdn.sp | power-down entered in the middle of a read, with cal held high |
 | sar | tb/sar.sp | the core and its next stages with switching DAC drivers, bottom plates moved from the earliest instant of the hold to the edge of the top-plate range and back, the held difference's change and the stress margin |
 | buffer_dc | tb/buffer_dc.sp | DC transfer of one follower |
 | stress | tb/stress.sp, measure/stress_post.py | gate-source and gate-drain voltages of every switch and driver device, the phase order and the sampling edge |
-| testmode | tb/testmode.py with tb/read.sp, tb/capacitance.sp and tb/ibias.sp | ten test-pin reads and a start-up read, the held-node and buffer capacitance, and the bias applied before test mode |
+| testmode | tb/testmode.py with tb/read.sp, tb/capacitance.sp and tb/ibias.sp | ten test-pin reads, a start-up read and a full-scale read with cal held high, the held-node and buffer capacitance, and the bias applied before test mode |
+| zero | tb/zero.sp | the core and its next stages, a zero-input period after full-scale samples of each sign, and the samples just before and after it |
+| zero_mismatch | tb/zero_mismatch.sp | a short form of the zero bench, 30 mismatch samples at tt |
+| zero_wake | tb/zero_wake.sp | en rising with cal high and the top plates discharged, the held difference and common mode of each sampling edge |
 | model | model/bench.py with tb/model_levels.sp, tb/model_leak.sp, tb/model_noise.sp and tb/capacitance.sp | the model's block decks, fit and SFDR |
 | logic | tb/logic.py with tb/sequencer_tb.sv and tb/sequencer_reset_tb.sv | the sequencer's testbench and reset test in Icarus |
 | flow | flow/run.py | the sequencer through the stock OpenROAD flow |
