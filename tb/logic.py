@@ -1,4 +1,4 @@
-"""Taulis sequencer benches"""
+"""Taulis logic block benches"""
 
 import argparse
 import os
@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ROOT / "rtl" / "taulis_sequencer.sv"
+RTL = [ROOT / "rtl" / name for name in ("taulis_sequencer.sv", "taulis_zero.sv", "taulis_logic.sv")]
 
 BENCHES = [
     ("sequencer_tb", "bench_failures"),
@@ -60,7 +60,7 @@ def read_figure(text, name):
 
 def run_bench(bench, figure, folder):
     program = folder / f"{bench}.vvp"
-    run(["iverilog", "-g2012", "-I", ROOT / "tb", "-o", program, "-s", bench, ROOT / "tb" / f"{bench}.sv", RTL], folder)
+    run(["iverilog", "-g2012", "-I", ROOT / "tb", "-o", program, "-s", bench, ROOT / "tb" / f"{bench}.sv", *RTL], folder)
     return read_figure(run(["vvp", "-n", program], folder), figure)
 
 
@@ -82,7 +82,7 @@ def main(argv=None):
     for figure, value in figures.items():
         print(f"{figure} = {value}")
     if args.strict and any(figures.values()):
-        print("logic: a sequencer bench failed", file=sys.stderr)
+        print("logic: a logic block bench failed", file=sys.stderr)
         return 1
     return 0
 

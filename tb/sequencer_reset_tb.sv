@@ -1,4 +1,4 @@
-// Taulis sequencer reset test
+// Taulis logic block reset test
 `timescale 1ns/10ps
 
 module sequencer_reset_tb;
@@ -14,13 +14,13 @@ module sequencer_reset_tb;
 
     // Count unknown outputs twice a cycle
     task automatic sample(string phase, int count);
-        logic [5:0] outputs;
+        logic [6:0] outputs;
         int         found = 0;
 
         repeat (2 * count) begin
             #0.1;
-            outputs = {busy, track_en, buf_en, pre, sel_p, sel_n};
-            for (int i = 0; i < 6; i++)
+            outputs = {busy, track_en, buf_en, pre, sel_p, sel_n, zero};
+            for (int i = 0; i < 7; i++)
                 if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
                     found++;
             #2.4;
@@ -38,16 +38,24 @@ module sequencer_reset_tb;
         start    = 1'b1;
         side     = 1'b1;
         hold_exp = 3'd7;
+        cal      = 1'b1;
         sample("rst_n low from power-up", 8);
 
         rst_n = 1'b1;
         sample("rst_n released", 8);
+
+        // Let the request through, then reset it
+        test_en = 1'b0;
+        sample("test_en low, cal high", 8);
 
         en = 1'b0;
         sample("en low, rst_n high", 8);
 
         en = 1'b1;
         sample("en released", 8);
+
+        rst_n = 1'b0;
+        sample("rst_n low, cal high", 8);
 
         $display("reset_unknown_bits = %0d", unknown_bits);
         if (unknown_bits > 0)

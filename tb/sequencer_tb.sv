@@ -1,4 +1,4 @@
-// Taulis sequencer testbench
+// Taulis logic block testbench
 `timescale 1ns/10ps
 
 module sequencer_tb;
@@ -22,6 +22,7 @@ module sequencer_tb;
     int       read_exp;
     bit       read_side;
     bit [3:1] start_past;
+    bit       model_zero;
 
     function automatic int hold_length(int exponent);
         return 1 << exponent;
@@ -36,6 +37,7 @@ module sequencer_tb;
         model_buf_en  = 1'b0;
         reading       = 1'b0;
         read_cycle    = 0;
+        model_zero    = 1'b0;
         // A start already high when the reset ends is not a rising edge
         start_past    = '1;
     endtask
@@ -51,6 +53,9 @@ module sequencer_tb;
             release_edges--;
             return;
         end
+
+        // A request taken in test mode is dropped
+        model_zero = cal === 1'b1 && test_en !== 1'b1;
 
         // start reaches the state machine two edges after it is sampled
         rise = start_past[2] && !start_past[3];
@@ -71,14 +76,14 @@ module sequencer_tb;
         end
     endtask
 
-    // Outputs in the order busy, track_en, buf_en, pre, sel_p, sel_n
-    function automatic bit [5:0] expected();
+    // Outputs in the order busy, track_en, buf_en, pre, sel_p, sel_n, zero
+    function automatic bit [6:0] expected();
         bit gate;
 
         gate = reading && read_exp >= 2 && read_cycle >= 1
                && read_cycle <= hold_length(read_exp) - 2;
-        return {reading, !reading, model_buf_en, reading && read_cycle == 0,
-                gate && !read_side, gate && read_side};
+        return {reading, !reading && !model_zero, model_buf_en, reading && read_cycle == 0,
+                gate && !read_side, gate && read_side, model_zero};
     endfunction
 
     // Checks
@@ -87,7 +92,8 @@ module sequencer_tb;
     int holds_cut;
     int busy_run;
     int run_exp;
-    string names [6] = '{"busy", "track_en", "buf_en", "pre", "sel_p", "sel_n"};
+    int zero_periods;
+    string names [7] = '{"busy", "track_en", "buf_en", "pre", "sel_p", "sel_n", "zero"};
 
     task automatic fail(string message);
         failures++;
@@ -98,19 +104,29 @@ module sequencer_tb;
     endtask
 
     task automatic check(bit after_edge);
-        bit [5:0]   want;
-        logic [5:0] got;
+        bit [6:0]   want;
+        logic [6:0] got;
 
         want = expected();
-        got  = {busy, track_en, buf_en, pre, sel_p, sel_n};
-        for (int i = 0; i < 6; i++)
-            if (got[5 - i] !== want[5 - i])
-                fail($sformatf("%s is %b, model %b", names[i], got[5 - i], want[5 - i]));
+        got  = {busy, track_en, buf_en, pre, sel_p, sel_n, zero};
+        for (int i = 0; i < 7; i++)
+            if (got[6 - i] !== want[6 - i])
+                fail($sformatf("%s is %b, model %b", names[i], got[6 - i], want[6 - i]));
 
         if (sel_p === 1'b1 && sel_n === 1'b1)
             fail("sel_p and sel_n are high together");
         if (busy !== 1'b1 && (sel_p !== 1'b0 || sel_n !== 1'b0))
             fail("a select is high while busy is low");
+        if (zero === 1'b1 && track_en !== 1'b0)
+            fail("track_en is not low in a zero-input period");
+
+        // Count zero-input periods, and refuse one that begins in test mode. The inputs
+        // have not moved since the falling edge, so test_en is the level that it sampled.
+        if (after_edge && zero === 1'b1) begin
+            zero_periods++;
+            if (test_en === 1'b1)
+                fail("a zero-input period began with test_en high");
+        end
 
         // Measure each hold on busy alone
         if (busy === 1'b1) begin
@@ -175,9 +191,7 @@ module sequencer_tb;
         $display("%-44s %s", name, failures == failures_before ? "ok" : "FAIL");
     endtask
 
-    task automatic read(bit read_from, int exponent);
-        int previous = failures;
-
+    task automatic read_steps(bit read_from, int exponent);
         side     = read_from;
         hold_exp = exponent;
         start    = 1'b1;
@@ -185,11 +199,39 @@ module sequencer_tb;
         finish_read();
         start = 1'b0;
         cycles(3);
+    endtask
+
+    task automatic read(bit read_from, int exponent);
+        int previous = failures;
+
+        read_steps(read_from, exponent);
         report_case($sformatf("read side %0d, k = %0d", read_from, exponent), previous);
     endtask
 
+    // Compare the zero-input periods of a case with the count that it should give
+    task automatic expect_zero_periods(int since, int wanted);
+        if (zero_periods - since != wanted)
+            fail($sformatf("%0d zero-input periods, not %0d", zero_periods - since, wanted));
+    endtask
+
+    // Run cycles until the first zero-input period, and fail unless it comes on edge wanted
+    task automatic expect_first_zero(int wanted, int limit);
+        int edge_count = 0;
+
+        while (zero !== 1'b1 && edge_count < limit) begin
+            cycles(1);
+            edge_count++;
+        end
+        if (zero !== 1'b1)
+            fail($sformatf("no zero-input period in %0d edges", limit));
+        else if (edge_count != wanted)
+            fail($sformatf("first zero-input period on edge %0d, not %0d", edge_count, wanted));
+    endtask
+
     // Random inputs
+    // cal draws from its own seed, so the other inputs follow the same sequence as before
     int seed = 20240611;
+    int cal_seed = 20261221;
 
     function automatic bit chance(int per_mille);
         return ($unsigned($random(seed)) % 1000) < per_mille;
@@ -205,6 +247,9 @@ module sequencer_tb;
         if (chance(rst_n ? 1 : 300))
             rst_n = !rst_n;
 
+        if (($unsigned($random(cal_seed)) % 1000) < (cal ? 400 : 150))
+            cal = !cal;
+
         // side and hold_exp are static during a read
         if (!reading && chance(100)) begin
             side     = $unsigned($random(seed)) % 2;
@@ -216,9 +261,10 @@ module sequencer_tb;
 
     initial begin
         int previous;
+        int periods;
 
         #0.5;
-        $display("Taulis sequencer bench, %0d random cycles", RANDOM_CYCLES);
+        $display("Taulis logic block bench, %0d random cycles", RANDOM_CYCLES);
 
         // Reset with the other inputs set
         previous   = failures;
@@ -228,6 +274,7 @@ module sequencer_tb;
         start    = 1'b0;
         side     = 1'b0;
         hold_exp = 3'd0;
+        cal      = 1'b0;
         cycles(4);
         rst_n = 1'b1;
         cycles(4);
@@ -318,8 +365,77 @@ module sequencer_tb;
         report_case("rst_n falling during a hold", previous);
         read(1, 6);
 
+        // cal held high while en is low and while it rises: the third edge takes it
+        previous = failures;
+        test_en  = 1'b0;
+        start    = 1'b0;
+        en       = 1'b0;
+        cal      = 1'b1;
+        periods  = zero_periods;
+        cycles(4);
+        expect_zero_periods(periods, 0);
+        en = 1'b1;
+        expect_first_zero(3, 8);
+        cycles(2);
+        cal = 1'b0;
+        cycles(3);
+        expect_zero_periods(periods, 3);
+        report_case("cal high before en rises", previous);
+
+        // cal pulsed for one period
+        previous = failures;
+        periods  = zero_periods;
+        cal      = 1'b1;
+        cycles(1);
+        cal = 1'b0;
+        cycles(4);
+        expect_zero_periods(periods, 1);
+        report_case("cal pulsed for one period", previous);
+
+        // cal held high for six periods
+        previous = failures;
+        periods  = zero_periods;
+        cal      = 1'b1;
+        cycles(6);
+        cal = 1'b0;
+        cycles(4);
+        expect_zero_periods(periods, 6);
+        report_case("cal held high for six periods", previous);
+
+        // en falling in a zero-input period clears it at once, and the count starts again
+        previous = failures;
+        periods  = zero_periods;
+        cal      = 1'b1;
+        cycles(2);
+        en = 1'b0;
+        #0.1;
+        if (zero !== 1'b0)
+            fail("zero is still high after en fell");
+        cycles(3);
+        en = 1'b1;
+        expect_first_zero(3, 8);
+        cal = 1'b0;
+        cycles(3);
+        expect_zero_periods(periods, 3);
+        report_case("cal across en falling", previous);
+
+        // cal high through a test-mode read: the first edge with test_en high drops it
+        previous = failures;
+        periods  = zero_periods;
+        cal      = 1'b1;
+        cycles(2);
+        test_en = 1'b1;
+        cycles(4);
+        read_steps(1, 6);
+        read_steps(0, 2);
+        cal = 1'b0;
+        cycles(2);
+        expect_zero_periods(periods, 2);
+        report_case("cal high during a test-mode read", previous);
+
         // Constrained-random run
         previous = failures;
+        periods  = zero_periods;
         for (int n = 1; n <= RANDOM_CYCLES; n++) begin
             random_cycle();
             if (n % 5000 == 0)
@@ -329,6 +445,7 @@ module sequencer_tb;
         report_case("constrained-random run", previous);
 
         $display("holds measured: %0d full, %0d cut short by test_en or reset", holds_full, holds_cut);
+        $display("zero-input periods: %0d, %0d of them in the random run", zero_periods, zero_periods - periods);
         $display("bench_failures = %0d", failures);
         $finish;
     end
