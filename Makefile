@@ -44,8 +44,8 @@ $(BUILD)/rtl/taulis_logic.vvp: rtl/taulis_sequencer.sv rtl/taulis_zero.sv rtl/ta
 CORE_SCRIPTS := layout/taulis_core.py layout/capacitors.py layout/switch.py layout/driver.py layout/devices.py layout/layers.py
 BUFFER_SCRIPTS := layout/taulis_buffer.py layout/driver.py layout/devices.py layout/layers.py
 MACRO_SCRIPTS := layout/taulis.py layout/devices.py layout/layers.py
-FLOW_RESULTS := $(BUILD)/flow/results/sky130hd/taulis_sequencer/base
-SEQUENCER_GDS := $(FLOW_RESULTS)/6_final.gds
+FLOW_RESULTS := $(BUILD)/flow/results/sky130hd/taulis_logic/base
+LOGIC_GDS := $(FLOW_RESULTS)/6_final.gds
 LOGIC_NETLIST ?= $(BUILD)/flow/taulis_logic.spice
 
 layout: $(BUILD)/layout/taulis_core.gds $(BUILD)/layout/taulis_buffer.gds $(BUILD)/layout/taulis.gds
@@ -58,8 +58,8 @@ $(BUILD)/layout/taulis_buffer.gds: $(VENV)/.done $(BUFFER_SCRIPTS)
 	mkdir -p $(dir $@)
 	python3 layout/taulis_buffer.py $@
 
-$(BUILD)/layout/taulis.gds: $(VENV)/.done $(MACRO_SCRIPTS) $(BUILD)/layout/taulis_core.gds $(BUILD)/layout/taulis_buffer.gds $(SEQUENCER_GDS)
-	python3 layout/taulis.py $(BUILD)/layout/taulis_core.gds $(BUILD)/layout/taulis_buffer.gds $(SEQUENCER_GDS) $@
+$(BUILD)/layout/taulis.gds: $(VENV)/.done $(MACRO_SCRIPTS) $(BUILD)/layout/taulis_core.gds $(BUILD)/layout/taulis_buffer.gds $(LOGIC_GDS)
+	python3 layout/taulis.py $(BUILD)/layout/taulis_core.gds $(BUILD)/layout/taulis_buffer.gds $(LOGIC_GDS) $@
 
 # input-to-top-plate coupling of the core and of the macro, from Magic's extraction
 coupling: layout flow
@@ -72,10 +72,10 @@ layout-png: layout
 	python3 layout/render.py $(BUILD)/layout/taulis_core.gds doc/taulis_core_layout.png
 	python3 layout/render.py $(BUILD)/layout/taulis.gds doc/taulis_layout.png 800 860
 
-# the sequencer's routed block and its netlist for the macro's LVS
-flow: $(SEQUENCER_GDS) $(LOGIC_NETLIST)
+# the logic block's routed layout and its netlist for the macro's LVS
+flow: $(LOGIC_GDS) $(LOGIC_NETLIST)
 
-$(SEQUENCER_GDS) $(LOGIC_NETLIST) &: $(VENV)/.done rtl/taulis_sequencer.sv $(wildcard flow/*)
+$(LOGIC_GDS) $(LOGIC_NETLIST) &: $(VENV)/.done rtl/taulis_sequencer.sv rtl/taulis_zero.sv rtl/taulis_logic.sv $(wildcard flow/*)
 	python3 flow/run.py $(BUILD)/flow --strict
 	python3 flow/lvs_netlist.py $(BUILD)/flow
 
@@ -127,7 +127,7 @@ sweep: all
 	python3 -m model.sweep $(MODEL_OUT)/spec/model/$(corner_name)/model_parameters.json --out doc/model_sweep.csv \
 		--run-name "the model bench at $(corner_name) on commit $(shell git describe --always --dirty)"
 
-# Rewrite the sequencer's netlist after the flow, which shares build/flow with `make flow`
+# Rewrite the logic block's netlist after the flow, which shares build/flow with `make flow`
 logic: venv
 	python3 tb/logic.py $(BUILD)/logic --strict
 	python3 flow/run.py $(BUILD)/flow --strict

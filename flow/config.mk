@@ -1,12 +1,12 @@
-# Taulis sequencer on sky130hd
+# Taulis logic block on sky130hd
 
 FLOW_FOLDER := $(abspath $(dir $(DESIGN_CONFIG)))
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-export DESIGN_NAME = taulis_sequencer
+export DESIGN_NAME = taulis_logic
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(FLOW_FOLDER)/../rtl/taulis_sequencer.sv
+export VERILOG_FILES = $(addprefix $(FLOW_FOLDER)/../rtl/,taulis_sequencer.sv taulis_zero.sv taulis_logic.sv)
 export SDC_FILE = $(FLOW_FOLDER)/constraint.sdc
 
 # Time and repair both ends of the supply and temperature range

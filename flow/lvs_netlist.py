@@ -1,4 +1,4 @@
-"""Taulis sequencer LVS netlist from the routed design"""
+"""Taulis logic block LVS netlist from the routed design"""
 
 import argparse
 import os
@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
-STAGE = "sky130hd/taulis_sequencer/base"
+STAGE = "sky130hd/taulis_logic/base"
 CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TOP = ROOT / "ip" / "taulis.spice"
 SUBCKT = "taulis_logic"
@@ -65,7 +65,7 @@ def read_library(text):
 
 
 def read_ports(text, instance="Xlogic"):
-    """The port order of the sequencer's instance in the macro's netlist."""
+    """The port order of the logic block's instance in the macro's netlist."""
     for _, line in logical_lines(text, "macro netlist"):
         words = line.split()
         if words[0].lower() == instance.lower():
@@ -170,7 +170,7 @@ def convert(cdl_text, library, ports, source):
         raise NetlistError(f"routed netlist: no cell is on port {', '.join(idle)}")
 
     # Write the subcircuit in the macro's port order
-    lines = ["* Taulis sequencer, routed standard cells for LVS",
+    lines = ["* Taulis logic block, routed standard cells for LVS",
              f"* Written by flow/lvs_netlist.py from {source}, {len(kept)} cells."]
     if left_out:
         lines.append("* Cells with no devices are left out: "
@@ -213,7 +213,7 @@ def main(argv=None):
         library_path = Path(os.environ["PDK_ROOT"]) / CELLS
 
         # Write the CDL, then convert it
-        cdl = work / "taulis_sequencer.cdl"
+        cdl = work / f"{SUBCKT}.cdl"
         write_cdl(odb, library_path, cdl, work / "lvs_netlist.log")
         library = read_library(library_path.read_text())
         ports = read_ports(TOP.read_text())

@@ -1,4 +1,4 @@
-# Taulis sequencer LVS netlist from the routed design
+# Taulis logic block LVS netlist from the routed design
 # Write every placed cell of the routed database as CDL, fill and taps included,
 # with each cell's pins in the order of the kit's subcircuit.
 read_db $::env(LVS_ODB)

@@ -1,4 +1,4 @@
-# Taulis sequencer power grid
+# Taulis logic block power grid
 
 # Connect every cell's supply pins
 add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {^VPWR$} -power

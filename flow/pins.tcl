@@ -1,7 +1,7 @@
-# Taulis sequencer pins
+# Taulis logic block pins
 
-# Core and test buffer side, west to east
-set south_pins {clk_seq en track_en buf_en pre sel_p sel_n}
+# Core, test buffer and macro south edge side, west to east
+set south_pins {clk_seq en track_en zero cal buf_en pre sel_p sel_n}
 
 # Tester side, west to east
 set north_pins {rst_n test_en start side hold_exp[2] hold_exp[1] hold_exp[0] busy}

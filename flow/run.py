@@ -1,4 +1,4 @@
-"""Taulis sequencer place and route"""
+"""Taulis logic block place and route"""
 
 import argparse
 import json
@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
-STAGE = "sky130hd/taulis_sequencer/base"
+STAGE = "sky130hd/taulis_logic/base"
 
 # Time the routed block one corner a session, as sign-off does
 CORNERS = {
@@ -156,7 +156,7 @@ def main(argv=None):
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")
     if args.strict and (setup < 0 or hold < 0 or violations > 0):
-        print("flow: the routed sequencer misses its timing or has violations", file=sys.stderr)
+        print("flow: the routed logic block misses its timing or has violations", file=sys.stderr)
         return 1
     return 0
 

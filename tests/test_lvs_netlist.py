@@ -1,4 +1,4 @@
-"""Checks of the sequencer's LVS netlist writer."""
+"""Checks of the logic block's LVS netlist writer."""
 
 import os
 from pathlib import Path
@@ -10,8 +10,8 @@ from conftest import load
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
-MACRO_PORTS = ("vdd vss clk_seq rst_n en test_en start side hold_exp2 hold_exp1 hold_exp0 "
-               "busy track_en buf_en pre sel_p sel_n").split()
+MACRO_PORTS = ("vdd vss clk_seq rst_n en test_en start side hold_exp2 hold_exp1 hold_exp0 cal "
+               "busy track_en buf_en pre sel_p sel_n zero").split()
 
 
 lvs = load("lvs_netlist", ROOT / "flow" / "lvs_netlist.py")
@@ -65,6 +65,7 @@ def test_answer_keeps_decap_and_diode_with_their_supplies(library):
     assert lines[3].split()[2:] == MACRO_PORTS
     assert "XDECAP_2_7 vss vss vdd vdd sky130_fd_sc_hd__decap_4" in lines
     assert "XANTENNA_1 hold_exp1 vss vss vdd vdd sky130_fd_sc_hd__diode_2" in lines
+    assert "Xzero_request.zero__DFF_NN0_ clk_seq cal rst_n vss vss vdd vdd _004_ sky130_fd_sc_hd__dfrtn_1" in lines
     assert not any("fill_1" in line or "tapvpwrvgnd" in line for line in lines if line.startswith("X"))
 
 
@@ -84,13 +85,14 @@ def test_instance_short_of_a_pin_fails(library):
     ("Xoutput1 _003_ VSS VSS VDD VDD", "Xoutput1 _003_ VSS VSS VSS VDD", "VPB on VSS"),
     ("Xoutput2 _002_ VSS VSS VDD", "Xoutput2 _002_ VDD VSS VDD", "VGND on VDD"),
     ("sky130_fd_sc_hd__nor4_1", "sky130_fd_sc_hd__nor4_7", "not a cell of the kit"),
-    ("+ track_en VSS VDD", "+ VSS VDD", r"missing \['track_en'\]"),
-    ("+ track_en VSS VDD", "+ track_en VSS VDD spare", r"extra \['spare'\]"),
+    ("+ track_en zero VSS VDD", "+ zero VSS VDD", r"missing \['track_en'\]"),
+    ("+ track_en zero VSS VDD", "+ track_en zero VSS VDD spare", r"extra \['spare'\]"),
+    ("Xoutput7 _004_ VSS VSS VDD VDD zero", "Xoutput7 _004_ VSS VSS VDD VDD _003_", "no cell is on port zero"),
     ("Xoutput6 count\\[3\\] VSS VSS VDD VDD sel_n", "Xoutput6 count\\[3\\] VSS VSS VDD VDD _004_", "no cell is on port sel_n"),
     ("XDECAP_2_7 VSS", "Xoutput5 VSS", "placed twice"),
     ("_002_ sky130_fd_sc_hd__nor4_1", "count3 sky130_fd_sc_hd__nor4_1", "would both be count3"),
     ("XFILLER_0_9", "RFILLER_0_9", "unparsed line"),
-    (".ENDS taulis_sequencer", ".ENDS taulis_sequencer\n.SUBCKT spare a b", "text after .ENDS"),
+    (".ENDS taulis_logic", ".ENDS taulis_logic\n.SUBCKT spare a b", "text after .ENDS"),
 ])
 def test_damaged_netlist_fails(library, old, new, message):
     text = (CASES / "lvs_routed.cdl").read_text()
