@@ -98,7 +98,7 @@ $(VIEWS)/taulis.spice: ip/taulis.spice $(wildcard ip/taulis_*.spice) $(LOGIC_NET
 	python3 -m tools.views netlist ip/taulis.spice $(LOGIC_NETLIST) $@
 
 # Compile the view with both readers an integrator may use before it is kept
-$(VIEWS)/taulis.v: rtl/taulis.sv rtl/taulis_sequencer.sv
+$(VIEWS)/taulis.v: rtl/taulis.sv rtl/taulis_sequencer.sv rtl/taulis_zero.sv rtl/taulis_logic.sv
 	mkdir -p $(dir $@)
 	cat $^ > $@.new
 	iverilog -g2012 -o /dev/null -s taulis $@.new

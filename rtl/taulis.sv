@@ -33,7 +33,8 @@ module taulis (
     input  wire rst_n,
     output wire busy,
     input  wire ibias,
-    output wire atest
+    output wire atest,
+    input  wire cal
 );
 
     // Gate the clock with en, as the driver's NAND and buffer do
@@ -47,8 +48,9 @@ module taulis (
     wire pre;
     wire sel_p;
     wire sel_n;
+    wire zero;
 
-    taulis_sequencer sequencer (
+    taulis_logic logic_block (
         .clk_seq  (clk_seq),
         .rst_n    (rst_n),
         .en       (en),
@@ -56,12 +58,14 @@ module taulis (
         .start    (start),
         .side     (side),
         .hold_exp ({hold_exp2, hold_exp1, hold_exp0}),
+        .cal      (cal),
         .busy     (busy),
         .track_en (track_en),
         .buf_en   (buf_en),
         .pre      (pre),
         .sel_p    (sel_p),
-        .sel_n    (sel_n)
+        .sel_n    (sel_n),
+        .zero     (zero)
     );
 
 endmodule

@@ -12,6 +12,7 @@ from conftest import load
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "views"
 BUILT = ROOT / "build" / "views"
+LOGIC_SOURCES = [str(ROOT / "rtl" / name) for name in ("taulis_sequencer.sv", "taulis_zero.sv", "taulis_logic.sv")]
 
 
 lef_writer = load("lef_writer", ROOT / "layout" / "lef.py")
@@ -28,8 +29,9 @@ def tool(name):
 def test_consistent_set_agrees():
     ports, problems = views.check_views(CASES / "consistent")
     assert problems == []
-    assert [name for name, _ in ports["spice"]] == ["vdd", "vss", "inp", "topp", "botp0", "clk", "busy"]
+    assert [name for name, _ in ports["spice"]] == ["vdd", "vss", "inp", "topp", "botp0", "clk", "busy", "cal"]
     assert dict(ports["lef"])["busy"] == "output"
+    assert dict(ports["verilog"])["cal"] == "input"
 
 
 @pytest.mark.parametrize("case, problem", [
@@ -85,14 +87,14 @@ def test_verilog_view_follows_the_netlist():
 
 
 def test_verilog_view_compiles(tmp_path):
-    sources = [str(ROOT / "rtl" / "taulis.sv"), str(ROOT / "rtl" / "taulis_sequencer.sv")]
+    sources = [str(ROOT / "rtl" / "taulis.sv")] + LOGIC_SOURCES
     subprocess.run([tool("iverilog"), "-g2012", "-o", str(tmp_path / "view.vvp"), "-s", "taulis", *sources], check=True)
     script = f"read_slang {' '.join(sources)} --top taulis; hierarchy -check -top taulis"
     subprocess.run([tool("yosys"), "-q", "-p", script], check=True)
 
 
-def test_sar_simulation_sees_the_sequencer(tmp_path):
-    sources = [str(CASES / "view_tb.sv"), str(ROOT / "rtl" / "taulis.sv"), str(ROOT / "rtl" / "taulis_sequencer.sv")]
+def test_sar_simulation_sees_the_logic_block(tmp_path):
+    sources = [str(CASES / "view_tb.sv"), str(ROOT / "rtl" / "taulis.sv")] + LOGIC_SOURCES
     subprocess.run([tool("iverilog"), "-g2012", "-o", str(tmp_path / "view_tb.vvp"), "-s", "view_tb", *sources],
                    check=True)
     result = subprocess.run([tool("vvp"), "-n", str(tmp_path / "view_tb.vvp")], capture_output=True, text=True)
@@ -103,7 +105,7 @@ def test_sar_simulation_sees_the_sequencer(tmp_path):
 
 # Netlist for LVS
 
-def test_netlist_takes_the_routed_sequencer(tmp_path):
+def test_netlist_takes_the_routed_logic_block(tmp_path):
     out = tmp_path / "taulis.spice"
     views.build_netlist(ROOT / "ip" / "taulis.spice", CASES / "logic_cells.spice", out)
     text = out.read_text()

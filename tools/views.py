@@ -357,7 +357,7 @@ def build_netlist(top, logic, out):
     top_lines = inline(top)
     logic_lines = inline(logic)
     lines = ["* Taulis track-and-hold macro, netlist for LVS"] + top_lines[1:]
-    lines += ["", f"* sequencer, routed standard cells from {Path(logic).name}"] + logic_lines
+    lines += ["", f"* logic block, routed standard cells from {Path(logic).name}"] + logic_lines
     problems = check_netlist(lines, kit_cells())
     if problems:
         raise ViewError("the netlist for LVS is incomplete: " + "; ".join(problems))
@@ -370,7 +370,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     netlist = commands.add_parser("netlist", help="write the macro's netlist for LVS")
     netlist.add_argument("top", type=Path, help="the macro's netlist, ip/taulis.spice")
-    netlist.add_argument("logic", type=Path, help="the sequencer's netlist from the flow")
+    netlist.add_argument("logic", type=Path, help="the logic block's netlist from the flow")
     netlist.add_argument("out", type=Path)
     check = commands.add_parser("check", help="check that the views carry the same ports")
     check.add_argument("folder", type=Path)

@@ -10,6 +10,7 @@ module view_tb;
     logic       start = 1'b0;
     logic       side = 1'b0;
     logic [2:0] hold_exp = 3'd2;
+    logic       cal = 1'b0;
     logic [6:0] plates = 7'b0101010;
     wire        vdd, vss, inp, inn, ibias;
     wire        topp, topn, atest, busy;
@@ -30,7 +31,7 @@ module view_tb;
         .botn2(botn[2]), .botn1(botn[1]), .botn0(botn[0]),
         .clk(clk), .en(en), .test_en(test_en), .start(start), .side(side),
         .hold_exp2(hold_exp[2]), .hold_exp1(hold_exp[1]), .hold_exp0(hold_exp[0]),
-        .rst_n(rst_n), .busy(busy), .ibias(ibias), .atest(atest)
+        .rst_n(rst_n), .busy(busy), .ibias(ibias), .atest(atest), .cal(cal)
     );
 
     task automatic expect_level(string name, logic value, logic wanted);
@@ -78,6 +79,27 @@ module view_tb;
         expect_level("busy after en falls", busy, 1'b0);
         @(posedge clk) #1;
         expect_level("the sequencer's clock with en low", dut.clk_seq, 1'b0);
+
+        // Wake with cal high, which the third sampling edge takes
+        test_en = 1'b0;
+        start   = 1'b0;
+        cal     = 1'b1;
+        en      = 1'b1;
+        repeat (2) @(negedge clk);
+        #1 expect_level("zero before the third edge", dut.zero, 1'b0);
+        @(negedge clk) #1;
+        expect_level("zero after the third edge", dut.zero, 1'b1);
+        expect_level("track_en in a zero-input period", dut.track_en, 1'b0);
+
+        // End the request, then hold cal high in test mode
+        cal = 1'b0;
+        @(negedge clk) #1;
+        expect_level("zero after cal falls", dut.zero, 1'b0);
+        cal     = 1'b1;
+        test_en = 1'b1;
+        repeat (3) @(negedge clk);
+        #1 expect_level("zero in test mode", dut.zero, 1'b0);
+        expect_level("busy with cal high", busy, 1'b0);
 
         $display("view_failures = %0d", failures);
         $finish;

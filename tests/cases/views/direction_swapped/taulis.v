@@ -6,6 +6,7 @@ module taulis (
     output wire topp,
     inout  wire botp0,
     input  wire clk,
-    output wire busy
+    output wire busy,
+    input  wire cal
 );
 endmodule

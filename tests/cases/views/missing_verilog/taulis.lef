@@ -60,6 +60,14 @@ MACRO taulis
         RECT 12.000 0.000 12.200 1.000 ;
     END
   END busy
+  PIN cal
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 14.000 0.000 14.200 1.000 ;
+    END
+  END cal
   OBS
       LAYER met1 ;
         RECT 0.000 0.000 20.000 20.000 ;

@@ -5,6 +5,7 @@ module taulis (
     input  wire inp,
     output wire topp,
     inout  wire botp0,
-    input  wire clk
+    input  wire clk,
+    input  wire cal
 );
 endmodule
