@@ -31,7 +31,7 @@ make all
 make check
 ```
 
-`bash .ci/run` does the same from a clean clone, and installs the system packages and Python packages that it needs first. `make check` builds the sequencer's routed block, the layouts and the macro's views, runs pytest, then `signoff run` on signoff/taulis_core.toml (the drawn core), signoff/taulis_buffer.toml (the drawn buffer), signoff/taulis.toml (the macro's benches) and signoff/taulis_macro.toml (the drawn macro), prints the list of open items in `signoff/pending` and the run time of each bench, and ends with the verdict line of each run. It starts as many simulations at once as `nproc` reports, the processors that the process may use, and `JOBS=N` sets another count. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+`bash .ci/run` does the same from a clean clone, and installs the system packages and Python packages that it needs first. `make check` builds the routed logic block, the layouts and the macro's views, runs pytest, then `signoff run` on signoff/taulis_core.toml (the drawn core), signoff/taulis_buffer.toml (the drawn buffer), signoff/taulis.toml (the macro's benches) and signoff/taulis_macro.toml (the drawn macro), prints the list of open items in `signoff/pending` and the run time of each bench, and ends with the verdict line of each run. It starts as many simulations at once as `nproc` reports, the processors that the process may use, and `JOBS=N` sets another count. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 ## Operation
 
@@ -91,10 +91,12 @@ The sar bench (tb/sar.sp) holds the macro to this at every corner. Its DAC drive
 | taulis_array | ip/taulis_array.spice | 64 separate 1.85 x 1.85 um MIM units in binary groups, top plate common |
 | taulis_core | ip/taulis_core.spice | both switches, the driver, both arrays (the drawn core) |
 | taulis_buffer | ip/taulis_buffer.spice | two pfet_01v8_lvt followers at 15 uA from a 3:1 mirror of ibias, pre-charge PMOS, transmission gate a side, en gating |
-| taulis_logic | ip/taulis_logic.spice | the sequencer's co-simulation view for the benches of signoff/taulis.toml: bridges, the d_cosim instance and the output buffers. The drawn macro takes the routed block's cells instead (The sequencer's LVS netlist) |
+| taulis_logic | ip/taulis_logic.spice | the logic block's co-simulation view for the benches of signoff/taulis.toml: bridges, the d_cosim instance of rtl/taulis_logic_cosim.sv and the output buffers. The drawn macro takes the routed block's cells instead (The logic block's LVS netlist) |
 | taulis | ip/taulis.spice | top level |
+| taulis_logic | rtl/taulis_logic.sv | the logic block: the sequencer and the zero-input request side by side, routed as one block with 18 falling-edge flip-flops |
 | taulis_sequencer | rtl/taulis_sequencer.sv | hold-extend sequencer, 17 falling-edge flip-flops |
-| taulis (Verilog view) | rtl/taulis.sv | the macro's ports, the sequencer and the enable gate on its clock (Views) |
+| taulis_zero | rtl/taulis_zero.sv | zero-input request: cal registered into zero on the falling edge of clk_seq, cleared while en or rst_n is low and by test_en at each edge, released from the third sampling edge after en rises, and track_en held low while zero is high |
+| taulis (Verilog view) | rtl/taulis.sv | the macro's ports, the logic block and the enable gate on its clock (Views) |
 
 ## Layout
 
@@ -138,13 +140,13 @@ signoff/taulis_core.toml judges the drawn core: DRC in the kit's KLayout deck an
 
 ![Layout of the macro](doc/taulis_layout.png)
 
-layout/taulis.py places the drawn core, the drawn buffer and the sequencer's routed block (build/flow, `make flow`) into build/layout/taulis.gds and joins them with short drawn wires. The macro measures 125.13 x 136.00 um (17018 um2), with its origin at the lower left corner. The core lies along the south edge, which faces the SAR. The buffer sits on the axis north of the core, between two pairs of met3 supply bars, and the routed sequencer fills the north-west corner. The sub-blocks' own labels are taken off, so only the macro's ports are labelled, each on a pin shape at the edge.
+layout/taulis.py places the drawn core, the drawn buffer and the routed logic block (build/flow, `make flow`) into build/layout/taulis.gds and joins them with short drawn wires. The macro measures 125.13 x 136.00 um (17018 um2), with its origin at the lower left corner. The core lies along the south edge, which faces the SAR. The buffer sits on the axis north of the core, between two pairs of met3 supply bars, and the routed logic block fills the north-west corner. The sub-blocks' own labels are taken off, so only the macro's ports are labelled, each on a pin shape at the edge.
 
 | Edge | Pins, west to east | Layer |
 |---|---|---|
 | south | botp6 to botp0, topp, inp, en, clk, inn, topn, botn0 to botn6 | met1 for the bottom plates, clk and en, met2 for the inputs, met4 for the held nodes |
 | north | rst_n, test_en, start, side, hold_exp2 to hold_exp0, busy, ibias, atest | met2 |
-| supplies | vss and vdd straps at the west and east ends, and one met4 stripe of each in the sequencer | met4, nothing on met5 |
+| supplies | vss and vdd straps at the west and east ends, and one met4 stripe of each in the logic block | met4, nothing on met5 |
 
 inp and inn are mirror images about the axis, and so are the two held nodes and the bottom-plate groups, which leave on the arrays' own met1 collectors at a 0.4 um pitch. The exact pin shapes are in the LEF (Views). The vdd and vss pins are vertical met4 straps, so that the met5 stripes of the integrator's grid cross them. The east straps run the whole height from the bars north of the core to the north edge. The core takes vss from both arrays' buses along its top edge through ten met2 taps and vdd from the driver's rail through two met1 columns 2.35 um wide in the gaps beside the driver. The met3 bars are 2 um wide north of the core and 1.6 um wide north of the buffer, and the straps 2 um, for a macro that draws 0.23 mA from vdd at 200 MS/s (0.415 mW at tt) and the buffer's pre-charge, which charges the tester's 5 pF in one cycle in test mode.
 
@@ -160,7 +162,7 @@ The macro's own wiring changes the input-to-top-plate coupling that the cancella
 
 The N side mirrors the P side to the last digit. In the first drawing the held node's south pin ran 0.8 um from the met3 plate that carries the other input under the cancellation, which added 0.059 fF of cross coupling. The pin now leaves 0.16 um further west, as far as the nearest dummy's met4 allows, and a vss met3 strip lies between it and the plate (design notes, Held-node pins beside the cancellation plate). The remaining 0.0035 fF is 6 ppm of the 580 fF held node at tt (c_hold_ff under Results), under the 0.1% that the feedthrough row allows. The first drawing's figures are from a Magic extraction of commit 5eff95b, and the others from `make coupling` on commit 8739bc2.
 
-signoff/taulis_macro.toml judges the drawn macro: DRC in both decks, LVS against ip/taulis.spice with the flow's netlist of the sequencer (build/flow/taulis_logic.spice) in place of the co-simulation view, capacitance extraction, the LEF (build/views/taulis.lef), and the row macro_wake, the wake bench on the whole extracted macro with the sequencer running as its extracted standard cells.
+signoff/taulis_macro.toml judges the drawn macro: DRC in both decks, LVS against ip/taulis.spice with the flow's netlist of the logic block (build/flow/taulis_logic.spice) in place of the co-simulation view, capacitance extraction, the LEF (build/views/taulis.lef), and the row macro_wake, the wake bench on the whole extracted macro with the sequencer running as its extracted standard cells.
 
 ## Testbenches
 
@@ -179,8 +181,8 @@ Every testbench is a plain ngspice deck under tb/ with the comparator pair on th
 | stress | tb/stress.sp, measure/stress_post.py | gate-source and gate-drain voltages of every switch and driver device, the phase order and the sampling edge |
 | testmode | tb/testmode.py with tb/read.sp, tb/capacitance.sp and tb/ibias.sp | ten test-pin reads and a start-up read, the held-node and buffer capacitance, and the bias applied before test mode |
 | model | model/bench.py with tb/model_levels.sp, tb/model_leak.sp, tb/model_noise.sp and tb/capacitance.sp | the model's block decks, fit and SFDR |
-| logic | tb/logic.py with tb/sequencer_tb.sv and tb/sequencer_reset_tb.sv | the sequencer's testbench and reset test in Icarus |
-| flow | flow/run.py | the sequencer through the stock OpenROAD flow |
+| logic | tb/logic.py with tb/sequencer_tb.sv and tb/sequencer_reset_tb.sv | the logic block's testbench and reset test in Icarus |
+| flow | flow/run.py | the logic block through the stock OpenROAD flow |
 | core_wake | tb/core_wake.sp | the wake-up row on the extracted core alone (signoff/taulis_core.toml) |
 | buffer_read | tb/buffer_read.sp | the DC read from each held node through its follower and transmission gate to atest, 0.15 to 0.75 V, on the extracted buffer alone (signoff/taulis_buffer.toml) |
 
@@ -229,44 +231,46 @@ The opening delay is what remains once the model with no delay is matched to eac
 
 `make model CORNER=tt` runs the model bench and the tb at one corner and prints the model's figures beside the transistors' SFDR. `make sweep CORNER=tt` runs the model bench, then 4096-sample coherent spectra from the model over input frequency (0.8 to 99.6 MHz at full scale) and over amplitude (-40 to 0 dBFS at 95.26 MHz), and writes every point, failures too, to doc/model_sweep.csv, whose first lines name the generator and the run.
 
-## Sequencer verification and flow
+## Logic block verification and flow
 
-The sequencer has its own testbenches in Icarus and its own pass through the kit's stock OpenROAD flow, which `make logic` runs and signoff/taulis.toml runs as the command benches logic and flow.
+The logic block (taulis_logic, with the sequencer and the zero-input request) has its own testbenches in Icarus and its own pass through the kit's stock OpenROAD flow, which `make logic` runs and signoff/taulis.toml runs as the command benches logic and flow.
 
 | File | Contents |
 |---|---|
-| tb/sequencer_tb.sv | self-checking testbench with a cycle-based reference model of its own. Directed cases for k = 0, 1, 2, 6 and 7 on both sides, start while busy, test_en falling in a hold, en falling in a hold and in the pre-charge cycle and rst_n, then 20,000 constrained-random cycles from a fixed seed. Every half cycle it compares busy, track_en, buf_en, pre, sel_p and sel_n with the model, checks that the selects are never high together or high without busy, and that each hold lasts 2^k cycles. It prints bench_failures |
-| tb/sequencer_reset_tb.sv | holds rst_n low, then en low, with the clock running, and counts every output bit that is x or z (reset_unknown_bits) |
-| tb/sequencer_dut.svh | the sequencer's signals and instance, included by both testbenches |
+| tb/sequencer_tb.sv | self-checking testbench of the whole logic block with a cycle-based reference model of its own. Directed cases for k = 0, 1, 2, 6 and 7 on both sides, start while busy, test_en falling in a hold, en falling in a hold and in the pre-charge cycle and rst_n, then cal high before and while en rises, cal pulsed for one period, cal held high for six periods, cal across en falling and cal high through a test-mode read, then 20,000 constrained-random cycles from a fixed seed, in which cal draws from a seed of its own. Every half cycle it compares busy, track_en, buf_en, pre, sel_p, sel_n and zero with the model, checks that the selects are never high together or high without busy, that track_en is low while zero is high and that no zero-input period begins with test_en high, and that each hold lasts 2^k cycles. The cal cases also count their zero-input periods and the edge of the first one after en rises. It prints bench_failures |
+| tb/sequencer_reset_tb.sv | holds rst_n low with cal high, then lets one request through, then holds en low and rst_n low again, with the clock running, and counts every output bit that is x or z, zero included (reset_unknown_bits) |
+| tb/sequencer_dut.svh | the logic block's signals and instance, included by both testbenches |
 | tb/logic.py | compiles and runs both testbenches and prints both figures |
 | flow/run.py, flow/config.mk, flow/constraint.sdc | the stock flow on sky130hd, clocked on the falling edge of clk_seq at 200 MHz, repaired and timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate, then setup_slack_ns and hold_slack_ns (worst of both corners) and route_violations |
 | flow/pdn.tcl | the block's supply grid, met1 rails and met4 stripes |
 | flow/pins.tcl | the pins on the south and north edges, clear of the stripes |
-| flow/lvs_netlist.tcl, flow/lvs_netlist.py | the routed cells as the sequencer's LVS netlist, build/flow/taulis_logic.spice |
+| flow/lvs_netlist.tcl, flow/lvs_netlist.py | the routed cells as the logic block's LVS netlist, build/flow/taulis_logic.spice |
 
-The tester's inputs are constrained to arrive 1 ns after the falling edge, because they are static during a read or pass a synchroniser, and the outputs must settle 1 ns before the next rising edge, because track_en must reach the driver's track gate before clk rises.
+The tester's inputs and cal are constrained to arrive 1 ns after the falling edge, because they are static during a read, pass a synchroniser or are registered on that edge, and the outputs must settle 1 ns before the next rising edge, because track_en and zero must reach the driver's gates before clk rises.
 
 ### The routed block
 
-The routed block is placed inside the drawn macro, so its die, pins and supplies are fixed for the top level. The die is 60 x 60 um with its cell rows from (5.06, 5.44) to (54.74, 54.40) um, which the cells fill to 80% after routing (`make flow` on commit ba2fb8d), so a smaller die leaves the repair no room. The outputs to the core and the test buffer leave on the south edge and the tester's inputs on the north edge, each edge in the order of the table from west to east, so that the wires of the top level do not cross. Every pin is a met2 rectangle of 0.28 x 1.0 um at the die edge, on a met2 track and at least 1 um clear of each supply stripe. The flow puts a buffer on every port, so the pin buffers that the co-simulation view models with two unit inverters belong to the routed block. Coordinates are in um from the die's lower left corner, and the cells are the kit's sky130_fd_sc_hd cells.
+The routed block is the logic block, taulis_logic, with the sequencer (rtl/taulis_sequencer.sv) and the zero-input request (rtl/taulis_zero.sv) synthesised and placed together. It is placed inside the drawn macro, so its die, pins and supplies are fixed for the top level. The die is 60 x 60 um with its cell rows from (5.06, 5.44) to (54.74, 54.40) um, which the cells fill to 81% after routing (`make flow` on commit dacf657), so a smaller die leaves the repair no room. Yosys merges the request's count of sampling edges with the sequencer's reset synchroniser, which counts the same edges, so the block has 18 flip-flops. The outputs to the core and the test buffer leave on the south edge, with cal beside zero because it comes up from the macro's south edge, and the tester's inputs leave on the north edge, each edge in the order of the table from west to east, so that the wires of the top level do not cross. Every pin is a met2 rectangle of 0.28 x 1.0 um at the die edge, on a met2 track and at least 1 um clear of each supply stripe. The flow puts a buffer on every port, so the pin buffers that the co-simulation view models with two unit inverters belong to the routed block. Coordinates are in um from the die's lower left corner, and the cells are the kit's sky130_fd_sc_hd cells.
 
 | Port | Edge | Pin (x1, y1, x2, y2) | Buffer cell on the pin |
 |---|---|---|---|
-| clk_seq | south | 7.91, 0.00, 8.19, 1.00 | clkbuf_8 |
-| en | south | 15.73, 0.00, 16.01, 1.00 | clkdlybuf4s25_1 |
-| track_en | south | 21.25, 0.00, 21.53, 1.00 | buf_2 |
-| buf_en | south | 29.53, 0.00, 29.81, 1.00 | clkdlybuf4s25_1 |
-| pre | south | 35.05, 0.00, 35.33, 1.00 | clkdlybuf4s25_1 |
-| sel_p | south | 43.79, 0.00, 44.07, 1.00 | clkdlybuf4s25_1 |
+| clk_seq | south | 7.45, 0.00, 7.73, 1.00 | clkbuf_8 |
+| en | south | 12.97, 0.00, 13.25, 1.00 | clkdlybuf4s25_1 |
+| track_en | south | 18.49, 0.00, 18.77, 1.00 | buf_2 |
+| zero | south | 25.85, 0.00, 26.13, 1.00 | clkdlybuf4s25_1 |
+| cal | south | 29.53, 0.00, 29.81, 1.00 | clkdlybuf4s25_1 |
+| buf_en | south | 35.05, 0.00, 35.33, 1.00 | clkdlybuf4s25_1 |
+| pre | south | 40.57, 0.00, 40.85, 1.00 | clkdlybuf4s25_1 |
+| sel_p | south | 46.09, 0.00, 46.37, 1.00 | clkdlybuf4s25_1 |
 | sel_n | south | 52.99, 0.00, 53.27, 1.00 | clkdlybuf4s25_1 |
 | rst_n | north | 7.91, 59.00, 8.19, 60.00 | clkdlybuf4s25_1 |
 | test_en | north | 14.35, 59.00, 14.63, 60.00 | clkdlybuf4s25_1 |
 | start | north | 20.33, 59.00, 20.61, 60.00 | clkdlybuf4s25_1 |
 | side | north | 26.77, 59.00, 27.05, 60.00 | clkdlybuf4s25_1 |
-| hold_exp[2] | north | 32.75, 59.00, 33.03, 60.00 | clkbuf_4 |
-| hold_exp[1] | north | 39.19, 59.00, 39.47, 60.00 | clkbuf_2 |
-| hold_exp[0] | north | 45.17, 59.00, 45.45, 60.00 | dlymetal6s2s_1 |
-| busy | north | 52.99, 59.00, 53.27, 60.00 | buf_6 |
+| hold_exp[2] | north | 32.75, 59.00, 33.03, 60.00 | buf_6 |
+| hold_exp[1] | north | 39.19, 59.00, 39.47, 60.00 | buf_6 |
+| hold_exp[0] | north | 45.17, 59.00, 45.45, 60.00 | buf_2 |
+| busy | north | 52.99, 59.00, 53.27, 60.00 | buf_2 |
 
 The supplies are met1 rails along the rows and four met4 stripes, 1.6 um wide, which run over the whole die height so that the top level can join them at either edge. They are the block's supply pins. Nothing of the block is on met5, because the macro leaves met5 to the integrator's power grid, and signals are routed on met1 to met4 only.
 
@@ -279,13 +283,13 @@ The supplies are met1 rails along the rows and four met4 stripes, 1.6 um wide, w
 
 The pins are placed by flow/pins.tcl once the grid exists, because it reads the stripes from the database and keeps each pin clear of them, so that no signal wire of the top level runs under the met4 that joins a stripe. The flow leaves out six kit cells (DONT_USE_CELLS in flow/config.mk) whose layouts in the flow's platform differ from the kit's. The delay buffers among them break Magic's licon.8a, and the other four are left out so that every cell in the GDS equals the kit's.
 
-6_final.gds has one top cell, taulis_sequencer. Its pin rectangles lie on datatype 16 (69/16 for met2, 71/16 for met4) and their labels on datatype 5 (69/5 and 71/5), with one label for each supply. The routed met2 on the drawing layer (69/20) covers only part of each signal pin, from 0.34 um inside the south edge and only the middle of a north pin. Datatype 16 is no mask layer, and sign-off drops it before DRC and extraction, so the top level must draw met2 on 69/20 over the whole pin rectangle where its wire lands. A label that lies off the drawn metal is lost in extraction, and its port is left unconnected. The labels keep the flow's names (VDD, VSS, hold_exp[2] to hold_exp[0]), which differ from the macro's (vdd, vss, hold_exp2 to hold_exp0).
+6_final.gds has one top cell, taulis_logic. Its pin rectangles lie on datatype 16 (69/16 for met2, 71/16 for met4) and their labels on datatype 5 (69/5 and 71/5), with one label for each supply. The routed met2 on the drawing layer (69/20) covers only part of each signal pin, from 0.34 um inside the south edge and only the middle of a north pin. Datatype 16 is no mask layer, and sign-off drops it before DRC and extraction, so the top level must draw met2 on 69/20 over the whole pin rectangle where its wire lands. A label that lies off the drawn metal is lost in extraction, and its port is left unconnected. The labels keep the flow's names (VDD, VSS, hold_exp[2] to hold_exp[0]), which differ from the macro's (vdd, vss, hold_exp2 to hold_exp0).
 
-### The sequencer's LVS netlist
+### The logic block's LVS netlist
 
-Kind analog has no key for a routed block, so the drawn macro's schematic takes the sequencer as flat standard cells. `make flow` runs the flow into build/flow and then flow/lvs_netlist.py, which has OpenROAD write every placed cell of 6_final.odb as CDL in the pin order of the kit's own cell netlists (flow/lvs_netlist.tcl), and converts that into build/flow/taulis_logic.spice. The result is one subcircuit taulis_logic with exactly the ports and port order of the Xlogic instance in ip/taulis.spice, one X line for each placed cell that holds devices (decaps and antenna diodes included), and VPWR and VPB on vdd and VGND and VNB on vss. Bus bits lose their brackets (hold_exp[2] becomes hold_exp2), and so do Yosys's names. Fill and tap cells hold no devices in the kit's netlists and are left out, and the netlist's header lists them. The script fails on a netlist that it can't read: a cut or garbled line, a cell that is not in the kit, a pin count that differs from the kit's, a supply pin on the wrong net, ports that differ from the macro's, or two nets that would share a name.
+Kind analog has no key for a routed block, so the drawn macro's schematic takes the logic block as flat standard cells. `make flow` runs the flow into build/flow and then flow/lvs_netlist.py, which has OpenROAD write every placed cell of 6_final.odb as CDL in the pin order of the kit's own cell netlists (flow/lvs_netlist.tcl), and converts that into build/flow/taulis_logic.spice. The result is one subcircuit taulis_logic with exactly the ports and port order of the Xlogic instance in ip/taulis.spice, one X line for each placed cell that holds devices (decaps and antenna diodes included), and VPWR and VPB on vdd and VGND and VNB on vss. Bus bits lose their brackets (hold_exp[2] becomes hold_exp2), and so do Yosys's names. Fill and tap cells hold no devices in the kit's netlists and are left out, and the netlist's header lists them. The script fails on a netlist that it can't read: a cut or garbled line, a cell that is not in the kit, a pin count that differs from the kit's, a supply pin on the wrong net, ports that differ from the macro's, or two nets that would share a name.
 
-The netlist includes no kit cells, because sign-off takes each cell's subcircuit from the kit. A scratch stand-alone check of the routed block on commit ba2fb8d, not kept in CI (a configuration of kind analog with the GDS as one cell and this netlist as its schematic) found no DRC error in the kit's KLayout deck or Magic's full rules and matched 2229 devices and 17 ports in LVS. It needed a copy of the GDS with its top cell renamed taulis_logic and the labels hold_exp[2] to hold_exp[0] renamed hold_exp2 to hold_exp0. The labels VDD and VSS matched vdd and vss as they were. Every label of this layout lies on routed met2, so the check passed with the pin rectangles on datatype 16 alone and also with them copied onto the drawing layers, as the top level must do.
+The netlist includes no kit cells, because sign-off takes each cell's subcircuit from the kit. A scratch stand-alone check of the routed block on commit ba2fb8d, not kept in CI (a configuration of kind analog with the GDS as one cell and this netlist as its schematic) found no DRC error in the kit's KLayout deck or Magic's full rules and matched 2229 devices and 17 ports in LVS. It needed a copy of the GDS with its top cell, then taulis_sequencer, renamed taulis_logic and the labels hold_exp[2] to hold_exp[0] renamed hold_exp2 to hold_exp0. The labels VDD and VSS matched vdd and vss as they were. Every label of this layout lies on routed met2, so the check passed with the pin rectangles on datatype 16 alone and also with them copied onto the drawing layers, as the top level must do.
 
 ## Views
 
@@ -295,14 +299,14 @@ An integrator takes the macro as four views, which `make views` writes into buil
 |---|---|---|
 | taulis.gds | the macro's layout, a copy of build/layout/taulis.gds | the macro's layout script |
 | taulis.lef | the abstract for placement and routing | Magic, from taulis.gds (layout/lef.py with layout/lef.tcl) |
-| taulis.spice | the netlist for LVS: ip/taulis.spice with its included blocks inlined, and the flow's netlist of the sequencer (build/flow/taulis_logic.spice) in place of the co-simulation view | tools/views.py |
-| taulis.v | the Verilog view for the SAR's digital simulation: rtl/taulis.sv followed by the sequencer's RTL | `make views`, which compiles it with Icarus and with Yosys's read_slang first |
+| taulis.spice | the netlist for LVS: ip/taulis.spice with its included blocks inlined, and the flow's netlist of the logic block (build/flow/taulis_logic.spice) in place of the co-simulation view | tools/views.py |
+| taulis.v | the Verilog view for the SAR's digital simulation: rtl/taulis.sv followed by the logic block's RTL (rtl/taulis_sequencer.sv, rtl/taulis_zero.sv and rtl/taulis_logic.sv) | `make views`, which compiles it with Icarus and with Yosys's read_slang first |
 
 `make views` fails while build/layout/taulis.gds or build/flow/taulis_logic.spice is missing, and so does `make check`, which builds the views before pytest. To try the writers on other files, name them with `make views MACRO_GDS=... LOGIC_NETLIST=...` after removing build/views, because make compares file times only.
 
 ### Verilog view
 
-rtl/taulis.sv has the ports of ip/taulis.spice in the same order and direction, all scalar wires. It contains the sequencer as its real RTL, clocked by clk AND en as the driver's enable NAND and buffer make clk_seq, and nothing else. The view has no delays. In the macro, busy follows the falling edge of clk through the driver and the routed sequencer, and the flow holds every output to settle 1 ns before the next rising edge. A SAR's simulation sees:
+rtl/taulis.sv has the ports of ip/taulis.spice in the same order and direction, all scalar wires. It contains the logic block as its real RTL, clocked by clk AND en as the driver's enable NAND and buffer make clk_seq, and nothing else. The view has no delays. In the macro, busy follows the falling edge of clk through the driver and the routed logic block, and the flow holds every output to settle 1 ns before the next rising edge. A SAR's simulation sees:
 
 | Port | In the Verilog view |
 |---|---|
@@ -310,11 +314,12 @@ rtl/taulis.sv has the ports of ip/taulis.spice in the same order and direction, 
 | inp, inn, ibias | inputs, ignored |
 | topp, topn, atest | outputs, never driven, so they read z |
 | botp6 to botp0, botn6 to botn0 | inout wires, never driven by the view, so they carry what the SAR's DAC drivers drive |
-| clk, en | the sequencer's clock, clk AND en, and en as the sequencer's enable |
+| clk, en | the logic block's clock, clk AND en, and en as its enable |
 | test_en, start, side, hold_exp2 to hold_exp0, rst_n | the sequencer's inputs |
 | busy | the sequencer's busy, changing on the falling edge of clk with no delay |
+| cal | the zero-input request's input. The request (zero inside the view) reaches no port |
 
-The sequencer's reset acts on a falling edge of rst_n or en. A testbench that holds either low from time zero makes no such edge, and busy stays x until one comes. Drive rst_n or en high at time zero and low a moment later. tests/cases/views/view_tb.sv does so, and checks these levels and a 4-cycle hold.
+The logic block's reset acts on a falling edge of rst_n or en. A testbench that holds either low from time zero makes no such edge, and busy stays x until one comes. Drive rst_n or en high at time zero and low a moment later. tests/cases/views/view_tb.sv does so, and checks these levels, a 4-cycle hold, a request taken on the third sampling edge after en rises and none taken in test mode.
 
 ### LEF
 
@@ -342,8 +347,8 @@ tools/views.py inlines every .include of ip/taulis.spice and appends the flow's 
 
 | Target | What it does |
 |---|---|
-| `make all` | Python environment in build/venv, build/rtl/taulis_sequencer.vvp and the layout |
-| `make layout` | the drawn core and buffer in build/layout/taulis_core.gds and build/layout/taulis_buffer.gds, and the macro in build/layout/taulis.gds, after the flow has routed the sequencer |
+| `make all` | Python environment in build/venv, build/rtl/taulis_logic.vvp and the layout |
+| `make layout` | the drawn core and buffer in build/layout/taulis_core.gds and build/layout/taulis_buffer.gds, and the macro in build/layout/taulis.gds, after the flow has routed the logic block |
 | `make coupling` | the input-to-top-plate coupling of the extracted core and macro |
 | `make layout-png` | the layout pictures of the core and the macro in doc/ |
 | `make views` | the macro's GDS, LEF, netlist for LVS and Verilog view in build/views, checked against each other |
@@ -354,8 +359,8 @@ tools/views.py inlines every .include of ip/taulis.spice and appends the flow's 
 | `make crossings-stress` | the stress bench alone at every crossing, skewed ones included |
 | `make model CORNER=tt` | the model bench and the tb at one corner, with the model's figures beside the transistors' SFDR |
 | `make sweep CORNER=tt` | the model bench, then the model's 4096-sample spectra over input frequency and amplitude into doc/model_sweep.csv |
-| `make logic` | the sequencer's testbench, its reset test and its OpenROAD flow in build/flow |
-| `make flow` | the sequencer's OpenROAD flow in build/flow and its LVS netlist, build/flow/taulis_logic.spice |
+| `make logic` | the logic block's testbench, its reset test and its OpenROAD flow in build/flow |
+| `make flow` | the logic block's OpenROAD flow in build/flow and its LVS netlist, build/flow/taulis_logic.spice |
 | `make datasheet RUN=build/signoff` | the datasheet's table of characteristics and its plots, from the sign-off run in RUN |
 | `make stress-deck` | regenerates tb/stress.sp from the driver and switch netlists, which you must do after changing a device there |
 | `make check` | the routed block, the layouts and the views, pytest, and the whole sign-off of the four configurations |
