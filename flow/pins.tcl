@@ -1,10 +1,10 @@
 # Taulis logic block pins
 
-# Core, test buffer and macro south edge side, west to east
-set south_pins {clk_seq en track_en zero cal buf_en pre sel_p sel_n}
+# Core and test buffer side, west to east
+set south_pins {clk_seq en track_en zero buf_en pre sel_p sel_n}
 
-# Tester side, west to east
-set north_pins {rst_n test_en start side hold_exp[2] hold_exp[1] hold_exp[0] busy}
+# Tester and calibration side, west to east
+set north_pins {rst_n test_en start side hold_exp[2] hold_exp[1] hold_exp[0] busy cal}
 
 # Collect the x ranges of the met4 supply stripes, which run over both edges
 proc stripe_bands {block} {

@@ -119,7 +119,7 @@ def test_capacitance_deck_prints_the_buffer_figures():
     assert printed == testmode.BUFFER_FIGURES
 
 
-def deck_results(bow_p, bow_n, startup_shift, buffer_values):
+def deck_results(bow_p, bow_n, startup_shift, buffer_values, cal_shift=0.0):
     """Figures of every deck, with a bow at mid-scale on each side's reads."""
     results = {}
     for side, bow in (("p", bow_p), ("n", bow_n)):
@@ -127,6 +127,7 @@ def deck_results(bow_p, bow_n, startup_shift, buffer_values):
             bump = bow * (1 - ((level - 0.45) / 0.3) ** 2)
             results[f"read_{side}_{level:.2f}"] = {"read_v": 0.504 + 0.946 * level + bump}
     results["read_startup"] = {"read_v": results["read_p_0.75"]["read_v"] + startup_shift}
+    results["read_cal"] = {"read_v": results["read_p_0.75"]["read_v"] + cal_shift}
     results["capacitance"] = {"c_hold_ff": 575.4, "c_hold_on_ff": 558.9,
                               **dict(zip(testmode.BUFFER_FIGURES, buffer_values))}
     results["ibias"] = {name: 1.0 + index for index, name in enumerate(testmode.IBIAS_FIGURES)}
@@ -156,6 +157,27 @@ def test_report_takes_the_larger_buffer_capacitance(values):
     assert figures["c_buffer_ff"] == "24.500"
     assert figures["c_hold_ff"] == "575.400"
     assert figures["ibias_removed_supply_ua"] == "5.0000"
+
+
+@pytest.mark.parametrize("shift", [0.0005, -0.0005])
+def test_report_compares_the_read_with_cal_directly(shift):
+    figures = figures_of(testmode.report(deck_results(0.001, 0.0, 0.002, [1, 2, 3, 4, 5, 6], shift)))
+    assert figures["cal_read_change_mv"] == "0.5000"
+
+
+def test_read_with_cal_holds_cal_high():
+    values = testmode.read_values(ENV, "/run/macro.spice", "/run/fixture.spice", "read_cal", "p", 0.75,
+                                  testmode.READ_DELAY, cal=True)
+    text = testmode.fill(ROOT / "tb" / "read.sp", values)
+    assert line_of(text, "Vcal ") == "Vcal cal_source 0 1.8"
+    assert line_of(text, "wrdata ").startswith("wrdata read_cal.txt ")
+
+
+def test_reads_hold_cal_low_by_default():
+    values = testmode.read_values(ENV, "/run/macro.spice", "/run/fixture.spice", "read_p_0.75", "p", 0.75,
+                                  testmode.READ_DELAY)
+    text = testmode.fill(ROOT / "tb" / "read.sp", values)
+    assert line_of(text, "Vcal ") == "Vcal cal_source 0 0"
 
 
 def test_report_without_a_read_fails():

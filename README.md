@@ -57,6 +57,7 @@ With en low the clock stops at the enable NAND, the switches are open, the boost
 | en | in | asynchronous enable, low is power-down |
 | test_en, start, side, hold_exp2 to hold_exp0, rst_n | in | sequencer inputs from the tester. start is synchronised and must rise at least 100 ns after en, test_en and ibias are valid. The others are static during a read. side 0 reads topp |
 | busy | out | high while the hold is stretched |
+| cal | in | high: the next period is a zero-input sample (Operation). Registered on the falling edge of clk, with a setup time of 0.6 ns before and a hold time of 0.3 ns after the clock pin's falling edge. Ignored while en or rst_n is low, until the third sampling edge after en rises, and while test_en is high. On the north edge with the tester's pins |
 | ibias | analog in | buffer bias, about 5 uA sunk by the tester while test_en is high and 0 A otherwise |
 | atest | analog out | test pin, into the tester's 5 pF |
 
