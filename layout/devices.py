@@ -175,6 +175,23 @@ def tap(cell, kind, left, bottom, right, well=False):
     return metal, nwell
 
 
+def tap_column(cell, kind, left, bottom, top):
+    """Draw a vertical body tap strip contacted up to met1; kind is "p" or "n"."""
+    right = left + TAP_HEIGHT
+    rect(cell, TAP, left, bottom, right, top)
+    add(cell, PSDM if kind == "p" else NSDM, grow(db.DBox(left, bottom, right, top), IMPLANT))
+
+    # contact the strip
+    x = snap(left + (TAP_HEIGHT - CONTACT) / 2)
+    rows = cuts(bottom, top, CONTACT, CONTACT_SPACE, TAP_ENCLOSURE)
+    for y in rows:
+        rect(cell, LICON, x, y, x + CONTACT, y + CONTACT)
+    li = rect(cell, LI1, x, rows[0] - LI_ENCLOSURE, x + CONTACT, rows[-1] + CONTACT + LI_ENCLOSURE)
+    for y in cuts(li.bottom, li.top, CONTACT, MCON_SPACE):
+        rect(cell, MCON, x, y, x + CONTACT, y + CONTACT)
+    return rect(cell, MET1, left, bottom, right, top)
+
+
 def stripe_span(rows, enclosure):
     """Bottom and top of a stripe over a column of contacts, at least MIN_STRIPE long."""
     low = rows[0] - enclosure

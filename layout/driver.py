@@ -54,7 +54,9 @@ PIN_LENGTH = 0.5
 
 # lower tier, left to right at a pitch of 1 um
 # The first column is placed so that the drain of the first follow pull-down
-# lands on the axis, where it feeds the follow stub.
+# lands on the axis, where it feeds the follow stub. The last three columns, the
+# short's gate, stand east of the driver in the gap beside the N switch, because the
+# driver has no free column. Only the phase jogs and the supply links pass over them.
 # (gate, n width, nf, stripe nets, p width, nf, stripe nets)
 LOWER_LEFT = -4.575
 LOWER = [
@@ -69,7 +71,16 @@ LOWER = [
     ("track_n", 2, 1, "vss track", 3, 1, "vdd track"),
     ("track", 1.5, 1, "vss stage2", 2, 1, "vdd stage2"),
     ("stage2", 2, 1, "vss stage3", 2.5, 1, "vdd stage3"),
+    ("zero", 0.84, 1, "vss short_stack", 0.65, 1, "vdd short_n"),
+    ("clock", 0.84, 1, "short_stack short_n", 0.65, 1, "short_n vdd"),
+    ("short_n", 1, 1, "vss short", 2, 1, "vdd short"),
 ]
+
+# east end of the lower tier's rails, past the short's gate
+LOWER_EAST = 9.35
+
+# top of the short's output riser, where the core takes it to the short device
+SHORT_RISER_TOP = 25.0
 
 # upper tier; the last stage (x None) is centred on the axis
 UPPER = [
@@ -313,6 +324,10 @@ def draw_driver(layout):
     vss_middle = rail(cell, upper[0].n.tap.bottom, upper[0].n.tap.top)
     vdd = rail(cell, upper[0].p.tap.bottom, upper[0].p.tap.top + WELL)
 
+    # carry the lower tier's rails on to the short's gate
+    for lower_rail in (vss, vdd_middle):
+        rect(cell, MET1, HALF_WIDTH - 0.2, lower_rail.bottom, LOWER_EAST, lower_rail.top)
+
     # tie the inner rails to the outer ones
     # The upper tier's vss carries the pull-down current of the last stage, so
     # its strap is made wide.
@@ -337,7 +352,7 @@ def draw_driver(layout):
     bridge(cell, right(a[6], "p"), a[7].stripe("p", 0))
 
     # bring the inputs and clk_seq down to the bottom edge
-    for index, name in ((0, "en"), (1, "clk"), (6, "track_en")):
+    for index, name in ((0, "en"), (1, "clk"), (6, "track_en"), (11, "zero")):
         points = gate_points(cell, a[index]) + [(a[index].left, 0)]
         route(cell, points)
         x = a[index].left
@@ -356,7 +371,7 @@ def draw_driver(layout):
     route(cell, [stripe_via(cell, right(a[0], "p"), "bottom"),
                  stripe_via(cell, right(a[1], "n"), "top")]
           + gate_points(cell, a[2]) + gate_points(cell, a[3]), t1)
-    route(cell, inverter(a[3]) + gate_points(cell, a[7]), t2)
+    route(cell, inverter(a[3]) + gate_points(cell, a[7]) + gate_points(cell, a[12]), t2)
 
     # feed the follow stub from the drain on the axis
     follow_drain = right(a[4], "n")
@@ -371,6 +386,19 @@ def draw_driver(layout):
     route(cell, inverter(a[8]) + gate_points(cell, a[9]), t1, reach=[b[6].left])
     route(cell, inverter(a[9]) + gate_points(cell, a[10]) + gate_points(cell, a[5]), t4)
     route(cell, inverter(a[10]), t5, reach=[b[2].left])
+
+    # gate the short with zero and the clock
+    bridge(cell, right(a[11], "n"), a[12].stripe("n", 0))
+    bridge(cell, right(a[11], "p"), a[12].stripe("p", 0))
+    route(cell, [stripe_via(cell, right(a[11], "p"), "bottom"),
+                 stripe_via(cell, right(a[12], "n"), "top")] + gate_points(cell, a[13]), t3)
+
+    # carry the short's output up the gap to the top of the driver
+    output = inverter(a[13])
+    x = output[0][0]
+    route(cell, output + [(x, SHORT_RISER_TOP)])
+    ports["short"] = [(MET2, db.DBox(x - RISER / 2, SHORT_RISER_TOP - PIN_LENGTH,
+                                     x + RISER / 2, SHORT_RISER_TOP))]
 
     # climb to the upper tier
     for column, track in ((b[0], t3), (b[2], t5), (b[6], t1)):

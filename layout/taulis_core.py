@@ -8,9 +8,9 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from capacitors import draw_array  # noqa: E402
-from devices import rect, via  # noqa: E402
-from driver import draw_driver  # noqa: E402
-from layers import LABEL, MET1, MET2, MET3, MET4  # noqa: E402
+from devices import IMPLANT, NFET, WELL, mos, rect, tap_column, via  # noqa: E402
+from driver import device_width, draw_driver  # noqa: E402
+from layers import LABEL, MET1, MET2, MET3, MET4, NSDM  # noqa: E402
 from switch import draw_switch  # noqa: E402
 
 # block corners of the P half, west of the axis; the N half is its mirror image
@@ -52,6 +52,39 @@ RECEIVE_TRACK = (1.0, 1.4)
 TRACK_END = -2.0
 CROSS_DOWN = (0.1, 0.5)
 CROSS_UP = (1.0, 1.5)
+
+# top-plate short, one 10 um finger on the axis with topp west of its gate and topn east
+# The finger and its gate bar need 10.54 um of the axis from 0.34 um north of the driver's
+# top n-well (difftap.9), where the arrays' north edge is 9.61 um away, so the gate bar
+# stands 0.93 um north of the arrays.
+SHORT_WIDTH = 10.0
+SHORT_LENGTH = 0.15
+SHORT_SOUTH = 25.52
+# gate wire from the driver's riser in the gap, met2, with a tail west of the axis
+# The tail crosses topp's stripe as the wire crosses topn's, so that both couple alike.
+# Magic fringes each stripe's side onto met2 up to 8 um away, so the tail runs on to the
+# driver's west edge.
+SHORT_RUN = (29.74, 30.0)
+SHORT_TAIL = -6.5
+GATE_RISER = 0.26
+
+# held-node wires to the short, met4 over a grounded met3 shield
+# Magic couples met4 edges that face each other within 8 um, so a grounded met4 strip lies
+# south of each run, between it and the damp capacitors' wires.
+TOP_RUN = (33.25, 33.75)
+RUN_GUARD = (-26.1, 32.3, 0.0, 32.6)
+TOP_DROP = -1.3
+BRANCH = (33.37, 33.63)
+STRIPE_REACH = -0.2
+# The shield keeps 1.34 um from every capm (Magic's capm.11) and 0.4 um from the drops'
+# met3 (m3.3cd). North of the bridge it leaves the axis open for the drops.
+SHIELD = (-26.45, 30.6, -2.0, 35.095)
+SHIELD_BRIDGE = 32.6
+SHIELD_TIE = (-26.35, -25.9)
+
+# vss tap column beside each stripe, tied to the shield's bridge
+GUARD = (-1.19, 25.6, 33.0)
+GUARD_TIE = (31.4, 31.8)
 
 
 def moved(box, dx, dy):
@@ -139,6 +172,9 @@ def draw_half(layout, switch, switch_ports, array, array_ports, driver_ports):
             joined=(MET1, MET2))
 
     draw_canceller(half, switch_ports, top)
+    north_vss = max((moved(box, *ARRAY_ORIGIN) for layer, box in array_ports["vss"] if layer == MET2),
+                    key=lambda box: box.top)
+    draw_short_side(half, spine, north_vss)
     return half
 
 
@@ -160,6 +196,59 @@ def draw_canceller(half, switch_ports, top):
                  key=lambda box: box.bottom)
     rect(half, MET2, access.left, SEND_TRACK[0], access.right, access.top)
     rect(half, MET2, access.left, SEND_TRACK[0], TRACK_END, SEND_TRACK[1])
+
+
+def draw_short_side(half, spine, north_vss):
+    """Draw one side's wiring of the top-plate short, which the N half mirrors."""
+    # climb the spine and run over the shield to the drop beside the short
+    rect(half, MET4, spine.left, spine.top - 0.1, spine.right, TOP_RUN[1])
+    rect(half, MET4, spine.left, TOP_RUN[0], TOP_DROP + 0.2, TOP_RUN[1])
+    via(half, db.DBox(TOP_DROP - 0.13, BRANCH[0], TOP_DROP + 0.13, BRANCH[1]), MET1, MET4,
+        joined=(MET1, MET4))
+    rect(half, MET1, TOP_DROP - 0.13, BRANCH[0], STRIPE_REACH, BRANCH[1])
+
+    # shield the run from the wiring below it
+    west, south, east, north = SHIELD
+    rect(half, MET3, west, south, east, north)
+    rect(half, MET3, east - 0.1, south, 0.0, SHIELD_BRIDGE)
+    guard_west, guard_south, guard_east, guard_north = RUN_GUARD
+    rect(half, MET4, guard_west, guard_south, guard_east, guard_north)
+    via(half, db.DBox(guard_west + 0.2, guard_south, guard_east - 0.2, guard_north), MET3, MET4,
+        joined=(MET3, MET4))
+
+    # tie the shield to the array's north vss line
+    rect(half, MET2, north_vss.right - 0.1, north_vss.bottom, SHIELD_TIE[1], north_vss.top)
+    via(half, db.DBox(SHIELD_TIE[0], north_vss.bottom, SHIELD_TIE[1], north_vss.top), MET2, MET3,
+        joined=(MET2, MET3))
+
+    # guard the stripe with a vss tap column tied to the bridge
+    left, bottom, top = GUARD
+    column = tap_column(half, "p", left, bottom, top)
+    via(half, db.DBox(column.left, GUARD_TIE[0], column.right, GUARD_TIE[1]), MET1, MET3,
+        joined=(MET3,))
+
+    # cross the stripe with the gate wire's tail
+    rect(half, MET2, SHORT_TAIL, SHORT_RUN[0], 0.0, SHORT_RUN[1])
+
+
+def draw_short(top, driver_ports, driver_origin):
+    """Draw the top-plate short on the axis and join its gate to the driver."""
+    device = mos(top, NFET, SHORT_WIDTH, SHORT_LENGTH, 1, -device_width(1) / 2, SHORT_SOUTH,
+                 gate="top", body=None)
+
+    # fill the implant down to the driver's top tap row, whose own stops 0.27 um short (nsdm.1)
+    rail = port(driver_ports, "vdd", MET1, driver_origin)
+    diffusion = device.diffusion
+    rect(top, NSDM, diffusion.left - IMPLANT, rail.top - WELL, diffusion.right + IMPLANT,
+         diffusion.bottom)
+
+    # drop the gate down the axis to the wire from the driver
+    bar = device.gate[0]
+    via(top, db.DBox(-GATE_RISER / 2, bar.bottom, GATE_RISER / 2, bar.top), MET1, MET2,
+        joined=(MET1, MET2))
+    rect(top, MET2, -GATE_RISER / 2, SHORT_RUN[0], GATE_RISER / 2, bar.top)
+    riser = port(driver_ports, "short", MET2, driver_origin)
+    rect(top, MET2, 0.0, SHORT_RUN[0], riser.right, SHORT_RUN[1])
 
 
 def draw_crossover(top):
@@ -205,7 +294,7 @@ def draw_core(layout):
 
     # label the shared ports
     driver_origin = (0.0, DRIVER_Y)
-    for name in ("clk", "en", "track_en", "clk_seq"):
+    for name in ("clk", "en", "track_en", "clk_seq", "zero"):
         label(top, MET2, port(driver_ports, name, MET2, driver_origin), name)
     label(top, MET1, port(driver_ports, "vdd", MET1, driver_origin), "vdd")
     label(top, MET1, port(driver_ports, "vss", MET1, driver_origin), "vss")
@@ -218,8 +307,9 @@ def draw_core(layout):
             box = port(array_ports, f"b{group}", MET2, ARRAY_ORIGIN)
             label(top, MET2, box, f"bot{side}{group}", mirror)
 
-    # cross the inputs on the axis
+    # cross the inputs on the axis and short the top plates there
     draw_crossover(top)
+    draw_short(top, driver_ports, driver_origin)
     return top
 
 
