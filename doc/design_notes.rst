@@ -428,6 +428,35 @@ Hold feedthrough
    before the change and 84.53 dB after it, so the move is the simulator's
    floor and not the cancellation.
 
+Top-plate short taller than the room on the axis
+   The short is one 10 um finger, so that topp's diffusion west of its gate
+   and topn's east are mirror images, and a finger on the axis must run
+   north-south. North of the driver it can start 0.34 um from the top n-well
+   (difftap.9), and the arrays' north edge is 9.61 um further on, against the
+   10.54 um that the finger and its gate bar take. The damp capacitors over
+   its south end hold no diffusion, so the finger passes under them, and its
+   gate bar stands 0.93 um north of the arrays. Its implant was first drawn
+   0.27 um from that of the driver's top tap row, which broke nsdm.1
+   (0.38 um), and is now filled down to it.
+
+Held-node wires beside the damp capacitors' wires
+   The first drawing of the short gave 0.0623 fF between xdriver_off_n and
+   topn and 0.0065 fF between off and topp, and neither net coupled to the
+   other top plate. Magic adds a sidewall capacitance between met4 edges that
+   face each other up to 8 um apart (sidehalo), whatever lies beneath them,
+   and each held node's met4 run to the short faced a damp capacitor's met4
+   wire 4.3 to 5.9 um to its south: off_n's to the east, off's to the west.
+   The met3 shield lay under the runs from the start, and a grounded met2
+   roof over the stripes changed neither figure. A grounded met4 strip south
+   of each run, tied to the shield, took both to zero.
+
+Gate wire beside one stripe
+   The short's gate wire comes from the gap east of the driver and first
+   ended 1.5 um west of the axis. The extraction gave 0.4742 fF from it to
+   topn and 0.4631 fF to topp, because Magic fringes each stripe's side onto
+   met2 up to 8 um away, and on the east that met2 was the wire itself. A
+   tail that runs on to the driver's west edge gives 0.4632 fF to each.
+
 Arrays, top level and benches
 -----------------------------
 

@@ -100,7 +100,7 @@ The sar bench (tb/sar.sp) holds the macro to this at every corner. Its DAC drive
 
 ![Layout of the core](doc/taulis_core_layout.png)
 
-The core is drawn by layout/taulis_core.py, a klayout.db script that `make layout` runs into build/layout/taulis_core.gds. The driver sits on the axis of symmetry, each switch beside its array, and the N half is the mirror image of the P half, so the turn-off node reaches both switch gates through equal wires. Each array is an 8 x 8 common-centroid grid of its 64 units inside a ring of dummy units whose plates are tied to vss. Every unit, dummies included, sits at one 3.6 um pitch (1.75 um between capm edges), because the kit's MIM rules keep bottom plates of different nets 1.2 um apart and Magic keeps a capm 1.34 um from foreign met3. Bottom plates leave through via2 tabs to met2 group buses, and top plates join on narrow met4 straps. The single-unit groups b1 and b0 take the two units beside the centre on one diagonal, and every other group is placed in point-symmetric pairs about the centre. In the strip under the switches and the driver, a met4 plate of each top plate lies over a met3 plate of the other side's input. That copy of the off switch's input-to-top coupling cancels its hold feedthrough in the held difference (design notes, Hold feedthrough). The two inputs cross on the axis, the one place where the halves are not mirror images. The core measures 125.1 x 35.1 um (4396 um2).
+The core is drawn by layout/taulis_core.py, a klayout.db script that `make layout` runs into build/layout/taulis_core.gds. The driver sits on the axis of symmetry, each switch beside its array, and the N half is the mirror image of the P half, so the turn-off node reaches both switch gates through equal wires. Each array is an 8 x 8 common-centroid grid of its 64 units inside a ring of dummy units whose plates are tied to vss. Every unit, dummies included, sits at one 3.6 um pitch (1.75 um between capm edges), because the kit's MIM rules keep bottom plates of different nets 1.2 um apart and Magic keeps a capm 1.34 um from foreign met3. Bottom plates leave through via2 tabs to met2 group buses, and top plates join on narrow met4 straps. The single-unit groups b1 and b0 take the two units beside the centre on one diagonal, and every other group is placed in point-symmetric pairs about the centre. In the strip under the switches and the driver, a met4 plate of each top plate lies over a met3 plate of the other side's input. That copy of the off switch's input-to-top coupling cancels its hold feedthrough in the held difference (design notes, Hold feedthrough). The two inputs cross on the axis, the one place where the halves are not mirror images. The top-plate short is one 10 um finger on the axis north of the driver, with topp's diffusion west of its gate and topn's east, and its gate bar stands 0.93 um north of the arrays because the finger is longer than the room there. Each held node reaches it from its array's spine on a met4 wire over a grounded met3 shield, with a grounded met4 strip to the south, and the two wires are mirror images. The short's gate (the NAND of zero and the gated clock, and its inverter) stands in the gap east of the driver, and its wire crosses both stripes alike on met2. zero enters on a met2 stub on the driver's south edge, as track_en does. The core measures 125.1 x 36.1 um (4512 um2).
 
 The test buffer is drawn by layout/taulis_buffer.py into build/layout/taulis_buffer.gds. Its axis of symmetry is at x = 0 and its south edge at y = 0, so that the top level can place it on the macro's axis. The P follower, its current source, off device and transmission gate are in the west half, and the N ones are their mirror image in the east half. The reference diode, the pre-charge device, the mirror gate switches and the en gating sit on the axis, with the select gating of each side beside it. The 10 um pfet fingers (current sources, transmission-gate pfets, reference and pre-charge device) stand in one row on the vdd rail along the south edge, and the gating logic, the off devices and the transmission-gate nfets hang from the vss rail along the north edge. Each follower sits at the outer corner of its half in a well of its own, tied to its source, so that topp and topn reach the follower gates on short met4 wires from the west and east edges, over no metal of another net. The buffer measures 24.45 x 20.0 um (489 um2). Its pins are:
 
@@ -159,6 +159,8 @@ The macro's own wiring changes the input-to-top-plate coupling that the cancella
 | macro | 2.4208 | 2.4243 | -0.0035 |
 
 The N side mirrors the P side to the last digit. In the first drawing the held node's south pin ran 0.8 um from the met3 plate that carries the other input under the cancellation, which added 0.059 fF of cross coupling. The pin now leaves 0.16 um further west, as far as the nearest dummy's met4 allows, and a vss met3 strip lies between it and the plate (design notes, Held-node pins beside the cancellation plate). The remaining 0.0035 fF is 6 ppm of the 580 fF held node at tt (c_hold_ff under Results), under the 0.1% that the feedthrough row allows. The first drawing's figures are from a Magic extraction of commit 5eff95b, and the others from `make coupling` on commit 8739bc2.
+
+The script also prints each top plate's coupling to every net that both halves share, because an edge on such a net that reaches one top plate more than the other is an offset in every sample. In the core with the top-plate short drawn, only the short's gate (0.4632 fF) and stage4 (0.0011 fF) couple to the top plates, each equally to both, and vdd differs by 0.0009 fF. The input couplings are those in the table's first row.
 
 signoff/taulis_macro.toml judges the drawn macro: DRC in both decks, LVS against ip/taulis.spice with the flow's netlist of the sequencer (build/flow/taulis_logic.spice) in place of the co-simulation view, capacitance extraction, the LEF (build/views/taulis.lef), and the row macro_wake, the wake bench on the whole extracted macro with the sequencer running as its extracted standard cells.
 
@@ -344,7 +346,7 @@ tools/views.py inlines every .include of ip/taulis.spice and appends the flow's 
 |---|---|
 | `make all` | Python environment in build/venv, build/rtl/taulis_sequencer.vvp and the layout |
 | `make layout` | the drawn core and buffer in build/layout/taulis_core.gds and build/layout/taulis_buffer.gds, and the macro in build/layout/taulis.gds, after the flow has routed the sequencer |
-| `make coupling` | the input-to-top-plate coupling of the extracted core and macro |
+| `make coupling` | the input-to-top-plate coupling of the extracted core and macro, and the top plates' coupling to the nets that both halves share |
 | `make layout-png` | the layout pictures of the core and the macro in doc/ |
 | `make views` | the macro's GDS, LEF, netlist for LVS and Verilog view in build/views, checked against each other |
 | `make tb CORNER=ss VDD=1.62 TEMP=-40` | the whole macro at one condition, through `signoff sim`. CORNER is tt, ss or ff, and takes the passives of the locked corner of that process |
