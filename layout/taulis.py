@@ -43,7 +43,7 @@ INPUT_BOTTOM = 0.1
 
 # the driver's port stubs, met2, on its south edge
 DRIVER_SOUTH = 5.0
-STUBS = {"en": -4.45, "clk": -3.45, "clk_seq": -2.0, "track_en": 1.55}
+STUBS = {"en": -4.45, "clk": -3.45, "clk_seq": -2.0, "track_en": 1.55, "zero": 6.55}
 STUB = 0.26
 
 # The clock and enable pins leave southward, dropping to met1 above the input tracks,
@@ -51,13 +51,15 @@ STUB = 0.26
 PIN_DROP = 1.9
 
 # Inner wires leave the driver on met1 under its south rail and climb the gap between the
-# P switch and the driver on met2, between the met4 columns of the driver's phases.
-GAP_TRACKS = {"track_en": (-8.65, 2.55), "en": (-7.95, 3.4), "clk_seq": (-7.25, 4.25)}
+# P switch and the driver on met2, between the met4 columns of the driver's phases. zero
+# runs between track_en and en on a narrow met1 wire, because only 0.55 um lies between them.
+GAP_TRACKS = {"zero": (-9.3, 2.975), "track_en": (-8.65, 2.55), "en": (-7.95, 3.4), "clk_seq": (-7.25, 4.25)}
 WIRE = 0.3
+NARROW = {"zero": 0.17}
 
 # Inner wires turn west above the switch, each at its own height so that none crosses
 # another, and run north beside the buffer.
-TURNS = {"track_en": (31.0, -24.6), "en": (31.7, -23.9), "clk_seq": (32.4, -23.2)}
+TURNS = {"zero": (30.3, -25.3), "track_en": (31.0, -24.6), "en": (31.7, -23.9), "clk_seq": (32.4, -23.2)}
 
 # the driver's vdd rail, met1, and the gap column that feeds it from the north
 VDD_RAIL = (24.71, 25.18)
@@ -86,7 +88,7 @@ NORTH_VSS = (62.3, 63.9)
 NORTH_VDD = (64.5, 66.1)
 TRACK_FIRST = 66.9
 TRACK_PITCH = 0.7
-TRACKS = ["clk_seq", "en", "track_en", "buf_en", "pre", "sel_p", "sel_n"]
+TRACKS = ["clk_seq", "en", "track_en", "zero", "buf_en", "pre", "sel_p", "sel_n"]
 
 # sequencer's routed block west of the axis, so that ibias and atest pass it on the east
 SEQUENCER_ORIGIN = (-62.5, 73.0)
@@ -228,9 +230,10 @@ def draw_south_pins(top):
 
 
 def draw_inner_wires(top, track_y):
-    """Take en, clk_seq and track_en from the driver up the P gap to their channel tracks."""
+    """Take en, clk_seq, track_en and zero from the driver up the P gap to their channel tracks."""
     for name, (x, y) in GAP_TRACKS.items():
         stub = STUBS[name]
+        width = NARROW.get(name, WIRE)
 
         # drop from the stub to met1 under the driver's rail
         if name != "en":
@@ -239,7 +242,7 @@ def draw_inner_wires(top, track_y):
             joined=(MET1, MET2))
 
         # run west on met1 and climb the gap on met2
-        rect(top, MET1, x - WIRE / 2, y - WIRE / 2, stub + STUB / 2, y + WIRE / 2)
+        rect(top, MET1, x - WIRE / 2, y - width / 2, stub + STUB / 2, y + width / 2)
         via(top, db.DBox(x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2), MET1, MET2,
             joined=(MET1, MET2))
         turn, west = TURNS[name]
