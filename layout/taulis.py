@@ -52,14 +52,16 @@ PIN_DROP = 1.9
 
 # Inner wires leave the driver on met1 under its south rail and climb the gap between the
 # P switch and the driver on met2, between the met4 columns of the driver's phases. zero
-# runs between track_en and en on a narrow met1 wire, because only 0.55 um lies between them.
-GAP_TRACKS = {"zero": (-9.3, 2.975), "track_en": (-8.65, 2.55), "en": (-7.95, 3.4), "clk_seq": (-7.25, 4.25)}
+# runs between track_en and en on met1 and climbs beside the driver, both narrow, because
+# only 0.55 um lies between track_en and en and 0.32 um between clk_seq and the driver.
+GAP_TRACKS = {"track_en": (-8.65, 2.55), "en": (-7.95, 3.4), "clk_seq": (-7.25, 4.25), "zero": (-6.75, 2.975)}
 WIRE = 0.3
-NARROW = {"zero": 0.17}
+NARROW = {"zero": 0.14}
 
 # Inner wires turn west above the switch, each at its own height so that none crosses
-# another, and run north beside the buffer.
-TURNS = {"zero": (30.3, -25.3), "track_en": (31.0, -24.6), "en": (31.7, -23.9), "clk_seq": (32.4, -23.2)}
+# another, and run north beside the buffer. zero's turn lies under the core's shield and its
+# climb furthest from the P array's held-node wire.
+TURNS = {"track_en": (31.0, -24.6), "en": (31.7, -23.9), "clk_seq": (32.4, -23.2), "zero": (33.1, -22.5)}
 
 # the driver's vdd rail, met1, and the gap column that feeds it from the north
 VDD_RAIL = (24.71, 25.18)
@@ -71,11 +73,18 @@ VSS_TAPS = [-60.0, -53.0, -46.0, -39.0, -32.0]
 
 # supply bars north of the core, met3, kept 1.34 um from the arrays' capm (Magic's capm.11)
 SOUTH_VSS = (36.1, 38.1)
+
+# The core's vss met3 shield over its held-node wires ends 1 um short of the vss bar, where
+# the inner wires climb beside the P array's held-node wire. A vss patch closes the gap.
+CLIMB_SHIELD = (-26.45, -21.8)
+CORE_SHIELD_TOP = 35.095
 SOUTH_VDD = (38.7, 40.7)
 BAR_END = 62.5
 
-# top-plate wires over the vss bar, which shields them from the inner wires below
+# top-plate wires over the vss bar, which shields them from the inner wires below, with a
+# vss met4 strip on their north side, where the inner wires climb past the bar's edge
 TOP_RUN = (36.8, 37.4)
+TOP_GUARD = (37.7, 38.1)
 TOP_CLIMB = (-14.6, -14.0)
 TOP_WIRE = 0.6
 
@@ -243,10 +252,13 @@ def draw_inner_wires(top, track_y):
 
         # run west on met1 and climb the gap on met2
         rect(top, MET1, x - WIRE / 2, y - width / 2, stub + STUB / 2, y + width / 2)
-        via(top, db.DBox(x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2), MET1, MET2,
-            joined=(MET1, MET2))
+        foot = db.DBox(x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
+        if name in NARROW:
+            # one cut with its wider enclosure along the wire, to keep clear of both neighbours
+            foot = db.DBox(x - 0.16, y - 0.075, x + 0.16, y + 0.075)
+        via(top, foot, MET1, MET2, joined=(MET1, MET2))
         turn, west = TURNS[name]
-        rect(top, MET2, x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, turn + WIRE / 2)
+        rect(top, MET2, x - width / 2, y - WIRE / 2, x + width / 2, turn + WIRE / 2)
 
         # turn west above the switch and climb beside the buffer to the channel
         rect(top, MET2, west - WIRE / 2, turn - WIRE / 2, x + WIRE / 2, turn + WIRE / 2)
@@ -268,6 +280,9 @@ def draw_south_supplies(top):
     rect(top, MET3, -BAR_END, SOUTH_VSS[0], BAR_END, SOUTH_VSS[1])
     rect(top, MET3, -BAR_END, SOUTH_VDD[0], BAR_END, SOUTH_VDD[1])
 
+    # close the gap between the core's shield and the vss bar over the inner wires' climb
+    both(top, MET3, db.DBox(CLIMB_SHIELD[0], CORE_SHIELD_TOP - 0.1, CLIMB_SHIELD[1], SOUTH_VSS[0] + 0.1))
+
     # vss from both arrays' buses along the core's top edge
     for x in VSS_TAPS:
         feed(top, MET2, (x - 0.3, x + 0.3), ARRAY_VSS[0], SOUTH_VSS)
@@ -288,6 +303,10 @@ def draw_buffer(top, buffer, ports):
     both(top, MET4, db.DBox(SPINE[0], TOP_RUN[0], TOP_CLIMB[1], TOP_RUN[1]))
     both(top, MET4, db.DBox(TOP_CLIMB[0], TOP_RUN[0], TOP_CLIMB[1], y + TOP_WIRE / 2))
     both(top, MET4, db.DBox(TOP_CLIMB[0], y - TOP_WIRE / 2, entry.left + 0.2, y + TOP_WIRE / 2))
+    guard = db.DBox(SPINE[0], TOP_GUARD[0], TOP_CLIMB[0] - 0.3, TOP_GUARD[1])
+    both(top, MET4, guard)
+    via(top, guard, MET3, MET4, joined=(MET3, MET4))
+    via(top, mirror(guard), MET3, MET4, joined=(MET3, MET4))
 
     # vdd rail down to the south bar, vss rail up to the north bar
     for name, bar in (("vdd", SOUTH_VDD), ("vss", NORTH_VSS)):
