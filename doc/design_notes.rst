@@ -742,6 +742,44 @@ Wake bench on the routed cells
    edge stayed the second. The macro's configuration sets KLU, and the deck
    caps the step at 100 ps for both configurations.
 
+Zero-input sample
+-----------------
+
+Input turned before the switches opened
+   The zero bench first turned its input from positive to negative full scale
+   2 ns into a period, where the logic changes track_en and zero. The switches
+   open 0.55 to 1.12 ns after the clock pin's falling edge at 1.55 ns, so at
+   ss_hot they still conducted and the sample after the zero-input period came
+   out 866 mV short. The input now turns 3.5 ns into the period.
+
+Sample after a zero-input sample
+   The zero_recovery row has the least margin of the zero-input rows: the
+   extracted core at ff_hot gives 0.914 mV against 0.94 mV, and tt 0.43 mV.
+   The zero-input period does not cause it. A scratch run of the same deck
+   with no zero-input period, the input held at mid-scale for four periods
+   and then stepped to positive full scale, gave a first full-scale sample
+   0.911 mV below the settled one. The switch remembers its previous held
+   level: in a schematic run at ff_hot the gate stood 11 mV higher through the
+   track that followed a mid-scale level than through one that followed full
+   scale, with the bottom plate of the boost capacitor at the same voltage, so
+   the gate took more channel charge at turn-off. The effect is linear in the
+   step, so it costs no SFDR, and it is 0.15% of the step. No change was made.
+
+Request wire beside the P side's held-node wire
+   The first drawing of the macro took zero from the driver up the gap beside
+   the other inner wires, west of them, and turned it west below them. The
+   macro's extraction gave 0.0361 fF from zero to topp and none to topn, where
+   track_en, en and clk_seq gave 0.012 to 0.014 fF each. A scratch extraction
+   with zero's vias cut put the coupling on its climb past the P array's
+   held-node wire, where the core's shield ends 1 um short of the vss bar and
+   the held-node run over the bar is open on its north side. A vss met3 patch
+   between the shield and the bar and a vss met4 strip north of the run took
+   track_en and clk_seq below 0.01 fF. zero now climbs beside the driver and
+   turns under the core's shield, above the other wires, to climb furthest
+   from the held-node wire, which gives 0.0072 fF. zero and track_en change
+   together in opposite directions, so their net edge on topp is about
+   0.0024 fF, under 0.01 mV.
+
 Model
 -----
 

@@ -26,10 +26,10 @@ Xarray_n topn botn6 botn5 botn4 botn3 botn2 botn1 botn0 vss taulis_array
 
 * short the top plates for a zero-input sample
 * One finger, so that its two diffusions, and so the two top plates' junctions and
-* overlaps, are mirror images. The differential settling, (R/2) C_held + R_return C_array,
-* must reach 0.1 LSB from a 0.6 V difference in the 1.3 ns of track at ss with high
-* passives and the bottom-plate stand-ins at their bound.
-* W/0.15: see the sizing in the design notes
+* overlaps, are mirror images.
+* 10/0.15: about 150 ohm at ss and 85 C, so that the loop's time constant, (R/2) C_held
+* plus R_return C_array with the bottom-plate stand-ins at their bound, is about 100 ps and
+* a 0.6 V difference settles to microvolts in the 1.3 ns of track
 Xshort topp short topn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .ends taulis_core
