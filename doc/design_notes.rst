@@ -565,6 +565,22 @@ Parallel runs on a small machine
    process may use), the testmode bench runs two decks at once only where
    two processors are free, and the flow takes two threads or one.
 
+Stress bench on a period with no track
+   The stress bench's post script looked for off's rise after every rising
+   edge of the clock pin. Once the bench drove zero-input periods, in which
+   track_en holds the chain still, it stopped there with "off does not rise".
+   The script now writes track_en, zero and the short's gate beside the
+   phases, takes the timing figures only from periods in which track_en is
+   high at the clock's rise, and fails if off or a switch gate rises in any
+   other period or if the short's gate does not pulse in a zero-input period.
+   The two zero-input periods follow the bench's 16 full-scale tracks, so no
+   track was taken out of the figures. Against the bench without them, in
+   scratch runs on the schematic at ff_hot, the stress margin, the lowest
+   bottom plate, the on margins and the gate's fall kept their values. The
+   added tracks moved the follow and late margins by 0.01 to 0.06 ps,
+   aperture_delay_ps from 385.32 to 385.55 ps and off_delay_ps from 400.92 to
+   403.05 ps, each towards the worse side.
+
 Test buffer and sequencer
 -------------------------
 

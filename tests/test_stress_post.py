@@ -12,38 +12,68 @@ CASES = Path(__file__).parent / "cases"
 VDD, PERIOD, PS = 1.8, 5e-9, 1e-12
 
 
-def ramp(points):
-    """Piecewise-linear wave on a 1 ps grid over two periods, from (ps, V) breakpoints."""
-    grid = np.arange(0, 2 * PERIOD / PS + 1) * PS
+def ramp(points, periods=2):
+    """Piecewise-linear wave on a 1 ps grid over the periods, from (ps, V) breakpoints."""
+    grid = np.arange(0, periods * PERIOD / PS + 1) * PS
     times, values = zip(*[(time * PS, value) for time, value in points])
     return np.interp(grid, times, values)
 
 
-def periodic(points):
-    """Breakpoints of one period, repeated in the second."""
+def repeated(kinds, pick):
+    """Breakpoints that pick gives for each period's kind and index, one period after another."""
     period_ps = PERIOD / PS
-    return ramp(points + [(time + period_ps, value) for time, value in points])
+    points = []
+    for index, kind in enumerate(kinds):
+        points += [(time + index * period_ps, value) for time, value in pick(kind, index)]
+    return ramp(points, len(kinds))
 
 
-def waves(on_rise=330, gate_p_fall=(400, 440), gate_n_fall=(410, 470), bottom=(-0.05, -0.08), gate_falls=True):
-    """Known phases: clock through vdd/2 at 50 ps (rise) and 1550 ps (fall) of each period."""
+def stepped(kinds, level):
+    """A logic input that the sequencer changes at 2 ns of the period before the one it controls."""
+    grid = np.arange(0, len(kinds) * PERIOD / PS + 1) * PS
+    controlled = np.minimum(((grid + 3e-9) // PERIOD).astype(int), len(kinds) - 1)
+    return np.array([level(kinds[index]) for index in controlled])
+
+
+def waves(on_rise=330, gate_p_fall=(400, 440), gate_n_fall=(410, 470), bottom=(-0.05, -0.08), gate_falls=True,
+          kinds=("track", "track"), runt=False, short_pulses=True, short_in_track=False):
+    """Known phases: clock through vdd/2 at 50 ps (rise) and 1550 ps (fall) of each period.
+
+    A period of kind zero or hold has track_en low, and zero is high in a zero period.
+    """
     high, low = VDD, 0.0
-    clock = periodic([(0, low), (100, high), (1500, high), (1600, low)])
-    off = periodic([(0, low), (250, low), (350, high), (1900, high), (1950, low)])
-    on = periodic([(0, low), (on_rise - 50, low), (on_rise + 50, high), (1700, high), (1800, low)])
-    follow = periodic([(0, low), (250, low), (350, high), (1650, high), (1750, low)])
-    late = periodic([(0, high), (200, high), (300, low), (2100, low), (2200, high)])
+    on_rises = on_rise if isinstance(on_rise, (list, tuple)) else [on_rise] * len(kinds)
+    still = [(0, low), (5000, low)]
+
+    def phase(track, hold=still):
+        return lambda kind, index: track(index) if kind == "track" else hold
+
+    clock = repeated(kinds, lambda kind, index: [(0, low), (100, high), (1500, high), (1600, low), (5000, low)])
+    off = repeated(kinds, phase(lambda index: [(0, low), (250, low), (350, high), (1900, high), (1950, low)],
+                                [(0, low), (250, low), (350, high), (400, low)] if runt else still))
+    on = repeated(kinds, phase(lambda index: [(0, low), (on_rises[index] - 50, low), (on_rises[index] + 50, high),
+                                              (1700, high), (1800, low)]))
+    follow = repeated(kinds, phase(lambda index: [(0, low), (250, low), (350, high), (1650, high), (1750, low)]))
+    late = repeated(kinds, phase(lambda index: [(0, high), (200, high), (300, low), (2100, low), (2200, high)],
+                                 [(0, high), (5000, high)]))
     gates = []
     for start, stop in (gate_p_fall, gate_n_fall):
         rise = [(0, 0.0), (300, 0.0), (400, 0.36), (600, 2.4)]
-        gates.append(periodic(rise + [(1550 + start, 2.4), (1550 + stop, 0.0)]) if gate_falls else ramp(rise))
-    bottom_p = ramp([(0, 0.0), (2500, bottom[0]), (2600, 0.0)])
-    bottom_n = ramp([(0, 0.0), (7500, bottom[1]), (7600, 0.0)])
+        track = rise + [(1550 + start, 2.4), (1550 + stop, 0.0)] if gate_falls else rise + [(5000, 2.4)]
+        gates.append(repeated(kinds, phase(lambda index: track)))
+    pulse = [(0, low), (150, low), (250, high), (1600, high), (1700, low), (5000, low)]
+    short = repeated(kinds, lambda kind, index: pulse if (kind == "zero" and short_pulses)
+                     or (kind == "track" and short_in_track) else still)
+    bottom_p = ramp([(0, 0.0), (2500, bottom[0]), (2600, 0.0)], len(kinds))
+    bottom_n = ramp([(0, 0.0), (7500, bottom[1]), (7600, 0.0)], len(kinds))
     constant = np.full_like(clock, 0.45)
     columns = {"supply": np.full_like(clock, VDD), "clock": clock, "phase_off": off, "phase_on": on,
                "phase_follow": follow, "phase_late": late, "gate_p": gates[0], "gate_n": gates[1],
                "input_p": constant, "input_n": constant, "top_p": constant, "top_n": constant,
-               "bottom_p": bottom_p, "bottom_n": bottom_n}
+               "bottom_p": bottom_p, "bottom_n": bottom_n,
+               "track_enable": stepped(kinds, lambda kind: high if kind == "track" else low),
+               "zero_input": stepped(kinds, lambda kind: high if kind == "zero" else low),
+               "short_gate": short}
     return columns
 
 
@@ -122,6 +152,38 @@ def test_missing_wave_fails(tmp_path, monkeypatch, capsys):
 ])
 def test_garbled_wave_fails(tmp_path, monkeypatch, capsys, case, message):
     shutil.copy(CASES / case, tmp_path / "stress_wave.txt")
+    code, figures, output = run_post(tmp_path, monkeypatch, capsys)
+    assert code == 1 and not figures
+    assert message in output.err
+
+
+def test_period_with_no_track_leaves_the_figures(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "stress_wave.txt", waves())
+    _, tracks, _ = run_post(tmp_path, monkeypatch, capsys)
+    for kind in ("zero", "hold"):
+        write(tmp_path / "stress_wave.txt", waves(kinds=("track", kind, "track")))
+        code, figures, output = run_post(tmp_path, monkeypatch, capsys)
+        assert code == 0
+        assert figures == pytest.approx(tracks)
+        zeros = 1 if kind == "zero" else 0
+        assert f"2 with a track and 1 with track_en low, of which {zeros} zero-input" in output.out
+
+
+def test_track_after_a_zero_input_period_is_read(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "stress_wave.txt", waves(kinds=("track", "zero", "track"), on_rise=[330, 330, 270]))
+    code, figures, _ = run_post(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["on_rise_margin_ps"] == pytest.approx(-30.0, abs=0.02)
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"runt": True}, "phase_off rises in the period at 5.050 ns, where track_en is low"),
+    ({"short_pulses": False}, "short does not rise"),
+    ({"short_in_track": True}, "short rises in the period at 0.050 ns, which has a track"),
+    ({"kinds": ("zero", "zero", "zero")}, "no period has a track"),
+])
+def test_period_that_breaks_its_kind_fails(tmp_path, monkeypatch, capsys, options, message):
+    write(tmp_path / "stress_wave.txt", waves(**{"kinds": ("track", "zero", "track"), **options}))
     code, figures, output = run_post(tmp_path, monkeypatch, capsys)
     assert code == 1 and not figures
     assert message in output.err

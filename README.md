@@ -176,7 +176,7 @@ Every testbench is a plain ngspice deck under tb/ with the comparator pair on th
 | pdn | tb/pdn.sp | power-down entered in the middle of a read |
 | sar | tb/sar.sp | the core and its next stages with switching DAC drivers, bottom plates moved from the earliest instant of the hold to the edge of the top-plate range and back, the held difference's change and the stress margin |
 | buffer_dc | tb/buffer_dc.sp | DC transfer of one follower |
-| stress | tb/stress.sp, measure/stress_post.py | gate-source and gate-drain voltages of every switch and driver device, the phase order and the sampling edge |
+| stress | tb/stress.sp, measure/stress_post.py | gate-source and gate-drain voltages of every switch and driver device and of the short device, the phase order and the sampling edge, with two zero-input periods |
 | testmode | tb/testmode.py with tb/read.sp, tb/capacitance.sp and tb/ibias.sp | ten test-pin reads and a start-up read, the held-node and buffer capacitance, and the bias applied before test mode |
 | model | model/bench.py with tb/model_levels.sp, tb/model_leak.sp, tb/model_noise.sp and tb/capacitance.sp | the model's block decks, fit and SFDR |
 | logic | tb/logic.py with tb/sequencer_tb.sv and tb/sequencer_reset_tb.sv | the sequencer's testbench and reset test in Icarus |
@@ -184,7 +184,7 @@ Every testbench is a plain ngspice deck under tb/ with the comparator pair on th
 | core_wake | tb/core_wake.sp | the wake-up row on the extracted core alone (signoff/taulis_core.toml) |
 | buffer_read | tb/buffer_read.sp | the DC read from each held node through its follower and transmission gate to atest, 0.15 to 0.75 V, on the extracted buffer alone (signoff/taulis_buffer.toml) |
 
-Beside the stress margin the stress bench prints these figures at every corner, each the worst over the 16 clock periods of its run and both sides. A phase crosses at vdd/2, a switch gate starts to rise at 10% of vdd, and it falls from 90% to 10% of its level at the clock pin's falling edge. A margin is the time by which an order that protects the switch holds, and a negative margin means that the order broke.
+The stress bench runs 21 clock periods. Periods 16 and 19 are zero-input periods, in which track_en is low and zero is high from 2 ns of the period before, as the logic drives them, so the short device and its gate see a whole zero-input period after a full-scale sample of each sign. Beside the stress margin the bench prints these figures at every corner, each the worst over both sides and the 19 periods that have a track. The post script fails if off or a switch gate rises in a period with track_en low, or if the short's gate does not pulse in a zero-input period. A phase crosses at vdd/2, a switch gate starts to rise at 10% of vdd, and it falls from 90% to 10% of its level at the clock pin's falling edge. A margin is the time by which an order that protects the switch holds, and a negative margin means that the order broke.
 
 | Figure | Definition |
 |---|---|
