@@ -14,9 +14,10 @@ OUT ?= $(BUILD)/signoff/make
 MODEL_OUT := $(BUILD)/signoff/model
 RUN ?= $(BUILD)/signoff
 RUN_NAME ?= sign-off run of commit $(shell git describe --always --dirty)
+LOCKED_CORNERS := tt,ss_cold,ss_hot,ff_hot
 CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ss_hot_low_passives,ff_hot_high_passives
 CROSSING_BENCHES := wake buffer_dc stress tb
-SKEWED_CORNERS := sf_cold_hv,sf_hot_hv,fs_cold_hv,fs_hot_hv
+SKEWED_CORNERS := sf_cold_hv,sf_hot_hv,fs_cold_hv,fs_hot_hv,sf_cold_lv,sf_hot_lv,fs_cold_lv,fs_hot_lv
 SKEWED_BENCHES := stress
 
 # map a process name onto the locked corner of that process
@@ -141,9 +142,10 @@ crossings: all
 	signoff sim tb/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) --out $(BUILD)/crossings | tee $(BUILD)/crossings.log
 	signoff sim tb/crossings.toml $(SKEWED_BENCHES) --corner $(SKEWED_CORNERS) -j $(JOBS) --out $(BUILD)/crossings_skewed | tee $(BUILD)/crossings_skewed.log
 
-# the stress bench alone at every crossing, skewed ones included
-crossings-stress: all
-	signoff sim tb/crossings.toml stress --corner $(CROSSING_CORNERS),$(SKEWED_CORNERS) -j $(JOBS) --out $(BUILD)/crossings_stress | tee $(BUILD)/crossings_stress.log
+# the stress bench alone at every locked corner and every crossing, skewed ones included
+# It needs the core and the buffer alone, not the macro's routed block.
+crossings-stress: venv rtl $(BUILD)/layout/taulis_core.gds $(BUILD)/layout/taulis_buffer.gds
+	signoff sim tb/crossings.toml stress --corner $(LOCKED_CORNERS),$(CROSSING_CORNERS),$(SKEWED_CORNERS) -j $(JOBS) --out $(BUILD)/crossings_stress | tee $(BUILD)/crossings_stress.log
 
 stress-deck:
 	python3 tools/stress_deck.py

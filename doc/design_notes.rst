@@ -314,6 +314,19 @@ Short overshoots across the supply (open)
    the met4 climbs and feeds leave it no route to the space above the driver,
    so both rows stay in ``signoff/pending`` with -72.2 mV and -96.3 mV.
 
+Overshoots at the low supply (open)
+   Both stress rows run at 1.98 V, where the boosted levels are highest. The
+   stress bench at every locked corner and crossing at its own supply (Crossings
+   of the ranges) found the worst case at the ss_cold corner, 1.62 V and
+   -40 C, with -109.8 mV, where stage2 falls 110 mV below vss, and the worst
+   skewed case at fs, -40 C and 1.62 V with -100.0 mV, where clock_n reaches
+   1.720 V. Both are worse than either row (-72.2 mV and -96.3 mV). The
+   driver's inner nodes are kicked 72 to 110 mV past their rails by coupled
+   edges at either supply, while the limit falls with the supply, so the low
+   supply brings no relief. No row runs the stress bench at 1.62 V, and both
+   cases stand in ``signoff/pending`` beside the rows. Nothing in the driver
+   was changed for them.
+
 Boost-capacitor fault too mild at the typical corner
    The design's margin means that a boost capacitor at a tenth of its value
    still gives 51.3 dB at tt, above the 50 dB row, while ss_cold drops to

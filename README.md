@@ -68,7 +68,7 @@ Each group's DAC driver carries that group's share of the tracking current, so i
 | botp1, botn1 | 1 | 5 kohm |
 | botp0, botn0 | 1 | 5 kohm |
 
-The SAR converts in the hold and may move a bottom plate no earlier than 1.5 ns after the clock pin's falling edge (its 50% point). Every plate must be back at vss, settled, before the clock pin rises, so at 200 MHz the SAR has the 2.0 ns from 1.5 to 3.5 ns after the falling edge. The switches stop conducting, each gate falling through its top plate, at most 1.14 ns after the falling edge, at ss_cold, the latest of the four corners, the eight crossings and both sides (off_delay_ps of the sar bench in the sign-off run under Results, and of the stress bench at the crossings in doc/crossings.rst). The remaining 0.36 ns covers mismatch between the sides and the clock pin's edge. A plate moved while its switch still conducts is pulled back by the input, and when it returns the top plate lands below the input by the same step, a full-scale error.
+The SAR converts in the hold and may move a bottom plate no earlier than 1.5 ns after the clock pin's falling edge (its 50% point). Every plate must be back at vss, settled, before the clock pin rises, so at 200 MHz the SAR has the 2.0 ns from 1.5 to 3.5 ns after the falling edge. The switches stop conducting, each gate falling through its top plate, at most 1.14 ns after the falling edge, at ss_cold, the latest of the four corners, the twelve crossings and both sides (off_delay_ps of the sar bench in the sign-off run under Results, and of the stress bench at the crossings in doc/crossings.rst). The remaining 0.36 ns covers mismatch between the sides and the clock pin's edge. A plate moved while its switch still conducts is pulled back by the input, and when it returns the top plate lands below the input by the same step, a full-scale error.
 
 While the plates move, each top plate must stay between vss and vdd. In that range the off switch stays off, no device of the switch, the buffer's input or the comparator load sees more than vdd, and the held charge returns when the plates return to vss. Lifting a group of n units raises its top plate by about n/64 x 0.91 x vdd, so a trial of the top bit with its reference at vdd takes the highest held level, 0.75 V, to about 0.75 V + 0.46 vdd, inside the range. A switching order that would lift a top plate above vdd must not be used, and no differential conversion needs one.
 
@@ -351,7 +351,7 @@ tools/views.py inlines every .include of ip/taulis.spice and appends the flow's 
 | `make wake` | enable while the clock runs, at every corner, with the held value of each edge and the first settled edge |
 | `make testmode` | the test-mode reads at every corner, with each read and the fit of each side |
 | `make crossings` | the shortest bench of each block, the stress bench and the tb at the crossings of the ranges, and the stress bench alone at the skewed crossings, from tb/crossings.toml, which CI does not run (results in doc/crossings.rst) |
-| `make crossings-stress` | the stress bench alone at every crossing, skewed ones included |
+| `make crossings-stress` | the stress bench alone at every locked corner and every crossing, skewed ones included |
 | `make model CORNER=tt` | the model bench and the tb at one corner, with the model's figures beside the transistors' SFDR |
 | `make sweep CORNER=tt` | the model bench, then the model's 4096-sample spectra over input frequency and amplitude into doc/model_sweep.csv |
 | `make logic` | the sequencer's testbench, its reset test and its OpenROAD flow in build/flow |
@@ -446,7 +446,7 @@ A clean clone of commit 18324db, which adds only the tidy-ups and documents desc
 
 ## Open items
 
-`signoff/pending` holds everything that is not met, and `make check` prints it. The project's stress rows are unmet. The static boosted levels keep about 175 mV below vdd, but Miller and coupling overshoots of tens of ps on the driver's inner nodes cross the supply by 72 mV at ff_hot and by 96 mV at ss with -40 C and 1.98 V after six recorded attempts (design notes, Short overshoots across the supply). A skewed crossing (fs, -40 C, 1.98 V) that no row can express stands in the list with its figure. The SAR's duty to hold the bottom plates at vss and not to convert in test mode is a contract on later work. The limits files of the drawn buffer and the drawn macro (signoff/taulis_buffer.limits.toml and signoff/taulis_macro.limits.toml) are new and not yet in the locked set. Sign-off reads each as its configuration's own limits, with a note, and refuses a pending row for a lock, so they stand here and not in `signoff/pending` until they are locked.
+`signoff/pending` holds everything that is not met, and `make check` prints it. The project's stress rows are unmet. The static boosted levels keep about 175 mV below vdd, but Miller and coupling overshoots of tens of ps on the driver's inner nodes cross the supply by 72 mV at ff_hot and by 96 mV at ss with -40 C and 1.98 V after six recorded attempts (design notes, Short overshoots across the supply). At 1.62 V the kicks are as large and the limit lower. The worst case of every corner and crossing is the ss_cold corner at its own 1.62 V (-109.8 mV), which no row runs, and the worst skewed crossing (fs, -40 C, 1.62 V, -100.0 mV) cannot be a row. Both stand in the list with their figures (Crossings of the ranges). The SAR's duty to hold the bottom plates at vss and not to convert in test mode is a contract on later work. The limits files of the drawn buffer and the drawn macro (signoff/taulis_buffer.limits.toml and signoff/taulis_macro.limits.toml) are new and not yet in the locked set. Sign-off reads each as its configuration's own limits, with a note, and refuses a pending row for a lock, so they stand here and not in `signoff/pending` until they are locked.
 
 ## Documents
 
