@@ -24,7 +24,7 @@ SKEWED_BENCHES := stress
 corner_name = $(if $(filter ss,$(CORNER)),ss_hot,$(if $(filter ff,$(CORNER)),ff_hot,$(CORNER)))
 at_args = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all venv rtl layout layout-png coupling views tb wake testmode model sweep logic flow datasheet crossings crossings-stress stress-deck pytest check clean
+.PHONY: all venv rtl layout layout-png coupling views tb wake testmode model sweep logic flow datasheet crossings crossings-stress phase-mismatch stress-deck pytest check clean
 
 all: venv rtl layout
 
@@ -146,6 +146,16 @@ crossings: all
 # It needs the core and the buffer alone, not the macro's routed block.
 crossings-stress: venv rtl $(BUILD)/layout/taulis_core.gds $(BUILD)/layout/taulis_buffer.gds
 	signoff sim tb/crossings.toml stress --corner $(LOCKED_CORNERS),$(CROSSING_CORNERS),$(SKEWED_CORNERS) -j $(JOBS) --out $(BUILD)/crossings_stress | tee $(BUILD)/crossings_stress.log
+
+# on's rise after off's over mismatch, where its margin is least
+# SCHEMATIC=1 simulates the core's schematic in place of its extraction.
+PHASE_CORNER := ff_hot_high_passives
+PHASE_SAMPLES := 30
+PHASE_RUN_NAME ?= make phase-mismatch on commit $(shell git describe --always --dirty)
+phase-mismatch: venv rtl $(BUILD)/layout/taulis_core.gds $(BUILD)/layout/taulis_buffer.gds
+	signoff sim tb/phase_mismatch.toml stress --corner $(PHASE_CORNER) --samples $(PHASE_SAMPLES) $(if $(SCHEMATIC),--schematic) -j $(JOBS) --out $(BUILD)/phase_mismatch | tee $(BUILD)/phase_mismatch.log
+	python3 -m tools.phase_mismatch $(BUILD)/phase_mismatch --corner $(PHASE_CORNER) --samples $(PHASE_SAMPLES) --out doc/phase_mismatch.csv \
+		--run-name "$(PHASE_RUN_NAME)"
 
 stress-deck:
 	python3 tools/stress_deck.py

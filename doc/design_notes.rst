@@ -327,6 +327,40 @@ Overshoots at the low supply (open)
    cases stand in ``signoff/pending`` beside the rows. Nothing in the driver
    was changed for them.
 
+Phase order set by the wiring (open)
+   On the schematic, on rises about 12 ps ahead of off at every corner
+   (on_rise_margin_ps of -11.75 ps at tt and -12.09 ps at ff_hot with high
+   passives), and the boost capacitor's bottom plate falls to -147 mV there,
+   while on the extracted core on rises 11.5 ps after off and the plate stays
+   above -94 mV. Both phases rise from stage4's fall through one pull-up each,
+   off through Xoff_pu (16/0.15) and on through Xon_pu2 in series with Xon_pu1
+   (3/0.15 each), so their order is a race between two loads on one edge. The
+   schematic holds no wiring once the core is drawn, and the extraction gives
+   on 13.5 fF of wire, about three times the gates of the four pass devices
+   that it drives, and off 25.2 fF. In scratch runs of the first two periods
+   of the stress bench at ff_hot with high passives on the schematic, 13.5 fF
+   on on alone moved the margin from -11.6 to 26.0 ps, 25.2 fF on off alone to
+   -18.6 ps, and both to 19.1 ps.
+
+   Mismatch hardly moves the order. Over 30 samples at ff_hot with high
+   passives (``make phase-mismatch``) the margin's sigma was 0.40 ps on the
+   extracted core of commit 7fc6414 (mean 11.43 ps, mean less 3 sigma
+   10.22 ps) and 0.36 ps on the schematic with the zero-input gates (mean
+   -12.12 ps, mean less 3 sigma -13.19 ps). In scratch runs with a 10 mV
+   offset on one gate at a time, Xon_pu2 gave 0.31 ps of that sigma and
+   Xoff_pu 0.18 ps, the kit's threshold mismatch of all driver and switch
+   devices together 0.36 ps, and every stage ahead of stage4 nothing, because
+   it delays both phases alike.
+
+   The order therefore rests on the drawn wire of on, and a redrawn driver can
+   lose it. Deriving on from off makes it hold by construction: a small
+   inverter on off whose output takes stage4's place at Xon_pu2 and Xon_pd2.
+   In the same scratch runs, a 0.42/0.84 inverter gave 87.8 ps on the
+   schematic and 130.3 ps with both wire loads, and a 1.0/1.5 inverter 67.4 ps
+   and 109.2 ps, while on rose 77 to 98 ps later than now. The inverter's
+   output is a new inner node that off's edges kick, so the stress rows must
+   be rerun with it. The driver's netlist is unchanged.
+
 Boost-capacitor fault too mild at the typical corner
    The design's margin means that a boost capacitor at a tenth of its value
    still gives 51.3 dB at tt, above the 50 dB row, while ss_cold drops to
@@ -577,6 +611,16 @@ Parallel runs on a small machine
    now starts as many runs as ``nproc`` gives (the processors that the
    process may use), the testmode bench runs two decks at once only where
    two processors are free, and the flow takes two threads or one.
+
+Benches on a schematic ahead of its drawing
+   The core's schematic gained the port zero and the short device before its
+   drawing did, and sign-off then refuses to extract the core ("the port zero
+   has no label on a drawn shape of the top cell"), so every bench of
+   signoff/taulis.toml runs only with ``--schematic`` until the drawing
+   catches up. The stress figures on the extracted core in Crossings of the
+   ranges and the table of ``make phase-mismatch`` therefore came from the
+   netlists and layout of commit 7fc6414, the last whose drawing matched its
+   schematic.
 
 Stress bench on a period with no track
    The stress bench's post script looked for off's rise after every rising

@@ -352,6 +352,7 @@ tools/views.py inlines every .include of ip/taulis.spice and appends the flow's 
 | `make testmode` | the test-mode reads at every corner, with each read and the fit of each side |
 | `make crossings` | the shortest bench of each block, the stress bench and the tb at the crossings of the ranges, and the stress bench alone at the skewed crossings, from tb/crossings.toml, which CI does not run (results in doc/crossings.rst) |
 | `make crossings-stress` | the stress bench alone at every locked corner and every crossing, skewed ones included |
+| `make phase-mismatch` | the stress bench on 30 mismatch samples at ff_hot with high passives, and the table of on's rise after off's in doc/phase_mismatch.csv. `SCHEMATIC=1` simulates the core's schematic |
 | `make model CORNER=tt` | the model bench and the tb at one corner, with the model's figures beside the transistors' SFDR |
 | `make sweep CORNER=tt` | the model bench, then the model's 4096-sample spectra over input frequency and amplitude into doc/model_sweep.csv |
 | `make logic` | the sequencer's testbench, its reset test and its OpenROAD flow in build/flow |
