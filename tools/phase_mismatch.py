@@ -44,6 +44,7 @@ def netlist(folder):
 
 def collect(run, corner, count):
     """Figures of every sample, in sample order, and the core's netlist."""
+    # find every sample's folder
     folders = {}
     for folder in (Path(run) / "spec" / "stress").glob(f"{corner}_sample_*"):
         match = re.fullmatch(rf"{re.escape(corner)}_sample_(\d+)", folder.name)
@@ -52,6 +53,7 @@ def collect(run, corner, count):
     if sorted(folders) != list(range(1, count + 1)):
         raise RunError(f"{run} holds samples {sorted(folders)} of {corner}, not 1 to {count}")
 
+    # read each sample's figures and netlist
     samples, netlists = [], set()
     for number in sorted(folders):
         figures = read_figures(folders[number] / "post.log")
@@ -114,6 +116,7 @@ def main(argv=None):
         print(f"phase_mismatch: {error}", file=sys.stderr)
         return 1
 
+    # write the table and report the spread
     result = summary(samples)
     Path(args.out).write_text(render(samples, result, args.corner, core, args.run_name))
     print(f"phase_mismatch: mean {result['mean']:.2f} ps, 3 sigma {result['3sigma']:.2f} ps, "
