@@ -348,9 +348,9 @@ Phase order set by the wiring (open)
    10.22 ps) and 0.36 ps on the schematic with the zero-input gates (mean
    -12.12 ps, mean less 3 sigma -13.19 ps). In scratch runs with a 10 mV
    offset on one gate at a time, Xon_pu2 gave 0.31 ps of that sigma and
-   Xoff_pu 0.18 ps, the kit's threshold mismatch of all driver and switch
-   devices together 0.36 ps, and every stage ahead of stage4 nothing, because
-   it delays both phases alike.
+   Xoff_pu 0.18 ps, the kit's threshold mismatch of the 17 driver and switch
+   devices around the two phases together 0.36 ps, and every stage ahead of
+   stage4 nothing, because it delays both phases alike.
 
    The order therefore rests on the drawn wire of on, and a redrawn driver can
    lose it. Deriving on from off makes it hold by construction: a small
@@ -625,10 +625,11 @@ Benches on a schematic ahead of its drawing
 Stress bench on a period with no track
    The stress bench's post script looked for off's rise after every rising
    edge of the clock pin. Once the bench drove zero-input periods, in which
-   track_en holds the chain still, it stopped there with "off does not rise".
-   The script now writes track_en, zero and the short's gate beside the
-   phases, takes the timing figures only from periods in which track_en is
-   high at the clock's rise, and fails if off or a switch gate rises in any
+   track_en holds the chain still, it stopped there with "off does not rise"
+   (the script of the previous commit on a wave of the new bench). The deck
+   now writes track_en, zero and the short's gate beside the phases, and the
+   script takes the timing figures only from periods in which track_en is
+   high at the clock's rise. It fails if off or a switch gate rises in any
    other period or if the short's gate does not pulse in a zero-input period.
    The two zero-input periods follow the bench's 16 full-scale tracks, so no
    track was taken out of the figures. Against the bench without them, in
