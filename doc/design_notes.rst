@@ -626,7 +626,7 @@ Stress bench on a period with no track
    The stress bench's post script looked for off's rise after every rising
    edge of the clock pin. Once the bench drove zero-input periods, in which
    track_en holds the chain still, it stopped there with "off does not rise"
-   (the script of the previous commit on a wave of the new bench). The deck
+   (the earlier script on a wave of the new bench at ff_hot). The deck
    now writes track_en, zero and the short's gate beside the phases, and the
    script takes the timing figures only from periods in which track_en is
    high at the clock's rise. It fails if off or a switch gate rises in any
