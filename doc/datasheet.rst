@@ -69,6 +69,9 @@ Pins
    * - busy
      - out
      - High while the hold is stretched
+   * - cal
+     - in
+     - Requests a zero-input sample in the next period
    * - ibias
      - analog in
      - Bias of the test buffer, sunk by the tester
@@ -83,15 +86,15 @@ The south edge faces the SAR. It carries the bottom plates (met1, at a 0.4 um
 pitch), the held nodes (met4), the inputs (met2), clk and en (met1), with the
 P side's pins the mirror image of the N side's about the macro's axis. The
 north edge carries the tester's pins, rst_n, test_en, start, side, hold_exp2
-to hold_exp0, busy, ibias and atest, all on met2. vdd and vss are vertical met4
+to hold_exp0, busy, ibias and atest, and cal, all on met2. vdd and vss are vertical met4
 straps at both ends of the macro and in the sequencer, and the macro uses
 nothing on met5, so that the met5 stripes of your power grid cross the straps.
 The pin shapes are in the LEF.
 
 `make views` writes the macro's GDS, its LEF (written by Magic from the
 layout), its netlist for LVS and its Verilog view into build/views. In the
-Verilog view the sequencer is its RTL, clocked by clk AND en, and every analog
-pin is a plain wire.
+Verilog view the logic block (the sequencer and the zero-input request) is its
+RTL, clocked by clk AND en, and every analog pin is a plain wire.
 
 Operating conditions
 --------------------
@@ -122,6 +125,8 @@ Operating conditions
      - From 1.5 ns after clk falls until clk rises, back at vss by then
    * - Top plates in the hold
      - Between vss and vdd, transients included
+   * - cal about the clock pin's falling edge
+     - Setup 0.6 ns, hold 0.3 ns
 
 The falling edge of clk is the sampling edge. The switch gates fall through
 their inputs plus 0.45 V about 0.72 ns after the clock pin at tt, 0.55 ns at
@@ -246,6 +251,33 @@ line.
    A read of topp with 0.75 V on inp at tt. The shaded span is the stretched hold and
    the red line is the read instant. Made by tools/datasheet_plots.py from the
    |run|.
+
+Zero-input sample
+-----------------
+
+A zero-input sample lets the SAR measure its comparator's offset without
+silencing the input. Raise cal at least 0.6 ns before a falling edge of clk and
+hold it 0.3 ns after. In the next period the switches stay open, and a short
+device between topp and topn conducts while clk is high and opens with its
+falling edge. The held difference is then zero apart from the short's own
+charge injection, which splits equally between the arrays, and its mismatch.
+The SAR converts it as usual, and the result is its comparator's offset. The
+common mode is the mean of the previous sample's two held levels, and the next
+period samples the input again. The input is neither loaded nor disturbed.
+With cal held high every period is a zero-input sample.
+
+cal is ignored while en or rst_n is low, until the third sampling edge after en
+rises, so that at least one whole track comes first, and while test_en is high,
+so that a test-mode read is never averaged. A cal edge inside its setup and
+hold window is taken at that edge or at the next one, and each period is then
+still a whole track or a whole zero-input sample.
+
+A zero-input sample does not contain the sampling switches' own differential
+pedestal, because the switches do not open in that period. That pedestal is
+under 0.05 LSB (row pedestal below). The first sample after a zero-input
+sample differs from one after a normal sample of the same level by up to
+0.9 mV at ff_hot (row zero_recovery), which is the switch's normal memory of
+its previous held level for a half-scale step.
 
 Power-down and wake-up
 ----------------------

@@ -346,7 +346,10 @@ Phase order set by the wiring (open)
    passives (``make phase-mismatch``) the margin's sigma was 0.40 ps on the
    extracted core of commit 7fc6414 (mean 11.43 ps, mean less 3 sigma
    10.22 ps) and 0.36 ps on the schematic with the zero-input gates (mean
-   -12.12 ps, mean less 3 sigma -13.19 ps). In scratch runs with a 10 mV
+   -12.12 ps, mean less 3 sigma -13.19 ps). On the drawn driver with the
+   zero-input gates (commit d98041f, doc/phase_mismatch.csv) the mean is
+   11.55 ps and 3 sigma 1.25 ps, so the mean less 3 sigma is 10.30 ps, and the
+   lowest boost bottom plate over the samples is -104.8 mV. In scratch runs with a 10 mV
    offset on one gate at a time, Xon_pu2 gave 0.31 ps of that sigma and
    Xoff_pu 0.18 ps, the kit's threshold mismatch of the 17 driver and switch
    devices around the two phases together 0.36 ps, and every stage ahead of

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan, and who reported faults only with a failing case.
-A second reading of the plan added the last two cases. Each row gives the case,
-its severity, the fix, and the test or run that covers it. A row whose part is
+A second reading of the plan added the last two cases. Rows 28 to 36 are from
+the review of the plan for the zero-input sample mode and the phase order over
+mismatch. Each row gives the case, its severity, the fix, and the test or run
+that covers it. A row whose part is
 not built names the entry in ``signoff/pending`` that holds it open.
 
 .. list-table::
@@ -318,3 +320,86 @@ point belongs to later work.
        it.
      - ``make coupling``, with the core's and the macro's figures in the
        README (Layout, The macro).
+   * - 28
+     - The short's settling left out the bottom-plate return. At ss_hot with
+       high passives and the stand-ins at their bound, 250 ohm of short and
+       78 ohm of return give a 222 ps loop, and 1.3 ns of track leaves 1.7 to
+       2.9 mV of a 0.6 V difference.
+     - serious
+     - The short is one 10/0.15 finger, about 150 ohm at ss and 85 C, for a
+       loop time constant of about 100 ps with the stand-ins at their bound.
+       Its junction, charge and leakage are in every bench that holds the
+       core.
+     - Row zero_offset at every corner, after a full-scale sample of each
+       sign (bench zero), and zero_mismatch over 30 mismatch samples at tt.
+   * - 29
+     - A latch that is transparent while clk is low lets a cal edge just
+       before the clock rises reach the track gate after the clock, a runt
+       track and a late short, and a bench that changes cal only while clk is
+       high cannot fail.
+     - serious
+     - rtl/taulis_zero.sv registers cal on the falling edge of clk_seq, 3.5 ns
+       ahead of the track that it controls. cal is constrained in the flow like
+       the tester's inputs, and its setup and hold about the clock pin's
+       falling edge are in the port table.
+     - Bench zero_window on the drawn macro, with the register and the driver
+       as extracted transistors, steps cal from 1 ns before to 0.6 ns after
+       the clock pin's falling edge at ss_cold and ff_hot (row zero_window).
+   * - 30
+     - With cal gated by en only, a zero-input period during a test-mode hold
+       averages the held nodes, every read collapses to mid-scale and the
+       two-point fit still passes.
+     - serious
+     - test_en clears the request at every edge, so test mode overrides cal.
+     - Row zero_testmode compares a full-scale read with cal held high
+       directly with the same read with cal low at every corner. The planted
+       fault zero_not_cleared_by_test_en is caught by the logic bench.
+   * - 31
+     - After a long power-down the top plates sit near 0 V, a runt first track
+       charges them only partly, and a zero-input sample taken next measures
+       the comparator 0.15 to 0.3 V below its working common mode.
+     - serious
+     - The request register is cleared while en or rst_n is low and released
+       from the third sampling edge after en rises.
+     - Row zero_wake at every corner (bench zero_wake, discharged top plates,
+       cal high from the start, common mode printed beside a normal
+       sample's), and the logic bench's directed case of cal at wake.
+   * - 32
+     - A zero-input period has no track, so the short cannot be timed by the
+       switches' chain.
+     - minor
+     - The short has its own gate in the driver, zero AND the gated clock,
+       which opens at the clock's fall, before the SAR's earliest move.
+     - The sar rows at every corner with the short drawn, and the stress
+       bench, which watches the short and its gate through two zero-input
+       periods.
+   * - 33
+     - A clock-gating latch on the clock pin ahead of the enable NAND would add
+       about 1.4 uA of switching in power-down.
+     - minor
+     - The request is registered on clk_seq, behind the enable NAND.
+     - Row pdn_current, with cal held high in the pdn bench.
+   * - 34
+     - The short's leakage was given for 1.2 V across it in a hold, where the
+       held difference is at most 0.6 V, while during a conversion the plates
+       differ by nearly vdd.
+     - minor
+     - The droop and SAR-activity rows each carry the short's leakage at their
+       own condition.
+     - Row droop at ff_hot and the sar rows at every corner, with the short
+       drawn.
+   * - 35
+     - A mean of 11.5 ps for the phase order with a 3-sigma low of 10 ps
+       allows a sigma of only 0.5 ps.
+     - minor
+     - The order's margin is shown over 30 mismatch samples, with the mean
+       less 3 sigma at least 0.
+     - ``make phase-mismatch`` at ff_hot with high passives
+       (doc/phase_mismatch.csv): mean 11.55 ps, 3 sigma 1.25 ps, mean less
+       3 sigma 10.30 ps.
+   * - 36
+     - A phase-order run made before the zero-input gates were added would be
+       stale.
+     - minor
+     - The run is made on the drawn driver with those gates.
+     - The same run, on commit d98041f, whose core is the one signed off.

@@ -48,7 +48,7 @@ Ctester atest 0 5p
 
 * macro, bottom plates held at vss by the DAC driver stand-ins
 Xdut vdd 0 inp inn topp topn botp6 botp5 botp4 botp3 botp2 botp1 botp0 botn6 botn5 botn4 botn3 botn2 botn1 botn0
-+ clk en test_en start side hold_exp2 hold_exp1 hold_exp0 rst_n busy ibias atest taulis
++ clk en test_en start side hold_exp2 hold_exp1 hold_exp0 rst_n busy ibias atest cal taulis
 
 * comparator input pair on both held nodes
 Xcmp topp topn vcmp vcmp_bias 0 taulis_cmp_load

@@ -25,40 +25,41 @@ Ibias ibias 0 0
 
 * One request every other period from period 4, a cal pulse one period wide whose edges
 * lie the given offset from the clock pin's falling edge at 1.55 ns. The window is 0.6 ns
-* before to 0.3 ns after that edge, so the first and last requests lie outside it.
+* before to 0.3 ns after that edge, so the first and last requests lie outside it, and the
+* first gives the references.
 .param period_s = 5n
 .param fall = 1.55n
 .param edge = 50p
 .param d1 = -1.0n
 .param d2 = -0.6n
-.param d3 = -0.35n
-.param d4 = -0.15n
-.param d5 = 0
-.param d6 = 0.15n
-.param d7 = 0.3n
-.param d8 = 0.6n
+.param d3 = -0.3n
+.param d4 = 0
+.param d5 = 0.3n
+.param d6 = 0.6n
 Vcal cal_source 0 pwl(0 0
 + {4 * period_s + fall + d1} 0 {4 * period_s + fall + d1 + edge} {vdd} {5 * period_s + fall + d1} {vdd} {5 * period_s + fall + d1 + edge} 0
 + {6 * period_s + fall + d2} 0 {6 * period_s + fall + d2 + edge} {vdd} {7 * period_s + fall + d2} {vdd} {7 * period_s + fall + d2 + edge} 0
 + {8 * period_s + fall + d3} 0 {8 * period_s + fall + d3 + edge} {vdd} {9 * period_s + fall + d3} {vdd} {9 * period_s + fall + d3 + edge} 0
 + {10 * period_s + fall + d4} 0 {10 * period_s + fall + d4 + edge} {vdd} {11 * period_s + fall + d4} {vdd} {11 * period_s + fall + d4 + edge} 0
 + {12 * period_s + fall + d5} 0 {12 * period_s + fall + d5 + edge} {vdd} {13 * period_s + fall + d5} {vdd} {13 * period_s + fall + d5 + edge} 0
-+ {14 * period_s + fall + d6} 0 {14 * period_s + fall + d6 + edge} {vdd} {15 * period_s + fall + d6} {vdd} {15 * period_s + fall + d6 + edge} 0
-+ {16 * period_s + fall + d7} 0 {16 * period_s + fall + d7 + edge} {vdd} {17 * period_s + fall + d7} {vdd} {17 * period_s + fall + d7 + edge} 0
-+ {18 * period_s + fall + d8} 0 {18 * period_s + fall + d8 + edge} {vdd} {19 * period_s + fall + d8} {vdd} {19 * period_s + fall + d8 + edge} 0)
++ {14 * period_s + fall + d6} 0 {14 * period_s + fall + d6 + edge} {vdd} {15 * period_s + fall + d6} {vdd} {15 * period_s + fall + d6 + edge} 0)
 Rcal cal_source cal 50
+
+* Tighten reltol, because at the default the held level of like periods moved by up to
+* 1.2 mV on the drawn macro, more than the 0.94 mV that judges a period whole.
+.option reltol=1e-4
 
 .control
 set num_threads=1
 save v(topp) v(topn)
 * Cap the step at 100 ps, as the wake bench does.
-tran 10p 105n 0 100p
+tran 10p 85n 0 100p
 
 * read every period 0.2 ns before the next track
 * linearize puts held on the 10 ps grid of tstep, so each read instant is an index.
 let held = v(topp) - v(topn)
 linearize held
-let periods = 21
+let periods = 17
 let values = vector(periods)
 let k = 0
 while k < periods

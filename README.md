@@ -260,27 +260,27 @@ The tester's inputs and cal are constrained to arrive 1 ns after the falling edg
 
 ### The routed block
 
-The routed block is the logic block, taulis_logic, with the sequencer (rtl/taulis_sequencer.sv) and the zero-input request (rtl/taulis_zero.sv) synthesised and placed together. It is placed inside the drawn macro, so its die, pins and supplies are fixed for the top level. The die is 60 x 60 um with its cell rows from (5.06, 5.44) to (54.74, 54.40) um, which the cells fill to 81% after routing (`make flow` on commit dacf657), so a smaller die leaves the repair no room. Yosys merges the request's count of sampling edges with the sequencer's reset synchroniser, which counts the same edges, so the block has 18 flip-flops. The outputs to the core and the test buffer leave on the south edge, with cal beside zero because it comes up from the macro's south edge, and the tester's inputs leave on the north edge, each edge in the order of the table from west to east, so that the wires of the top level do not cross. Every pin is a met2 rectangle of 0.28 x 1.0 um at the die edge, on a met2 track and at least 1 um clear of each supply stripe. The flow puts a buffer on every port, so the pin buffers that the co-simulation view models with two unit inverters belong to the routed block. Coordinates are in um from the die's lower left corner, and the cells are the kit's sky130_fd_sc_hd cells.
+The routed block is the logic block, taulis_logic, with the sequencer (rtl/taulis_sequencer.sv) and the zero-input request (rtl/taulis_zero.sv) synthesised and placed together. It is placed inside the drawn macro, so its die, pins and supplies are fixed for the top level. The die is 60 x 60 um with its cell rows from (5.06, 5.44) to (54.74, 54.40) um, which the cells fill to about 81% after routing, so a smaller die leaves the repair no room. Yosys merges the request's count of sampling edges with the sequencer's reset synchroniser, which counts the same edges, so the block has 18 flip-flops. The outputs to the core and the test buffer leave on the south edge, and the tester's inputs and cal leave on the north edge, next to the macro's own north edge, each edge in the order of the table from west to east, so that the wires of the top level do not cross. Every pin is a met2 rectangle of 0.28 x 1.0 um at the die edge, on a met2 track and at least 1 um clear of each supply stripe. The flow puts a buffer on every port, so the pin buffers that the co-simulation view models with two unit inverters belong to the routed block. Coordinates are in um from the die's lower left corner, and the cells are the kit's sky130_fd_sc_hd cells.
 
 | Port | Edge | Pin (x1, y1, x2, y2) | Buffer cell on the pin |
 |---|---|---|---|
-| clk_seq | south | 7.45, 0.00, 7.73, 1.00 | clkbuf_8 |
-| en | south | 12.97, 0.00, 13.25, 1.00 | clkdlybuf4s25_1 |
-| track_en | south | 18.49, 0.00, 18.77, 1.00 | buf_2 |
-| zero | south | 25.85, 0.00, 26.13, 1.00 | clkdlybuf4s25_1 |
-| cal | south | 29.53, 0.00, 29.81, 1.00 | clkdlybuf4s25_1 |
-| buf_en | south | 35.05, 0.00, 35.33, 1.00 | clkdlybuf4s25_1 |
-| pre | south | 40.57, 0.00, 40.85, 1.00 | clkdlybuf4s25_1 |
-| sel_p | south | 46.09, 0.00, 46.37, 1.00 | clkdlybuf4s25_1 |
+| clk_seq | south | 7.91, 0.00, 8.19, 1.00 | clkbuf_8 |
+| en | south | 14.35, 0.00, 14.63, 1.00 | clkdlybuf4s25_1 |
+| track_en | south | 20.33, 0.00, 20.61, 1.00 | buf_2 |
+| zero | south | 26.77, 0.00, 27.05, 1.00 | clkdlybuf4s25_1 |
+| buf_en | south | 32.75, 0.00, 33.03, 1.00 | clkdlybuf4s25_1 |
+| pre | south | 39.19, 0.00, 39.47, 1.00 | clkdlybuf4s25_1 |
+| sel_p | south | 45.17, 0.00, 45.45, 1.00 | clkdlybuf4s25_1 |
 | sel_n | south | 52.99, 0.00, 53.27, 1.00 | clkdlybuf4s25_1 |
-| rst_n | north | 7.91, 59.00, 8.19, 60.00 | clkdlybuf4s25_1 |
-| test_en | north | 14.35, 59.00, 14.63, 60.00 | clkdlybuf4s25_1 |
-| start | north | 20.33, 59.00, 20.61, 60.00 | clkdlybuf4s25_1 |
-| side | north | 26.77, 59.00, 27.05, 60.00 | clkdlybuf4s25_1 |
-| hold_exp[2] | north | 32.75, 59.00, 33.03, 60.00 | buf_6 |
-| hold_exp[1] | north | 39.19, 59.00, 39.47, 60.00 | buf_6 |
-| hold_exp[0] | north | 45.17, 59.00, 45.45, 60.00 | buf_2 |
-| busy | north | 52.99, 59.00, 53.27, 60.00 | buf_2 |
+| rst_n | north | 7.45, 59.00, 7.73, 60.00 | clkdlybuf4s25_1 |
+| test_en | north | 12.97, 59.00, 13.25, 60.00 | clkdlybuf4s25_1 |
+| start | north | 18.49, 59.00, 18.77, 60.00 | clkdlybuf4s25_1 |
+| side | north | 25.85, 59.00, 26.13, 60.00 | clkdlybuf4s25_1 |
+| hold_exp[2] | north | 29.53, 59.00, 29.81, 60.00 | buf_6 |
+| hold_exp[1] | north | 35.05, 59.00, 35.33, 60.00 | buf_6 |
+| hold_exp[0] | north | 40.57, 59.00, 40.85, 60.00 | buf_2 |
+| busy | north | 46.09, 59.00, 46.37, 60.00 | buf_2 |
+| cal | north | 52.99, 59.00, 53.27, 60.00 | clkdlybuf4s25_1 |
 
 The supplies are met1 rails along the rows and four met4 stripes, 1.6 um wide, which run over the whole die height so that the top level can join them at either edge. They are the block's supply pins. Nothing of the block is on met5, because the macro leaves met5 to the integrator's power grid, and signals are routed on met1 to met4 only.
 
