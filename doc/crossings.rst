@@ -166,15 +166,13 @@ ss_cold corner at 1.98 V) beside the stress row in ``signoff/pending``.
 Stress at every corner and crossing
 -----------------------------------
 
-One run of ``make crossings-stress`` measured the stress bench at the four
-locked corners and all twelve crossings on the extracted core, with the
-netlists, layout and stress bench of commit 7fc6414. That is the last commit
-whose drawing matches its schematic, before the zero-input sample's port and
-devices, and at the eight crossings that an earlier run on commit 938ee6b also
-held, its margins agree with that run to 0.1 mV. The stress_cold row sets the
-supply to 1.98 V, so every corner and crossing below 1.98 V also ran at
-1.98 V. The tables give each at its own supply, and the worst node is the
-driver node whose overshoot sets the margin.
+One run of ``make crossings-stress`` on commit a66d9c2 measured the stress
+bench at the four locked corners and all twelve crossings on the extracted
+core with the zero-input sample's gate and short drawn. The bench holds two
+zero-input periods. The stress_cold row sets the supply to 1.98 V, so every
+corner and crossing below 1.98 V also ran at 1.98 V. The tables give each at
+its own supply, and the worst node is the driver node whose overshoot sets the
+margin.
 
 .. list-table::
    :header-rows: 1
@@ -185,78 +183,80 @@ driver node whose overshoot sets the margin.
      - Worst node
    * - tt
      - 1.80 V
-     - -85.9
-     - clock_n at 1.886 V
+     - -88.4
+     - short_n at 1.888 V
    * - ss_cold
      - 1.62 V
-     - -109.8
-     - stage2 at -0.110 V
+     - -125.1
+     - stage2 at -0.125 V
    * - ss_hot
      - 1.62 V
-     - -92.7
+     - -92.8
      - clock_n at 1.713 V
    * - ff_hot
      - 1.98 V
-     - -72.2
-     - clock_n at 2.052 V
+     - -76.9
+     - short_n at 2.057 V
    * - ss_cold_hv
      - 1.98 V
-     - -96.3
-     - clock_n at 2.076 V
+     - -102.0
+     - short_n at 2.082 V
    * - ff_hot_lv
      - 1.62 V
      - -76.4
      - clock_n at 1.696 V
    * - ss_hot_low_passives
      - 1.62 V
-     - -92.7
+     - -92.8
      - clock_n at 1.713 V
    * - ff_hot_high_passives
      - 1.98 V
-     - -72.2
-     - clock_n at 2.052 V
+     - -76.9
+     - short_n at 2.057 V
    * - sf_cold_hv
      - 1.98 V
-     - -83.5
-     - clock_n at 2.063 V
+     - -91.0
+     - short_n at 2.071 V
    * - sf_hot_hv
      - 1.98 V
-     - -75.8
-     - clock_n at 2.056 V
+     - -78.8
+     - short_n at 2.059 V
    * - fs_cold_hv
      - 1.98 V
-     - -91.3
-     - clock_n at 2.071 V
+     - -101.4
+     - short_n at 2.081 V
    * - fs_hot_hv
      - 1.98 V
-     - -84.1
-     - clock_n at 2.064 V
+     - -87.0
+     - short_n at 2.067 V
    * - sf_cold_lv
      - 1.62 V
-     - -95.5
-     - clock_n at -0.095 V
+     - -108.1
+     - stage2 at -0.108 V
    * - sf_hot_lv
      - 1.62 V
      - -79.7
      - clock_n at 1.700 V
    * - fs_cold_lv
      - 1.62 V
-     - -100.0
-     - clock_n at 1.720 V
+     - -104.8
+     - short_n at 1.725 V
    * - fs_hot_lv
      - 1.62 V
-     - -89.2
+     - -89.3
      - clock_n at 1.709 V
 
 The locked slow, cold corner at its own supply (ss_cold, 1.62 V) is the worst
-of all (-109.8 mV), where stage2 falls 110 mV below vss. No row runs the
+of all (-125.1 mV), where stage2 falls 125 mV below vss. No row runs the
 stress bench there, because the stress row runs at ff_hot and the stress_cold
 row at 1.98 V. Of the skewed crossings, the fast-n, slow-p crossing at -40 C
-and 1.62 V (fs_cold_lv) is the worst (-100.0 mV), and it is worse than both
-stress rows too (-72.2 mV at ff_hot and -96.3 mV at ss_cold with 1.98 V). The
-same crossing at 1.98 V gives -91.3 mV. The driver's inner nodes are kicked 72
-to 110 mV past their rails at either supply, so the low supply brings no
-relief.
+and 1.62 V (fs_cold_lv) is the worst (-104.8 mV), and it is worse than both
+stress rows too (-76.9 mV at ff_hot and -102.0 mV at ss_cold with 1.98 V). At
+the high supply the zero-input gate's NAND output short_n is now the worst
+node, lifted by the clock's edge as the enable NAND's output clock_n is. The
+same run on commit 7fc6414, before the zero-input sample was drawn, gave
+-109.8 mV at ss_cold, -72.2 mV at ff_hot, -96.3 mV at ss_cold with 1.98 V and
+-100.0 mV at fs_cold_lv (design notes, Overshoots of the zero-input gate).
 
 The timing figures of the same run:
 
@@ -274,169 +274,169 @@ The timing figures of the same run:
      - aperture_delay_ps
      - off_delay_ps
    * - tt
-     - -83.6
-     - 227.6
-     - 19.2
-     - 65.1
-     - 159.2
-     - 265.1
-     - 42.4
-     - 716.3
-     - 736.0
-   * - ss_cold
-     - -70.8
-     - 348.8
-     - 37.4
-     - 78.7
-     - 247.3
-     - 484.4
-     - 52.0
-     - 1116.6
-     - 1138.2
-   * - ss_hot
-     - -71.0
-     - 316.1
-     - 25.9
-     - 91.5
-     - 220.7
-     - 389.9
-     - 59.0
-     - 998.8
-     - 1026.7
-   * - ff_hot
-     - -91.2
-     - 176.6
-     - 13.6
-     - 56.1
-     - 123.1
-     - 184.6
-     - 39.5
-     - 552.3
-     - 571.5
-   * - ss_cold_hv
-     - -99.3
-     - 220.2
-     - 17.6
-     - 58.1
-     - 157.0
-     - 288.0
-     - 37.4
-     - 721.9
-     - 738.2
-   * - ff_hot_lv
-     - -65.5
-     - 236.7
-     - 21.1
-     - 73.5
-     - 164.3
-     - 250.8
-     - 47.8
-     - 726.7
-     - 750.2
-   * - ss_hot_low_passives
-     - -67.6
-     - 313.7
-     - 29.4
-     - 90.4
-     - 219.6
-     - 342.5
-     - 58.1
-     - 995.4
-     - 1024.8
-   * - ff_hot_high_passives
-     - -93.6
-     - 178.0
-     - 11.5
-     - 56.9
-     - 123.8
-     - 211.0
-     - 39.8
-     - 554.5
-     - 572.1
-   * - sf_cold_hv
-     - -98.5
-     - 200.9
-     - 19.5
-     - 45.3
-     - 142.6
-     - 239.2
-     - 36.1
-     - 658.1
-     - 673.7
-   * - sf_hot_hv
-     - -99.2
-     - 200.4
-     - 17.1
-     - 56.9
-     - 141.2
-     - 218.2
-     - 42.1
-     - 644.1
-     - 664.6
-   * - fs_cold_hv
      - -87.7
-     - 184.2
-     - 14.8
-     - 54.4
-     - 128.3
-     - 200.9
+     - 228.8
+     - 19.5
+     - 64.3
+     - 161.0
+     - 265.1
+     - 42.5
+     - 741.9
+     - 761.8
+   * - ss_cold
+     - -68.6
+     - 350.6
+     - 37.9
+     - 77.3
+     - 250.1
+     - 484.5
+     - 52.3
+     - 1150.8
+     - 1172.2
+   * - ss_hot
+     - -69.2
+     - 317.7
+     - 26.1
+     - 90.6
+     - 223.1
+     - 389.9
+     - 59.2
+     - 1035.0
+     - 1063.0
+   * - ff_hot
+     - -100.0
+     - 177.6
+     - 13.7
+     - 55.5
+     - 124.4
+     - 184.5
+     - 39.5
+     - 571.9
+     - 592.2
+   * - ss_cold_hv
+     - -103.0
+     - 221.4
+     - 17.8
+     - 57.3
+     - 158.7
+     - 288.0
+     - 37.6
+     - 747.1
+     - 763.7
+   * - ff_hot_lv
+     - -69.5
+     - 237.9
+     - 21.4
+     - 72.8
+     - 166.2
+     - 250.9
+     - 47.9
+     - 752.2
+     - 776.0
+   * - ss_hot_low_passives
+     - -65.8
+     - 315.2
+     - 29.6
+     - 89.5
+     - 222.0
+     - 342.5
+     - 58.4
+     - 1031.5
+     - 1060.9
+   * - ff_hot_high_passives
+     - -102.6
+     - 178.9
+     - 11.6
+     - 56.3
+     - 125.1
+     - 210.9
+     - 40.0
+     - 573.9
+     - 593.1
+   * - sf_cold_hv
+     - -103.9
+     - 202.0
+     - 19.8
+     - 44.3
+     - 144.2
+     - 239.2
+     - 36.4
+     - 680.4
+     - 696.4
+   * - sf_hot_hv
+     - -105.3
+     - 201.8
+     - 17.2
+     - 56.1
+     - 142.8
+     - 218.1
+     - 42.1
+     - 667.7
+     - 689.0
+   * - fs_cold_hv
+     - -95.3
+     - 185.1
+     - 15.0
+     - 53.9
+     - 129.8
+     - 200.7
      - 33.8
-     - 586.4
-     - 602.1
+     - 607.8
+     - 624.5
    * - fs_hot_hv
-     - -86.6
-     - 192.9
-     - 13.3
-     - 64.5
-     - 133.3
-     - 193.0
-     - 41.7
-     - 609.5
-     - 631.0
+     - -93.9
+     - 194.0
+     - 13.4
+     - 64.0
+     - 134.7
+     - 193.1
+     - 41.9
+     - 633.5
+     - 656.2
    * - sf_cold_lv
-     - -72.4
-     - 318.0
-     - 41.4
-     - 56.9
-     - 223.7
-     - 400.5
-     - 50.2
-     - 1018.6
-     - 1039.6
+     - -70.3
+     - 319.5
+     - 42.0
+     - 55.2
+     - 226.3
+     - 400.6
+     - 50.3
+     - 1048.2
+     - 1069.2
    * - sf_hot_lv
-     - -74.0
-     - 280.2
-     - 28.5
-     - 74.3
-     - 196.8
+     - -73.2
+     - 281.5
+     - 28.8
+     - 73.3
+     - 199.1
      - 313.9
-     - 52.4
-     - 880.9
-     - 906.5
+     - 52.7
+     - 910.9
+     - 936.5
    * - fs_cold_lv
-     - -60.8
-     - 275.1
-     - 28.0
-     - 74.1
-     - 189.6
-     - 309.5
-     - 43.9
-     - 851.5
-     - 871.6
+     - -60.7
+     - 276.1
+     - 28.3
+     - 73.4
+     - 191.8
+     - 309.6
+     - 44.5
+     - 880.2
+     - 900.4
    * - fs_hot_lv
-     - -59.8
-     - 264.3
-     - 21.3
-     - 86.5
-     - 181.8
-     - 268.4
-     - 52.2
-     - 820.4
-     - 847.0
+     - -60.7
+     - 265.5
+     - 21.5
+     - 86.0
+     - 183.8
+     - 268.5
+     - 52.4
+     - 851.7
+     - 878.8
 
-No phase order broke at any corner or crossing. The on phase rises 11.5 to
-41.4 ps after off, and the switches stop conducting at most 1138 ps after the
-clock pin's falling edge (ss_cold), the 1.14 ns that the sar bench also gives.
+No phase order broke at any corner or crossing. The on phase rises 11.6 to
+42.0 ps after off, and the switches stop conducting at most 1172 ps after the
+clock pin's falling edge (ss_cold).
 
 A skewed crossing cannot be a row, because no locked corner has the fs or sf
 process and a row's ``at`` sets only the supply, the temperature and the

@@ -129,15 +129,15 @@ Operating conditions
      - Setup 0.6 ns, hold 0.3 ns
 
 The falling edge of clk is the sampling edge. The switch gates fall through
-their inputs plus 0.45 V about 0.72 ns after the clock pin at tt, 0.55 ns at
-ff_hot and 1.12 ns at ss_cold, and through their top plates, after which the
-switches no longer conduct, at most 1.14 ns after it, at ss_cold (the stress
-bench's aperture_delay_ps and off_delay_ps in scratch runs at the four corners
-and at the crossings of ``doc/crossings.rst``, and the sar bench's
-off_delay_ps in the |run|).
+their inputs plus 0.45 V about 0.74 ns after the clock pin at tt, 0.57 ns at
+ff_hot and 1.15 ns at ss_cold, and through their top plates, after which the
+switches no longer conduct, at most 1.17 ns after it, at ss_cold (the stress
+bench's aperture_delay_ps and off_delay_ps at the four corners and at the
+crossings of ``doc/crossings.rst``, and the sar bench's off_delay_ps in the
+|run|).
 
 The SAR converts in the hold. It may move a bottom plate between vss and vdd
-from 1.5 ns after the clock pin's falling edge, which leaves 0.36 ns beyond
+from 1.5 ns after the clock pin's falling edge, which leaves 0.33 ns beyond
 the latest opening, and must have every plate back at vss before the clock pin
 rises, so at 200 MHz it has 2.0 ns. A plate moved while its switch still
 conducts is pulled back by the input and lands a full step below it when it

@@ -325,7 +325,26 @@ Overshoots at the low supply (open)
    edges at either supply, while the limit falls with the supply, so the low
    supply brings no relief. No row runs the stress bench at 1.62 V, and both
    cases stand in ``signoff/pending`` beside the rows. Nothing in the driver
-   was changed for them.
+   was changed for them. These figures are from the extracted core of commit
+   7fc6414, and the core with the zero-input sample drawn gives -125.1 and
+   -104.8 mV (Overshoots of the zero-input gate).
+
+Overshoots of the zero-input gate (open)
+   With the zero-input gate and short drawn, ``make crossings-stress`` on
+   commit a66d9c2 gave every stress figure 5 to 15 mV worse than on commit
+   7fc6414: -76.9 mV at ff_hot (was -72.2), -102.0 mV at ss_cold with 1.98 V
+   (was -96.3), -104.8 mV at fs_cold_lv (was -100.0) and -125.1 mV at ss_cold
+   with 1.62 V (was -109.8). At the high supply the worst node is now the
+   gate's NAND output short_n, which stands high in every normal period, held
+   by one 0.65 um pull-up, while the clock's edge couples into it through the
+   NAND's clock-gated devices, as it does into the enable NAND's output
+   clock_n. short_n reaches 2.082 V at ss_cold with 1.98 V. At 1.62 V the worst
+   node is still stage2, now 125 mV below vss. The new gate does not drive
+   stage2, and the cause of its larger undershoot was not isolated. The
+   gate's input and the wire that reaches it load the clock node, and the
+   sampling edge moved 26 ps later at tt and 34 ps at ss_cold. The stress rows
+   were already out of reach, and the gate was not changed for them.
+
 
 Phase order set by the wiring (open)
    On the schematic, on rises about 12 ps ahead of off at every corner
@@ -856,6 +875,20 @@ Request wire beside the P side's held-node wire
    from the held-node wire, which gives 0.0072 fF. zero and track_en change
    together in opposite directions, so their net edge on topp is about
    0.0024 fF, under 0.01 mV.
+
+Request-window bench at the default tolerance
+   The first run of the zero_window bench on the drawn macro at ff_hot found
+   one period that was neither whole: the track after the request at the
+   clock pin's edge came out 1.2 mV below the other tracks that follow a
+   zero-input sample. Moving that request 0.1 ns earlier or 0.05 ns later gave
+   a whole track, and so did the same run at reltol = 1e-4, where every track
+   that follows a zero-input sample lay within 0.08 mV of the others and the
+   settled level itself moved by 0.75 mV. The default tolerance, 1e-3 of a
+   0.6 V level, is coarser than the 0.94 mV that judges a period, so the deck
+   sets 1e-4. A scratch run of the final deck at ss_cold gave no partial
+   period and seven zero-input samples for six requests, because the register
+   read the pulse that rose and fell at the clock pin's edge as high at both
+   of those edges.
 
 Model
 -----

@@ -37,7 +37,7 @@ make check
 
 ## Operation
 
-The clock is high for 1.5 ns (track) and low for 3.5 ns (hold) at 200 MHz. While clk is high each switch gate sits at the input plus the boosted supply, so the on-resistance hardly depends on the signal. The falling edge of clk, through the driver's tapered chain, pulls both switch gates to ground through their protection devices. That edge is the sampling instant, 0.72 ns after the clock pin's edge at tt, from 0.55 ns at ff_hot to 1.12 ns at ss_cold (aperture_delay_ps of scratch runs of the stress bench at the four corners on this core, and 552 ps at ff_hot in the sign-off run under Results). During hold the boost capacitors recharge to the supply and the arrays keep the sample, while the SAR converts. The bottom plates belong to the SAR's DAC drivers, which hold them at vss during tracking and may move them in the hold from 1.5 ns after the clock pin falls (Ports).
+The clock is high for 1.5 ns (track) and low for 3.5 ns (hold) at 200 MHz. While clk is high each switch gate sits at the input plus the boosted supply, so the on-resistance hardly depends on the signal. The falling edge of clk, through the driver's tapered chain, pulls both switch gates to ground through their protection devices. That edge is the sampling instant, 0.74 ns after the clock pin's edge at tt, from 0.57 ns at ff_hot to 1.15 ns at ss_cold (aperture_delay_ps of the stress bench at the four corners in doc/crossings.rst). During hold the boost capacitors recharge to the supply and the arrays keep the sample, while the SAR converts. The bottom plates belong to the SAR's DAC drivers, which hold them at vss during tracking and may move them in the hold from 1.5 ns after the clock pin falls (Ports).
 
 In test mode the sequencer lets one sample through after start, then holds track_en low for 2^k cycles (k = hold_exp). During the first hold cycle atest is pre-charged to vdd, then the transmission gate of the requested side connects its follower to the pin, and it opens again one cycle before the hold ends. You read atest just before that instant, which is the falling edge of busy less one clock period. A valid read needs k of 6 or 7. For k below 2 the hold is stretched but no gate closes. The buffer is biased for the whole of test mode.
 
@@ -73,14 +73,14 @@ Each group's DAC driver carries that group's share of the tracking current, so i
 | botp1, botn1 | 1 | 5 kohm |
 | botp0, botn0 | 1 | 5 kohm |
 
-The SAR converts in the hold and may move a bottom plate no earlier than 1.5 ns after the clock pin's falling edge (its 50% point). Every plate must be back at vss, settled, before the clock pin rises, so at 200 MHz the SAR has the 2.0 ns from 1.5 to 3.5 ns after the falling edge. The switches stop conducting, each gate falling through its top plate, at most 1.14 ns after the falling edge, at ss_cold, the latest of the four corners, the twelve crossings and both sides (off_delay_ps of the sar bench in the sign-off run under Results, and of the stress bench at the crossings in doc/crossings.rst). The remaining 0.36 ns covers mismatch between the sides and the clock pin's edge. A plate moved while its switch still conducts is pulled back by the input, and when it returns the top plate lands below the input by the same step, a full-scale error.
+The SAR converts in the hold and may move a bottom plate no earlier than 1.5 ns after the clock pin's falling edge (its 50% point). Every plate must be back at vss, settled, before the clock pin rises, so at 200 MHz the SAR has the 2.0 ns from 1.5 to 3.5 ns after the falling edge. The switches stop conducting, each gate falling through its top plate, at most 1.17 ns after the falling edge, at ss_cold, the latest of the four corners, the twelve crossings and both sides (off_delay_ps of the sar bench in the sign-off run under Results, and of the stress bench at the crossings in doc/crossings.rst). The remaining 0.33 ns covers mismatch between the sides and the clock pin's edge. A plate moved while its switch still conducts is pulled back by the input, and when it returns the top plate lands below the input by the same step, a full-scale error.
 
 While the plates move, each top plate must stay between vss and vdd. In that range the off switch stays off, no device of the switch, the buffer's input or the comparator load sees more than vdd, and the held charge returns when the plates return to vss. Lifting a group of n units raises its top plate by about n/64 x 0.91 x vdd, so a trial of the top bit with its reference at vdd takes the highest held level, 0.75 V, to about 0.75 V + 0.46 vdd, inside the range. A switching order that would lift a top plate above vdd must not be used, and no differential conversion needs one.
 
 | Conversion timing and range | Value |
 |---|---|
 | Earliest bottom-plate move after the clock pin falls | 1.5 ns |
-| Latest switch opening after the clock pin falls (ss_cold) | 1.14 ns |
+| Latest switch opening after the clock pin falls (ss_cold) | 1.17 ns |
 | Bottom plates back at vss | before the clock pin rises |
 | Window left to the SAR at 200 MHz | 2.0 ns |
 | Top-plate range in the hold | vss to vdd |
@@ -150,12 +150,12 @@ layout/taulis.py places the drawn core, the drawn buffer and the routed logic bl
 | Edge | Pins, west to east | Layer |
 |---|---|---|
 | south | botp6 to botp0, topp, inp, en, clk, inn, topn, botn0 to botn6 | met1 for the bottom plates, clk and en, met2 for the inputs, met4 for the held nodes |
-| north | rst_n, test_en, start, side, hold_exp2 to hold_exp0, busy, ibias, atest | met2 |
+| north | rst_n, test_en, start, side, hold_exp2 to hold_exp0, busy, cal, ibias, atest | met2 |
 | supplies | vss and vdd straps at the west and east ends, and one met4 stripe of each in the logic block | met4, nothing on met5 |
 
 inp and inn are mirror images about the axis, and so are the two held nodes and the bottom-plate groups, which leave on the arrays' own met1 collectors at a 0.4 um pitch. The exact pin shapes are in the LEF (Views). The vdd and vss pins are vertical met4 straps, so that the met5 stripes of the integrator's grid cross them. The east straps run the whole height from the bars north of the core to the north edge. The core takes vss from both arrays' buses along its top edge through ten met2 taps and vdd from the driver's rail through two met1 columns 2.35 um wide in the gaps beside the driver. The met3 bars are 2 um wide north of the core and 1.6 um wide north of the buffer, and the straps 2 um, for a macro that draws 0.23 mA from vdd at 200 MS/s (0.415 mW at tt) and the buffer's pre-charge, which charges the tester's 5 pF in one cycle in test mode.
 
-en, clk_seq and track_en leave the driver on met1 under its south rail, climb the gap between the P switch and the driver on met2, between the met4 columns of the driver's phases, and turn west above the switch to reach the sequencer beside the buffer. The held-node wires to the buffer rise from each array's spine, run east over the vss bar and enter the buffer's sides. Where en, clk_seq and track_en cross the P wire, the vss bar lies between them. No input wire runs near them, because the inputs leave on the south edge.
+en, clk_seq, track_en and zero leave the driver on met1 under its south rail, climb the gap between the P switch and the driver on met2, between the met4 columns of the driver's phases, and turn west above the switch to reach the logic block beside the buffer. zero climbs nearest the driver and turns highest, under the core's shield, so that it climbs furthest from the P side's held-node wire. The held-node wires to the buffer rise from each array's spine, run east over the vss bar and enter the buffer's sides. Where the inner wires cross the P wire, the vss bar lies between them, a vss met3 patch closes the gap between the core's shield and the bar, and a vss met4 strip runs along the north side of each held-node wire over the bar. No input wire runs near them, because the inputs leave on the south edge. cal comes straight from the logic block's north edge, so it passes nowhere near the core.
 
 The macro's own wiring changes the input-to-top-plate coupling that the cancellation balances. tools/coupling.py sums it from an extracted netlist, and `make coupling` prints it for the core and the macro:
 
@@ -167,9 +167,9 @@ The macro's own wiring changes the input-to-top-plate coupling that the cancella
 
 The N side mirrors the P side to the last digit. In the first drawing the held node's south pin ran 0.8 um from the met3 plate that carries the other input under the cancellation, which added 0.059 fF of cross coupling. The pin now leaves 0.16 um further west, as far as the nearest dummy's met4 allows, and a vss met3 strip lies between it and the plate (design notes, Held-node pins beside the cancellation plate). The remaining 0.0035 fF is 6 ppm of the 580 fF held node at tt (c_hold_ff under Results), under the 0.1% that the feedthrough row allows. The first drawing's figures are from a Magic extraction of commit 5eff95b, and the others from `make coupling` on commit 8739bc2.
 
-The script also prints each top plate's coupling to every net that both halves share, because an edge on such a net that reaches one top plate more than the other is an offset in every sample. In the core with the top-plate short drawn, only the short's gate (0.4632 fF) and stage4 (0.0011 fF) couple to the top plates, each equally to both, and vdd differs by 0.0009 fF. The input couplings are those in the table's first row.
+The script also prints each top plate's coupling to every net that both halves share, because an edge on such a net that reaches one top plate more than the other is an offset in every sample. In the core with the top-plate short drawn, only the short's gate (0.4632 fF) and stage4 (0.0011 fF) couple to the top plates, each equally to both, and vdd differs by 0.0009 fF. The input couplings are those in the table's first row. In the macro, the inner wires reach topp alone: zero by 0.0072 fF and track_en by 0.0096 fF, which change together in opposite directions, so their net edge on topp is about 0.0024 fF, under 0.01 mV, and en and clk_seq by 0.002 fF or less (`make coupling` on commit a5f092d, design notes, Request wire beside the P side's held-node wire).
 
-signoff/taulis_macro.toml judges the drawn macro: DRC in both decks, LVS against ip/taulis.spice with the flow's netlist of the logic block (build/flow/taulis_logic.spice) in place of the co-simulation view, capacitance extraction, the LEF (build/views/taulis.lef), and the row macro_wake, the wake bench on the whole extracted macro with the sequencer running as its extracted standard cells.
+signoff/taulis_macro.toml judges the drawn macro: DRC in both decks, LVS against ip/taulis.spice with the flow's netlist of the logic block (build/flow/taulis_logic.spice) in place of the co-simulation view, capacitance extraction, the LEF (build/views/taulis.lef), and two rows on the whole extracted macro, with the logic block running as its extracted standard cells: macro_wake, the wake bench, and zero_window, which steps cal across its setup and hold window (tb/zero_window.sp) at ff_hot and counts the periods that are neither a whole track nor a whole zero-input sample.
 
 ## Testbenches
 
@@ -195,6 +195,7 @@ Every testbench is a plain ngspice deck under tb/ with the comparator pair on th
 | flow | flow/run.py | the logic block through the stock OpenROAD flow |
 | core_wake | tb/core_wake.sp | the wake-up row on the extracted core alone (signoff/taulis_core.toml) |
 | buffer_read | tb/buffer_read.sp | the DC read from each held node through its follower and transmission gate to atest, 0.15 to 0.75 V, on the extracted buffer alone (signoff/taulis_buffer.toml) |
+| zero_window | tb/zero_window.sp | six cal requests on the whole extracted macro (signoff/taulis_macro.toml), from 1 ns before to 0.6 ns after the clock pin's falling edge, each period judged a whole track or a whole zero-input sample within 0.94 mV |
 
 The stress bench runs 21 clock periods. Periods 16 and 19 are zero-input periods, in which track_en is low and zero is high from 2 ns of the period before, as the logic drives them, so the short device and its gate see a whole zero-input period after a full-scale sample of each sign. Beside the stress margin the bench prints these figures at every corner, each the worst over both sides and the 19 periods that have a track. The post script fails if off or a switch gate rises in a period with track_en low, or if the short's gate does not pulse in a zero-input period. A phase crosses at vdd/2, a switch gate starts to rise at 10% of vdd, and it falls from 90% to 10% of its level at the clock pin's falling edge. A margin is the time by which an order that protects the switch holds, and a negative margin means that the order broke.
 
