@@ -23,6 +23,12 @@ def line_of(text, start):
     return lines[0]
 
 
+def read_deck(name, side, level, delay=testmode.READ_DELAY, cal=False):
+    """Text of one filled read deck."""
+    values = testmode.read_values(ENV, "/run/macro.spice", "/run/fixture.spice", name, side, level, delay, cal=cal)
+    return testmode.fill(ROOT / "tb" / "read.sp", values)
+
+
 def test_hold_of_64_cycles_passes():
     testmode.check_hold("read", {"held_start": 100e-9, "held_end": 100e-9 + 64 * 5e-9})
 
@@ -65,9 +71,7 @@ def test_capacitance_without_a_given_cell_fails(tmp_path, cells):
 
 
 def test_read_of_side_n_below_mid_scale():
-    values = testmode.read_values(ENV, "/run/macro.spice", "/run/fixture.spice", "read_n_0.30", "n", 0.30,
-                                  testmode.READ_DELAY)
-    text = testmode.fill(ROOT / "tb" / "read.sp", values)
+    text = read_deck("read_n_0.30", "n", 0.30)
     print(text)
     assert text.splitlines()[0] == "Taulis test-pin read, side n at 0.30 V"
     assert line_of(text, "Vinp ") == "Vinp inp_source 0 0.6"
@@ -87,9 +91,7 @@ def test_read_of_side_n_below_mid_scale():
 
 
 def test_read_of_side_p_above_mid_scale():
-    values = testmode.read_values(ENV, "/run/macro.spice", "/run/fixture.spice", "read_p_0.60", "p", 0.60,
-                                  testmode.READ_DELAY)
-    text = testmode.fill(ROOT / "tb" / "read.sp", values)
+    text = read_deck("read_p_0.60", "p", 0.60)
     assert line_of(text, "Vinp ") == "Vinp inp_source 0 0.6"
     assert line_of(text, "Vinn ") == "Vinn inn_source 0 0.3"
     assert line_of(text, "Vside ") == "Vside side_source 0 0"
@@ -97,9 +99,7 @@ def test_read_of_side_p_above_mid_scale():
 
 
 def test_startup_read_starts_earlier_and_keeps_its_own_wave():
-    values = testmode.read_values(ENV, "/run/macro.spice", "/run/fixture.spice", "read_startup", "p", 0.75,
-                                  testmode.START_DELAY)
-    text = testmode.fill(ROOT / "tb" / "read.sp", values)
+    text = read_deck("read_startup", "p", 0.75, testmode.START_DELAY)
     assert line_of(text, "Vstart ") == "Vstart start_source 0 pwl(0 0 1.2e-07 0 1.201e-07 1.8)"
     assert line_of(text, "tran ") == "tran 50p 4.65e-07"
     assert line_of(text, "wrdata ").startswith("wrdata read_startup.txt ")
@@ -166,17 +166,13 @@ def test_report_compares_the_read_with_cal_directly(shift):
 
 
 def test_read_with_cal_holds_cal_high():
-    values = testmode.read_values(ENV, "/run/macro.spice", "/run/fixture.spice", "read_cal", "p", 0.75,
-                                  testmode.READ_DELAY, cal=True)
-    text = testmode.fill(ROOT / "tb" / "read.sp", values)
+    text = read_deck("read_cal", "p", 0.75, cal=True)
     assert line_of(text, "Vcal ") == "Vcal cal_source 0 1.8"
     assert line_of(text, "wrdata ").startswith("wrdata read_cal.txt ")
 
 
 def test_reads_hold_cal_low_by_default():
-    values = testmode.read_values(ENV, "/run/macro.spice", "/run/fixture.spice", "read_p_0.75", "p", 0.75,
-                                  testmode.READ_DELAY)
-    text = testmode.fill(ROOT / "tb" / "read.sp", values)
+    text = read_deck("read_p_0.75", "p", 0.75)
     assert line_of(text, "Vcal ") == "Vcal cal_source 0 0"
 
 
