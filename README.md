@@ -463,7 +463,7 @@ A clean clone of commit 18324db, which adds only the tidy-ups and documents desc
 
 ## Open items
 
-`signoff/pending` holds everything that is not met, and `make check` prints it. The project's stress rows are unmet. The static boosted levels keep about 175 mV below vdd, but Miller and coupling overshoots of tens of ps on the driver's inner nodes cross the supply by 72 mV at ff_hot and by 96 mV at ss with -40 C and 1.98 V after six recorded attempts (design notes, Short overshoots across the supply). At 1.62 V the kicks are as large and the limit lower. The worst case of every corner and crossing is the ss_cold corner at its own 1.62 V (-109.8 mV), which no row runs, and the worst skewed crossing (fs, -40 C, 1.62 V, -100.0 mV) cannot be a row. Both stand in the list with their figures (Crossings of the ranges). The SAR's duty to hold the bottom plates at vss and not to convert in test mode is a contract on later work. The limits files of the drawn buffer and the drawn macro (signoff/taulis_buffer.limits.toml and signoff/taulis_macro.limits.toml) are new and not yet in the locked set. Sign-off reads each as its configuration's own limits, with a note, and refuses a pending row for a lock, so they stand here and not in `signoff/pending` until they are locked.
+`signoff/pending` holds everything that is not met, and `make check` prints it. The project's stress rows are unmet. The static boosted levels keep about 175 mV below vdd, but Miller and coupling overshoots of tens of ps on the driver's inner nodes cross the supply by 77 mV at ff_hot and by 102 mV at ss with -40 C and 1.98 V after six recorded attempts (design notes, Short overshoots across the supply). The zero-input gate's NAND output is now the worst node at the high supply, 5 to 6 mV past the enable NAND's output, which was the worst before (design notes, Overshoots of the zero-input gate). At 1.62 V the kicks are as large and the limit lower. The worst case of every corner and crossing is the ss_cold corner at its own 1.62 V (-125.1 mV), which no row runs, and the worst skewed crossing (fs, -40 C, 1.62 V, -104.8 mV) cannot be a row. Both stand in the list with their figures (Crossings of the ranges). The SAR's duty to hold the bottom plates at vss and not to convert in test mode is a contract on later work. The limits files of the drawn buffer and the drawn macro (signoff/taulis_buffer.limits.toml and signoff/taulis_macro.limits.toml) are new and not yet in the locked set. Sign-off reads each as its configuration's own limits, with a note, and refuses a pending row for a lock, so they stand here and not in `signoff/pending` until they are locked.
 
 ## Documents
 
@@ -471,3 +471,4 @@ A clean clone of commit 18324db, which adds only the tidy-ups and documents desc
 - `doc/design_review.rst` lists the cases found by reviewing the architecture, with the test or run that covers each.
 - `doc/design_notes.rst` keeps each design failure met so far, with its cause and fix.
 - `doc/crossings.rst` records the runs at the crossings of the supply, temperature and process ranges.
+- `doc/phase_mismatch.csv` holds the phase order over 30 mismatch samples at ff_hot with high passives, written by `make phase-mismatch`.
