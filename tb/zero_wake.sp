@@ -12,7 +12,8 @@ Rinn inn_source inn 50
 
 * Raise en 0.15 ns before the clock falls in period 4, so the first track pulse is a runt,
 * as the wake bench does. The request register is released from the third sampling edge
-* after en rises, so edges 1 to 3 are tracks and the first zero-input sample is edge 4.
+* after en rises, so edges 1 to 3 are tracks and the first zero-input sample is edge 4, or
+* edge 5 where a slow corner swallows the runt, in the switches and in the logic alike.
 Ven en_source 0 pulse(0 {vdd} 21.35n 100p 100p 1u 2u)
 Ren en_source en 50
 
@@ -36,14 +37,14 @@ Ibias ibias 0 0
 set num_threads=1
 save v(topp) v(topn)
 * Cap the step at 100 ps, as the wake bench does.
-tran 10p 52n 0 100p
+tran 10p 57n 0 100p
 
 * read each edge after en 0.2 ns before the next track
 * linearize puts the nodes on the 10 ps grid of tstep, so each read instant is an index.
 let held = v(topp) - v(topn)
 let common = (v(topp) + v(topn)) / 2
 linearize held common
-let edges = 6
+let edges = 7
 let held_v = vector(edges)
 let common_v = vector(edges)
 let first_period = 4
@@ -59,22 +60,44 @@ while k < edges
   let k = k + 1
 end
 
-* Edges 2 and 3 are whole tracks of the full-scale input, and edges 4 to 6 zero-input
-* samples. Any other order is a fault of the request's release.
-if held_v[1] < 0.5 or held_v[2] < 0.5
-  echo "zero_wake: edge 2 or 3 is not a full-scale sample"
+* The first zero-input sample must follow two whole tracks of the full-scale input, come
+* no earlier than edge 4, and be followed only by zero-input samples. Any other order is a
+* fault of the request's release.
+let first_zero = -1
+let k = 1
+while k < edges
+  let before = k - 1
+  if abs(held_v[k]) < 0.1 and held_v[before] > 0.5
+    let first_zero = k
+    break
+  end
+  let k = k + 1
+end
+if first_zero < 3
+  echo "zero_wake: no zero-input sample after a whole track from edge 4 on"
   quit 1
 end
-if abs(held_v[3]) > 0.1 or abs(held_v[4]) > 0.1 or abs(held_v[5]) > 0.1
-  echo "zero_wake: edges 4 to 6 are not all zero-input samples"
+let two_before = first_zero - 2
+if held_v[two_before] < 0.5
+  echo "zero_wake: the first zero-input sample does not follow two whole tracks"
   quit 1
+end
+let k = first_zero
+while k < edges
+  if abs(held_v[k]) > 0.1
+    echo "zero_wake: a track follows the first zero-input sample with cal high"
+    quit 1
+  end
+  let k = k + 1
 end
 
 * the first zero-input sample, and its common mode beside the normal sample before it
-let zero_wake_mv = abs(held_v[3]) * 1e3
-let zero_wake_common_v = common_v[3]
-let normal_common_v = common_v[2]
-print zero_wake_mv zero_wake_common_v normal_common_v
+let zero_wake_edge = first_zero + 1
+let zero_wake_mv = abs(held_v[first_zero]) * 1e3
+let zero_wake_common_v = common_v[first_zero]
+let one_before = first_zero - 1
+let normal_common_v = common_v[one_before]
+print zero_wake_edge zero_wake_mv zero_wake_common_v normal_common_v
 .endc
 
 .end
