@@ -24,7 +24,7 @@ SKEWED_BENCHES := stress
 corner_name = $(if $(filter ss,$(CORNER)),ss_hot,$(if $(filter ff,$(CORNER)),ff_hot,$(CORNER)))
 at_args = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all venv rtl layout layout-png coupling views tb wake testmode model sweep logic flow datasheet crossings crossings-stress phase-mismatch stress-deck pytest check clean
+.PHONY: all venv rtl layout layout-png coupling views tb wake testmode model sweep logic flow datasheet crossings crossings-stress phase-mismatch zero-window stress-deck pytest check clean
 
 all: venv rtl layout
 
@@ -146,6 +146,10 @@ crossings: all
 # It needs the core and the buffer alone, not the macro's routed block.
 crossings-stress: venv rtl $(BUILD)/layout/taulis_core.gds $(BUILD)/layout/taulis_buffer.gds
 	signoff sim tb/crossings.toml stress --corner $(LOCKED_CORNERS),$(CROSSING_CORNERS),$(SKEWED_CORNERS) -j $(JOBS) --out $(BUILD)/crossings_stress | tee $(BUILD)/crossings_stress.log
+
+# zero-input requests stepped across cal's window on the whole extracted macro
+zero-window: all views
+	signoff sim tb/zero_window.toml zero_window --corner ss_cold,ff_hot -j $(JOBS) --out $(BUILD)/zero_window | tee $(BUILD)/zero_window.log
 
 # on's rise after off's over mismatch, where its margin is least
 # SCHEMATIC=1 simulates the core's schematic in place of its extraction.

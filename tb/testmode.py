@@ -143,7 +143,7 @@ def report(results):
     lines.append(f"start_delay_ns = {START_DELAY * 1e9:.0f}")
 
     # Compare the read with cal held high directly with the same read with cal low
-    cal_change = abs(results["read_cal"]["read_v"] - settled)
+    cal_change = abs(results["read_cal"]["read_v"] - first)
     lines.append(f"cal_read_change_mv = {cal_change * 1e3:.4f}")
 
     # Add the capacitance and bias figures
@@ -172,8 +172,8 @@ def main():
     for name, side, level, delay in reads:
         text = fill(TB / "read.sp", read_values(env, macro, fixture, name, side, level, delay))
         jobs[name] = (run, name, text, env, READ_FIGURES)
-    # The same full-scale read with cal held high from the start
-    text = fill(TB / "read.sp", read_values(env, macro, fixture, "read_cal", "p", LEVELS[-1], READ_DELAY, cal=True))
+    # The start-up read again with cal held high from the start
+    text = fill(TB / "read.sp", read_values(env, macro, fixture, "read_cal", "p", LEVELS[-1], START_DELAY, cal=True))
     jobs["read_cal"] = (run, "read_cal", text, env, READ_FIGURES)
     jobs["capacitance"] = (capacitance, env)
     jobs["ibias"] = (run, "ibias", fill(TB / "ibias.sp", common_values(env, macro=macro)), env, IBIAS_FIGURES)

@@ -127,7 +127,7 @@ def deck_results(bow_p, bow_n, startup_shift, buffer_values, cal_shift=0.0):
             bump = bow * (1 - ((level - 0.45) / 0.3) ** 2)
             results[f"read_{side}_{level:.2f}"] = {"read_v": 0.504 + 0.946 * level + bump}
     results["read_startup"] = {"read_v": results["read_p_0.75"]["read_v"] + startup_shift}
-    results["read_cal"] = {"read_v": results["read_p_0.75"]["read_v"] + cal_shift}
+    results["read_cal"] = {"read_v": results["read_startup"]["read_v"] + cal_shift}
     results["capacitance"] = {"c_hold_ff": 575.4, "c_hold_on_ff": 558.9,
                               **dict(zip(testmode.BUFFER_FIGURES, buffer_values))}
     results["ibias"] = {name: 1.0 + index for index, name in enumerate(testmode.IBIAS_FIGURES)}
@@ -166,7 +166,7 @@ def test_report_compares_the_read_with_cal_directly(shift):
 
 
 def test_read_with_cal_holds_cal_high():
-    text = read_deck("read_cal", "p", 0.75, cal=True)
+    text = read_deck("read_cal", "p", 0.75, testmode.START_DELAY, cal=True)
     assert line_of(text, "Vcal ") == "Vcal cal_source 0 1.8"
     assert line_of(text, "wrdata ").startswith("wrdata read_cal.txt ")
 
