@@ -888,7 +888,18 @@ Request-window bench at the default tolerance
    sets 1e-4. A scratch run of the final deck at ss_cold gave no partial
    period and seven zero-input samples for six requests, because the register
    read the pulse that rose and fell at the clock pin's edge as high at both
-   of those edges.
+   of those edges. At 1e-4 the bench takes about 4 CPU-minutes a corner on
+   the routed cells, so it runs outside CI, with ``make zero-window``.
+
+SFDR at tt under the simulator's floor
+   The first CI run with the zero-input sample drawn (commit 503f46d) gave
+   87.69 dB at tt, set by a fifth harmonic at bin 49, against the model's
+   83.64 dB, which broke the model's 3 dB goal. Scratch runs of the tb at tt
+   gave 85.92 dB at reltol = 1e-5 with the 10 ps step, 88.94 dB at 1e-4 with
+   a 5 ps step, and 85.83 dB at 1e-5 with a 5 ps step, each set by the third
+   harmonic but the second. The fifth harmonic is the simulator's, and at
+   1e-4 the third harmonic read 2 dB low. The tb now runs at 1e-5, which took
+   about 25% longer in these runs.
 
 Model
 -----

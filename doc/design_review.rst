@@ -342,10 +342,10 @@ point belongs to later work.
        ahead of the track that it controls. cal is constrained in the flow like
        the tester's inputs, and its setup and hold about the clock pin's
        falling edge are in the port table.
-     - Bench zero_window on the drawn macro, with the register and the driver
-       as extracted transistors, steps cal from 1 ns before to 0.6 ns after
-       the clock pin's falling edge at ff_hot (row zero_window), and a
-       scratch run of it at ss_cold.
+     - ``make zero-window`` runs the bench zero_window on the drawn macro,
+       with the register and the driver as extracted transistors, outside CI.
+       It steps cal from 1 ns before to 0.6 ns after the clock pin's falling
+       edge at ss_cold and ff_hot (row zero_window of tb/zero_window.toml).
    * - 30
      - With cal gated by en only, a zero-input period during a test-mode hold
        averages the held nodes, every read collapses to mid-scale and the

@@ -169,7 +169,7 @@ The N side mirrors the P side to the last digit. In the first drawing the held n
 
 The script also prints each top plate's coupling to every net that both halves share, because an edge on such a net that reaches one top plate more than the other is an offset in every sample. In the core with the top-plate short drawn, only the short's gate (0.4632 fF) and stage4 (0.0011 fF) couple to the top plates, each equally to both, and vdd differs by 0.0009 fF. The input couplings are those in the table's first row. In the macro, the inner wires reach topp alone: zero by 0.0072 fF and track_en by 0.0096 fF, which change together in opposite directions, so their net edge on topp is about 0.0024 fF, under 0.01 mV, and en and clk_seq by 0.002 fF or less (`make coupling` on commit a5f092d, design notes, Request wire beside the P side's held-node wire).
 
-signoff/taulis_macro.toml judges the drawn macro: DRC in both decks, LVS against ip/taulis.spice with the flow's netlist of the logic block (build/flow/taulis_logic.spice) in place of the co-simulation view, capacitance extraction, the LEF (build/views/taulis.lef), and two rows on the whole extracted macro, with the logic block running as its extracted standard cells: macro_wake, the wake bench, and zero_window, which steps cal across its setup and hold window (tb/zero_window.sp) at ff_hot and counts the periods that are neither a whole track nor a whole zero-input sample.
+signoff/taulis_macro.toml judges the drawn macro: DRC in both decks, LVS against ip/taulis.spice with the flow's netlist of the logic block (build/flow/taulis_logic.spice) in place of the co-simulation view, capacitance extraction, the LEF (build/views/taulis.lef), and the row macro_wake, the wake bench on the whole extracted macro with the logic block running as its extracted standard cells. `make zero-window` runs the same macro outside CI (tb/zero_window.toml): it steps cal across its setup and hold window at ss_cold and ff_hot and counts the periods that are neither a whole track nor a whole zero-input sample.
 
 ## Testbenches
 
@@ -195,7 +195,7 @@ Every testbench is a plain ngspice deck under tb/ with the comparator pair on th
 | flow | flow/run.py | the logic block through the stock OpenROAD flow |
 | core_wake | tb/core_wake.sp | the wake-up row on the extracted core alone (signoff/taulis_core.toml) |
 | buffer_read | tb/buffer_read.sp | the DC read from each held node through its follower and transmission gate to atest, 0.15 to 0.75 V, on the extracted buffer alone (signoff/taulis_buffer.toml) |
-| zero_window | tb/zero_window.sp | six cal requests on the whole extracted macro (signoff/taulis_macro.toml), from 1 ns before to 0.6 ns after the clock pin's falling edge, each period judged a whole track or a whole zero-input sample within 0.94 mV |
+| zero_window | tb/zero_window.sp | outside CI (`make zero-window`): six cal requests on the whole extracted macro, from 1 ns before to 0.6 ns after the clock pin's falling edge, each period judged a whole track or a whole zero-input sample within 0.94 mV |
 
 The stress bench runs 21 clock periods. Periods 16 and 19 are zero-input periods, in which track_en is low and zero is high from 2 ns of the period before, as the logic drives them, so the short device and its gate see a whole zero-input period after a full-scale sample of each sign. Beside the stress margin the bench prints these figures at every corner, each the worst over both sides and the 19 periods that have a track. The post script fails if off or a switch gate rises in a period with track_en low, or if the short's gate does not pulse in a zero-input period. A phase crosses at vdd/2, a switch gate starts to rise at 10% of vdd, and it falls from 90% to 10% of its level at the clock pin's falling edge. A margin is the time by which an order that protects the switch holds, and a negative margin means that the order broke.
 
@@ -369,6 +369,7 @@ tools/views.py inlines every .include of ip/taulis.spice and appends the flow's 
 | `make crossings` | the shortest bench of each block, the stress bench and the tb at the crossings of the ranges, and the stress bench alone at the skewed crossings, from tb/crossings.toml, which CI does not run (results in doc/crossings.rst) |
 | `make crossings-stress` | the stress bench alone at every locked corner and every crossing, skewed ones included |
 | `make phase-mismatch` | the stress bench on 30 mismatch samples at ff_hot with high passives, and the table of on's rise after off's in doc/phase_mismatch.csv. `SCHEMATIC=1` simulates the core's schematic |
+| `make zero-window` | the request-window bench on the whole extracted macro at ss_cold and ff_hot, which CI does not run |
 | `make model CORNER=tt` | the model bench and the tb at one corner, with the model's figures beside the transistors' SFDR |
 | `make sweep CORNER=tt` | the model bench, then the model's 4096-sample spectra over input frequency and amplitude into doc/model_sweep.csv |
 | `make logic` | the logic block's testbench, its reset test and its OpenROAD flow in build/flow |
@@ -425,7 +426,7 @@ The sar bench's switches stopped conducting 738, 1139, 1028 and 574 ps after the
 
 The model bench at tt fitted an own hold coupling of 0.413% and a cross coupling of 0.413% from the other input, so that the model's droop for the droop bench's condition is 6.3 uV. It holds the transistors within 0.67 dB at tt. A scratch run of the model bench at ff_hot on an earlier core gave 90.1 dB against the tb's 81.05 dB, a gap still unexplained (design notes, Model away from the typical corner), so the model is held to the transistors at tt only.
 
-The tb runs at reltol = 1e-4. The six planted faults were caught in the same run. The boost capacitor at a tenth of its value gives 18.1 dB on the SFDR row at ss_cold and a quadratic on-resistance part of 107.3 ohm in the model, the N-side sampling device two fingers short gives a pedestal with no mismatch of -6.8 to -13.2 mV over the four corners, an array unit without its top-plate via fails the core's LVS, a follower whose gate is left open fails the buffer's LVS, and a sequencer that closes both transmission gates gives 18204 mismatches in the logic bench.
+The tb runs at reltol = 1e-5. The six planted faults were caught in the same run. The boost capacitor at a tenth of its value gives 18.1 dB on the SFDR row at ss_cold and a quadratic on-resistance part of 107.3 ohm in the model, the N-side sampling device two fingers short gives a pedestal with no mismatch of -6.8 to -13.2 mV over the four corners, an array unit without its top-plate via fails the core's LVS, a follower whose gate is left open fails the buffer's LVS, and a sequencer that closes both transmission gates gives 18204 mismatches in the logic bench.
 
 ### Run time
 
