@@ -45,7 +45,9 @@ Iibias ibias 0 pwl(0 0 {valid} 0 {valid_end} 5u)
 set num_threads=1
 set numdgt=10
 save v(atest) v(busy) v(topp) v(topn)
-tran 50p {stop}
+* Cap the step at 100 ps, which takes 28% of the time points and moves a read by tens
+* of uV, inside the default tolerance's own error.
+tran 50p {stop} 0 100p
 
 * write the read for the timing plot
 set wr_singlescale

@@ -25,9 +25,9 @@ Rcal low cal 50
 Ibias ibias 0 0
 
 * Tighten reltol, because the third harmonic at tt is under -85 dBc. At 1e-4 it read
-* 2 dB low there, under a fifth harmonic of the simulator's own, and this run is within
-* 0.1 dB of one with a 5 ps step.
-.option reltol=1e-5
+* 2 dB low there, under a fifth harmonic of the simulator's own, and 3e-5 is within
+* 0.1 dB of 1e-5 with a 5 ps step.
+.option reltol=3e-5
 
 .control
 set num_threads=1

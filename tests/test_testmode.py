@@ -83,7 +83,7 @@ def test_read_of_side_n_below_mid_scale():
     assert line_of(text, "Ven ") == "Ven en_source 0 pwl(0 0 2e-08 0 2.01e-08 1.8)"
     assert line_of(text, "Iibias ") == "Iibias ibias 0 pwl(0 0 2e-08 0 2.01e-08 5u)"
     assert line_of(text, "Vstart ") == "Vstart start_source 0 pwl(0 0 1.7e-07 0 1.701e-07 1.8)"
-    assert line_of(text, "tran ") == "tran 50p 5.15e-07"
+    assert line_of(text, "tran ") == "tran 50p 5.15e-07 0 100p"
     assert line_of(text, "meas tran held_v ").startswith("meas tran held_v find v(topn) ")
     assert line_of(text, "wrdata ") == "wrdata read_n_0.30.txt v(atest) v(busy) v(topp) v(topn)"
     assert line_of(text, ".include /run/macro") == ".include /run/macro.spice"
@@ -101,7 +101,7 @@ def test_read_of_side_p_above_mid_scale():
 def test_startup_read_starts_earlier_and_keeps_its_own_wave():
     text = read_deck("read_startup", "p", 0.75, testmode.START_DELAY)
     assert line_of(text, "Vstart ") == "Vstart start_source 0 pwl(0 0 1.2e-07 0 1.201e-07 1.8)"
-    assert line_of(text, "tran ") == "tran 50p 4.65e-07"
+    assert line_of(text, "tran ") == "tran 50p 4.65e-07 0 100p"
     assert line_of(text, "wrdata ").startswith("wrdata read_startup.txt ")
 
 
