@@ -898,8 +898,14 @@ SFDR at tt under the simulator's floor
    gave 85.92 dB at reltol = 1e-5 with the 10 ps step, 88.94 dB at 1e-4 with
    a 5 ps step, and 85.83 dB at 1e-5 with a 5 ps step, each set by the third
    harmonic but the second. The fifth harmonic is the simulator's, and at
-   1e-4 the third harmonic read 2 dB low. The tb now runs at 1e-5, which took
-   about 25% longer in these runs.
+   1e-4 the third harmonic read 2 dB low. At 1e-5 the CI run took twice the
+   tb's time and 118 CPU-minutes in all, over the budget of 100. Scratch runs
+   side by side at tt gave 87.69 dB in 240 s at 1e-4, 86.88 dB in 284 s at
+   5e-5 and 85.80 dB in 317 s at 3e-5, so the tb runs at 3e-5. The test-mode
+   reads, the largest bench, take back the time: a 100 ps step cap cut a
+   read's time points from 13447 to 9676 and moved the reads at tt by at most
+   36 uV, within the default tolerance's own error, and the residual from
+   0.13 to 0.23 mV.
 
 Model
 -----

@@ -346,6 +346,8 @@ point belongs to later work.
        with the register and the driver as extracted transistors, outside CI.
        It steps cal from 1 ns before to 0.6 ns after the clock pin's falling
        edge at ss_cold and ff_hot (row zero_window of tb/zero_window.toml).
+       On commit 04c10ec every period was a whole track or a whole
+       zero-input sample at both corners.
    * - 30
      - With cal gated by en only, a zero-input period during a test-mode hold
        averages the held nodes, every read collapses to mid-scale and the

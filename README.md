@@ -169,7 +169,7 @@ The N side mirrors the P side to the last digit. In the first drawing the held n
 
 The script also prints each top plate's coupling to every net that both halves share, because an edge on such a net that reaches one top plate more than the other is an offset in every sample. In the core with the top-plate short drawn, only the short's gate (0.4632 fF) and stage4 (0.0011 fF) couple to the top plates, each equally to both, and vdd differs by 0.0009 fF. The input couplings are those in the table's first row. In the macro, the inner wires reach topp alone: zero by 0.0072 fF and track_en by 0.0096 fF, which change together in opposite directions, so their net edge on topp is about 0.0024 fF, under 0.01 mV, and en and clk_seq by 0.002 fF or less (`make coupling` on commit a5f092d, design notes, Request wire beside the P side's held-node wire).
 
-signoff/taulis_macro.toml judges the drawn macro: DRC in both decks, LVS against ip/taulis.spice with the flow's netlist of the logic block (build/flow/taulis_logic.spice) in place of the co-simulation view, capacitance extraction, the LEF (build/views/taulis.lef), and the row macro_wake, the wake bench on the whole extracted macro with the logic block running as its extracted standard cells. `make zero-window` runs the same macro outside CI (tb/zero_window.toml): it steps cal across its setup and hold window at ss_cold and ff_hot and counts the periods that are neither a whole track nor a whole zero-input sample.
+signoff/taulis_macro.toml judges the drawn macro: DRC in both decks, LVS against ip/taulis.spice with the flow's netlist of the logic block (build/flow/taulis_logic.spice) in place of the co-simulation view, capacitance extraction, the LEF (build/views/taulis.lef), and the row macro_wake, the wake bench on the whole extracted macro with the logic block running as its extracted standard cells. `make zero-window` runs the same macro outside CI (tb/zero_window.toml): it steps cal across its setup and hold window at ss_cold and ff_hot and counts the periods that are neither a whole track nor a whole zero-input sample. On commit 04c10ec it found none at either corner, with seven zero-input samples for the six requests at ss_cold and six at ff_hot, because at ss_cold the register read the request at the clock pin's edge as high at both edges of its pulse.
 
 ## Testbenches
 
@@ -426,7 +426,7 @@ The sar bench's switches stopped conducting 738, 1139, 1028 and 574 ps after the
 
 The model bench at tt fitted an own hold coupling of 0.413% and a cross coupling of 0.413% from the other input, so that the model's droop for the droop bench's condition is 6.3 uV. It holds the transistors within 0.67 dB at tt. A scratch run of the model bench at ff_hot on an earlier core gave 90.1 dB against the tb's 81.05 dB, a gap still unexplained (design notes, Model away from the typical corner), so the model is held to the transistors at tt only.
 
-The tb runs at reltol = 1e-5. The six planted faults were caught in the same run. The boost capacitor at a tenth of its value gives 18.1 dB on the SFDR row at ss_cold and a quadratic on-resistance part of 107.3 ohm in the model, the N-side sampling device two fingers short gives a pedestal with no mismatch of -6.8 to -13.2 mV over the four corners, an array unit without its top-plate via fails the core's LVS, a follower whose gate is left open fails the buffer's LVS, and a sequencer that closes both transmission gates gives 18204 mismatches in the logic bench.
+The tb runs at reltol = 3e-5. The six planted faults were caught in the same run. The boost capacitor at a tenth of its value gives 18.1 dB on the SFDR row at ss_cold and a quadratic on-resistance part of 107.3 ohm in the model, the N-side sampling device two fingers short gives a pedestal with no mismatch of -6.8 to -13.2 mV over the four corners, an array unit without its top-plate via fails the core's LVS, a follower whose gate is left open fails the buffer's LVS, and a sequencer that closes both transmission gates gives 18204 mismatches in the logic bench.
 
 ### Run time
 
