@@ -8,14 +8,15 @@ sample the differential input onto the top plates of two binary MIM arrays of
 sets the turn-off edge of both switches, so both sides sample at the same
 instant. For a production tester, a PMOS source follower on each side and a
 transmission-gate multiplexer read either held node to the analog test pin
-atest, while a small sequencer stretches the hold phase. The macro measures
-125.13 x 136.00 um, and its core 125.1 x 35.1 um.
+atest, while a small sequencer stretches the hold phase. On request the macro
+takes a zero-input sample, with which the converter measures its comparator's
+offset. The macro measures 125.13 x 136.00 um, and its core 125.1 x 36.1 um.
 
 .. figure:: taulis_layout.png
    :width: 70%
 
    Layout of the macro: the core along the south edge, the test buffer on the
-   axis above it, and the sequencer's routed cells in the north-west corner.
+   axis above it, and the logic block's routed cells in the north-west corner.
 
 .. figure:: taulis_core_layout.png
    :width: 90%
@@ -87,7 +88,7 @@ pitch), the held nodes (met4), the inputs (met2), clk and en (met1), with the
 P side's pins the mirror image of the N side's about the macro's axis. The
 north edge carries the tester's pins, rst_n, test_en, start, side, hold_exp2
 to hold_exp0, busy, ibias and atest, and cal, all on met2. vdd and vss are vertical met4
-straps at both ends of the macro and in the sequencer, and the macro uses
+straps at both ends of the macro and in the logic block, and the macro uses
 nothing on met5, so that the met5 stripes of your power grid cross the straps.
 The pin shapes are in the LEF.
 
@@ -163,10 +164,10 @@ Electrical characteristics
 
 Every bench of the macro simulates the core and the test buffer on the
 netlists extracted from their layouts, with wiring capacitance, and the
-sequencer in co-simulation. The core-alone and buffer-alone rows run each
+logic block in co-simulation. The core-alone and buffer-alone rows run each
 extracted block by itself, and the macro_wake row runs the whole drawn macro,
-with the sequencer as its extracted standard cells. The pedestal row draws 30
-fixed-seed mismatch samples at tt. The corners are listed below, with high
+with the logic block as its extracted standard cells. The pedestal and
+zero_mismatch rows draw 30 fixed-seed mismatch samples at tt. The corners are listed below, with high
 resistor and capacitor values at ss and low ones at ff.
 
 .. list-table::
@@ -197,13 +198,15 @@ resistor and capacitor values at ss and low ones at ff.
 
 The model rows come from the model bench at tt, which fits the Python model
 to block decks of the extracted core and buffer and computes the SFDR of the
-same tone as the tb. In the CI run of commit 8739bc2 the model's SFDR was
-0.67 dB from the transistors' at tt, where 3 dB is allowed. The noise row is the kT/C
-noise of the held difference, an estimate
-from .noise of the tracking network, because ngspice has no periodic noise
-analysis. The sequencer's rows come from its testbench, its reset test in
-Icarus and its pass through the stock OpenROAD flow on sky130hd, with the
-slack taken at the slow and fast corners with a 5% derate. The two project
+same tone as the tb. In the |run| the model's SFDR was 2.17 dB from the
+transistors' at tt, where 3 dB is allowed. The noise row is the kT/C noise of
+the held difference, an estimate from .noise of the tracking network, because
+ngspice has no periodic noise analysis. The logic block's rows come from its
+testbench, its reset test in Icarus and its pass through the stock OpenROAD
+flow on sky130hd, with the slack taken at the slow and fast corners with a 5%
+derate. The zero-input rows come from short benches on the extracted core
+(zero, zero_mismatch) and on the macro with the logic block in co-simulation
+(zero_wake, and the test-mode read with cal held high). The two project
 rows on the gate-voltage margin are missed, because overshoots of tens of ps on
 the driver's inner nodes cross the supply, while the static boosted levels
 stay about 175 mV below vdd.

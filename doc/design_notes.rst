@@ -907,6 +907,51 @@ SFDR at tt under the simulator's floor
    36 uV, within the default tolerance's own error, and the residual from
    0.13 to 0.23 mV.
 
+Rows before and after the zero-input sample
+   The rows that the short and its gate could move, from the CI run of commit
+   8739bc2 before them and of commit a389386 after them. The tb ran at
+   reltol = 1e-4 in the first and 3e-5 in the second, so the SFDR is also
+   given at 1e-4 on the new design (CI run of commit 503f46d), where its tt
+   figure is the simulator's floor (SFDR at tt under the simulator's floor).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Before, tt
+        - After, tt
+        - Before, ff_hot
+        - After, ff_hot
+      * - SFDR, dB
+        - 84.10
+        - 85.80 (87.69 at 1e-4)
+        - 80.62
+        - 81.22 (80.55 at 1e-4)
+      * - Pedestal with no mismatch, mV
+        - -0.014
+        - -0.005
+        - -0.017
+        - -0.009
+      * - Pedestal, mean and 3 sigma at tt, mV
+        - -0.42 to 0.36
+        - -0.33 to 0.34
+        -
+        -
+      * - Hold feedthrough rejection, dB
+        - 106.5
+        - 106.8
+        - 89.0
+        - 89.3
+      * - Droop, mV
+        -
+        -
+        - 2.65
+        - 2.56
+
+   Every row stays met. The short's junctions and wiring add about 18 fF to
+   each held node, the sampling edge comes 26 ps later at tt, and the stress
+   rows, already unmet, lost 5 to 15 mV (Overshoots of the zero-input gate).
+
 Model
 -----
 

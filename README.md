@@ -380,87 +380,96 @@ tools/views.py inlines every .include of ip/taulis.spice and appends the flow's 
 
 ## Results
 
-Every figure below is from the sign-off run that `.ci/run` made on a clean clone of commit 8739bc2 on 8 cores, whose circuits, layouts, benches and model this revision keeps (the later commits change documents, plots and the datasheet's generator, and tidy the macro's layout script, whose GDS was compared shape by shape and is unchanged). In that run every bench of signoff/taulis.toml simulates the core and the test buffer on the netlists that Magic extracted from their layouts, with wiring capacitance, and the sequencer in co-simulation. signoff labels these rows "configured", the netlists that the configuration gives, while the rows of the three drawn configurations are labelled "layout". Every bench returns the bottom plates through the DAC driver stand-ins, except the sar bench, whose drivers switch. The pedestal row draws 30 fixed-seed mismatch samples at tt. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high passives at ss and low at ff.
+Every figure below is from the sign-off run that `.ci/run` made on a clean clone of commit a389386 on 8 cores, whose circuits, layouts, benches and model this revision keeps (the later commits change documents only). In that run every bench of signoff/taulis.toml simulates the core and the test buffer on the netlists that Magic extracted from their layouts, with wiring capacitance, and the logic block in co-simulation. signoff labels these rows "configured", the netlists that the configuration gives, while the rows of the three drawn configurations are labelled "layout". Every bench returns the bottom plates through the DAC driver stand-ins, except the sar bench, whose drivers switch. The pedestal and zero_mismatch rows draw 30 fixed-seed mismatch samples at tt. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high passives at ss and low at ff.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
-| SFDR, fin = 61/128 fs, full scale | at least 50 dB (stretch 56) | 84.10 | 85.04 | 85.37 | 80.62 | tb | configured |
-| SNDR (no row) | | 82.37 | 84.79 | 83.84 | 80.25 | tb | configured |
-| Differential pedestal, mean and 3 sigma | within 4.7 mV | -0.42 to 0.36 | | | | pedestal | configured |
-| Pedestal with no mismatch (project row) | within 4.7 mV | -0.014 | -0.010 | -0.008 | -0.017 | pedestal | configured |
-| Droop over a 32-cycle hold | at most 5 mV | | | | 2.65 | droop | configured |
-| Hold feedthrough rejection (project row) | at least 60 dB | 106.5 | 115.1 | 98.2 | 89.0 | feedthrough | configured |
-| Third edge after enable | at most 4.7 mV | 0.0010 | 0.0020 | 0.0005 | 0.0079 | wake | configured |
-| Third edge after enable, core alone | at most 4.7 mV | 0.0009 | 0.0015 | 0.0013 | 0.0010 | core_wake | layout |
-| Third edge after enable, whole drawn macro | at most 4.7 mV | 0.0003 | 0.0014 | 0.0013 | 0.0011 | macro_wake | layout |
-| Test-pin residual, two-point fit | at most 3 mV | 0.36 | 0.14 | 0.08 | 0.66 | testmode | configured |
+| SFDR, fin = 61/128 fs, full scale | at least 50 dB (stretch 56) | 85.80 | 88.08 | 86.10 | 81.22 | tb | configured |
+| Differential pedestal, mean and 3 sigma | within 4.7 mV | -0.33 to 0.34 |  |  |  | pedestal | configured |
+| Pedestal with no mismatch (project row) | within 4.7 mV | -0.005 | -0.003 | -0.003 | -0.009 | pedestal | configured |
+| Droop over a 32-cycle hold | at most 5 mV |  |  |  | 2.56 | droop | configured |
+| Hold feedthrough rejection (project row) | at least 60 dB | 106.8 | 115.6 | 98.4 | 89.3 | feedthrough | configured |
+| Third edge after enable | at most 4.7 mV | 0.2074 | 0.0041 | 0.0015 | 0.0838 | wake | configured |
+| Third edge after enable, core alone | at most 4.7 mV | 0.0036 | 0.0004 | 0.0018 | 0.0035 | core_wake | layout |
+| Third edge after enable, whole drawn macro | at most 4.7 mV | 0.0006 | 0.0001 | 0.0024 | 0.0006 | macro_wake | layout |
+| Test-pin residual, two-point fit | at most 3 mV | 0.23 | 0.18 | 0.20 | 0.71 | testmode | configured |
 | Test-pin DC residual, buffer alone | at most 3 mV | 0.34 | 0.32 | 0.16 | 0.64 | buffer_read | layout |
-| Supply power, test path off | at most 2.2 mW | 0.415 | | | | tb | configured |
-| Power-down current | at most 1 uA | 0.016 | | | | pdn | configured |
-| Held change after SAR moves (project row) | at most 0.94 mV | 0.46 | 0.22 | 0.44 | 0.36 | sar | configured |
-| Stress margin during SAR moves (project row) | at least 0 mV | 166 | 142 | 105 | 218 | sar | configured |
-| Model SFDR at the tb's condition | within 3 dB of the tb | 84.77 (0.67 dB from the tb) | | | | model | model |
-| Model on-resistance, quadratic part at full scale (project row) | at most 3 ohm | 0.09 | | | | model | model |
-| kT/C noise of the held difference, an estimate from .noise | no limit | 112 uV | | | | model | model |
-| Sequencer bench mismatches | 0 | 0 | | | | logic | RTL |
+| Supply power, test path off | at most 2.2 mW | 0.419 |  |  |  | tb | configured |
+| Power-down current, cal high | at most 1 uA | 0.016 |  |  |  | pdn | configured |
+| Held change after SAR moves (project row) | at most 0.94 mV | 0.44 | 0.21 | 0.42 | 0.29 | sar | configured |
+| Stress margin during SAR moves (project row) | at least 0 mV | 211 | 177 | 143 | 272 | sar | configured |
+| Zero-input sample after full scale of either sign (project row) | within 0.94 mV | -0.0003 | -0.0001 | -0.0018 | -0.0011 | zero | configured |
+| Zero-input sample, mean and 3 sigma (project row) | within 0.94 mV | -0.020 to 0.029 |  |  |  | zero_mismatch | configured |
+| Sample after a zero-input sample (project row) | at most 0.94 mV | 0.515 | 0.279 | 0.307 | 0.914 | zero | configured |
+| Sample in whose hold the request arrives (project row) | at most 0.94 mV | 0.087 | 0.031 | 0.004 | 0.171 | zero | configured |
+| First zero-input sample after a wake, cal high (project row) | at most 0.94 mV | 0.0001 | 0.0001 | 0.0009 | 0.0004 | zero_wake | configured |
+| Test-mode read with cal high against cal low (project row) | at most 0.94 mV | 0.000 | 0.000 | 0.000 | 0.000 | testmode | configured |
+| Model SFDR at the tb's condition | within 3 dB of the tb | 83.64 (2.17 dB from the tb) | | | | model | model |
+| Model on-resistance, quadratic part at full scale (project row) | at most 3 ohm | 0.10 | | | | model | model |
+| kT/C noise of the held difference, an estimate from .noise | no limit | 111 uV | | | | model | model |
+| Logic bench mismatches | 0 | 0 | | | | logic | RTL |
 | Unknown output bits after reset | 0 | 0 | | | | logic | RTL |
-| Setup and hold slack, slow and fast corners | at least 0 ns | 0.2025 and 0.1041 | | | | flow | routed block |
+| Setup and hold slack, slow and fast corners | at least 0 ns | 0.0561 and 0.1086 | | | | flow | routed block |
 | Detailed-route violations | 0 | 0 | | | | flow | routed block |
-| Stress margin below vdd (project row) | at least 0 mV | | | | -72.2 (unmet) | stress | configured |
-| Stress margin at 1.98 V (project row) | at least 0 mV | | -96.3 (unmet) | | | stress | configured |
+| Stress margin below vdd (project row) | at least 0 mV | | | | -76.9 (unmet) | stress | configured |
+| Stress margin at 1.98 V (project row) | at least 0 mV | | -102.0 (unmet) | | | stress | configured |
 | Buffer DC residual (project row) | at most 3 mV | 0.34 | 0.32 | 0.16 | 0.64 | buffer_dc | configured |
 | Buffer headroom (project row) | at least 0 mV | 465 | 101 | 281 | 812 | buffer_dc | configured |
-| Read 100 ns after bias (project row) | at most 3 mV | 0.000 | 0.000 | 0.007 | 0.265 | testmode | configured |
+| Read 100 ns after bias (project row) | at most 3 mV | 0.001 | 0.000 | 0.007 | 0.003 | testmode | configured |
 
-The SFDR row at ss_cold alone (sfdr_ss_cold, a project row) judges the tb's run at that corner. signoff/taulis_core.toml, signoff/taulis_buffer.toml and signoff/taulis_macro.toml found zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match in the same run, and sign-off accepted the macro's LEF. The core measures 4396 um2, the buffer 489 um2 and the macro 17018 um2. The testmode bench also prints the held-node capacitance in hold, which sets every budget of its corner:
+The SFDR row at ss_cold alone (sfdr_ss_cold, a project row) judges the tb's run at that corner. signoff/taulis_core.toml, signoff/taulis_buffer.toml and signoff/taulis_macro.toml found zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match in the same run, and sign-off accepted the macro's LEF. The core measures 4512 um2, the buffer 489 um2 and the macro 17018 um2. The testmode bench also prints the held-node capacitance in hold, which sets every budget of its corner:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| c_hold_ff, buffer off | 580 | 700 | 695 | 478 |
-| c_hold_on_ff, buffer on | 563 | 678 | 679 | 464 |
+| c_hold_ff, buffer off | 598 | 718 | 714 | 496 |
+| c_hold_on_ff, buffer on | 581 | 696 | 697 | 481 |
 | c_buffer_ff, the buffer's input in its worse state | 26.2 | 36.7 | 25.6 | 21.0 |
 
-The droop row rose from 0.19 mV with the buffer's schematic to 2.65 mV with its extracted layout, still within its 5 mV limit. Both held nodes move down together, by 2.58 and 2.65 mV. The drawn transmission gates couple atest to each follower's source through 5.8 fF of wiring, so the pre-charge's swing of atest at the start of the hold lifts both sources, and through their followers' gates both held nodes, at the instant that the bench reads as the start of the hold (design notes, Droop from the pre-charge through the extracted buffer).
+The short and its wiring add about 18 fF to each held node against the core without it (580 fF at tt in the CI run of commit 8739bc2). The zero-input sample's common mode stood within 0.2 mV of the normal sample's before it at tt (zero_common_pos_v and normal_common_pos_v of the zero bench). The first sample after a zero-input sample has the least margin, 0.914 mV at ff_hot, which is the switch's own memory of its previous held level for a half-scale step (design notes, Sample after a zero-input sample). The third edge after enable reads 0.21 mV at tt, where it read 0.001 mV before the zero-input sample was drawn: the edges from the third to the twelfth scatter by 0.3 mV at the wake deck's default tolerance, and the third edge is judged against the twelfth.
 
-The sar bench's switches stopped conducting 738, 1139, 1028 and 574 ps after the clock pin's falling edge at tt, ss_cold, ss_hot and ff_hot, and its first move came 1502 ps after it. The stress bench at ff_hot gave an aperture delay of 552 ps, a gate fall of 40 ps, a lowest boost-capacitor bottom plate of -91 mV, and phase-order margins of at least 13.6 ps (on rising after off). At ss_cold with 1.98 V the same figures were 722 ps, 37 ps, -99 mV and 17.6 ps.
+The droop row stays at 2.56 mV with the buffer extracted. Both held nodes move down together, because the drawn transmission gates couple atest to each follower's source through 5.8 fF of wiring, so the pre-charge's swing of atest at the start of the hold lifts both sources, and through their followers' gates both held nodes, at the instant that the bench reads as the start of the hold (design notes, Droop from the pre-charge through the extracted buffer).
 
-The model bench at tt fitted an own hold coupling of 0.413% and a cross coupling of 0.413% from the other input, so that the model's droop for the droop bench's condition is 6.3 uV. It holds the transistors within 0.67 dB at tt. A scratch run of the model bench at ff_hot on an earlier core gave 90.1 dB against the tb's 81.05 dB, a gap still unexplained (design notes, Model away from the typical corner), so the model is held to the transistors at tt only.
+The sar bench's switches stopped conducting 763, 1173, 1064 and 593 ps after the clock pin's falling edge at tt, ss_cold, ss_hot and ff_hot, and its first move came 1502 ps after it. The stress bench at ff_hot gave an aperture delay of 572 ps, a gate fall of 40 ps, a lowest boost-capacitor bottom plate of -100 mV, and phase-order margins of at least 13.7 ps (on rising after off). At ss_cold with 1.98 V the same figures were 747 ps, 38 ps, -103 mV and 17.8 ps. Over 30 mismatch samples at ff_hot with high passives on the same core, on rose 11.55 ps after off on average with 1.25 ps at 3 sigma (doc/phase_mismatch.csv, `make phase-mismatch` on commit d98041f).
 
-The tb runs at reltol = 3e-5. The six planted faults were caught in the same run. The boost capacitor at a tenth of its value gives 18.1 dB on the SFDR row at ss_cold and a quadratic on-resistance part of 107.3 ohm in the model, the N-side sampling device two fingers short gives a pedestal with no mismatch of -6.8 to -13.2 mV over the four corners, an array unit without its top-plate via fails the core's LVS, a follower whose gate is left open fails the buffer's LVS, and a sequencer that closes both transmission gates gives 18204 mismatches in the logic bench.
+The model bench at tt fitted an own hold coupling of 0.402% and a cross coupling of 0.402% from the other input, so that the model's droop for the droop bench's condition is 6.0 uV. It holds the transistors within 2.17 dB at tt, where the tb reads 85.80 dB at reltol = 3e-5 (design notes, SFDR at tt under the simulator's floor). A scratch run of the model bench at ff_hot on an earlier core gave 90.1 dB against the tb's 81.05 dB, a gap still unexplained (design notes, Model away from the typical corner), so the model is held to the transistors at tt only.
+
+The tb runs at reltol = 3e-5. The seven planted faults were caught in the same run. The boost capacitor at a tenth of its value gives 18.0 dB on the SFDR row at ss_cold and a quadratic on-resistance part of 106.1 ohm in the model, the N-side sampling device two fingers short gives a pedestal with no mismatch of -6.7 to -13.0 mV over the four corners, an array unit without its top-plate via fails the core's LVS, a follower whose gate is left open fails the buffer's LVS, a sequencer that closes both transmission gates gives 18212 mismatches in the logic bench, and a request register that test_en does not clear gives 20646.
 
 ### Run time
 
-The same CI run took 1084 s from start to finish and 18 min 3 s as `time` reports it, with 74.5 CPU-minutes of user and 2.3 of system time, 76.8 CPU-minutes in all, against 59.3 for commit 5193638 before the buffer and the macro were drawn. The increase is the flow, which `make layout` now runs before the macro can be drawn (3 CPU-minutes, beside the flow bench's own run), the macro's configuration (macro_wake at four corners with the sequencer as transistors, and the macro's DRC, LVS and extraction), the buffer's configuration, and the extracted buffer in every bench of the macro. The sum of each bench's run times, from its run folders, is:
+The same CI run took 19 min 28 s as `time` reports it, with 88.5 CPU-minutes of user and 2.5 of system time, 91.0 CPU-minutes in all, against 76.8 for commit 8739bc2 before the zero-input sample. The increase is the new benches (zero, zero_mismatch, zero_wake and the test-mode read with cal, about 7 CPU-minutes), the tb at reltol = 3e-5, which takes a third longer than at 1e-4, and the stress bench's five more periods, less what the test-mode reads' 100 ps step cap saves (design notes, SFDR at tt under the simulator's floor). The request-window bench runs outside CI, because at the tolerance it needs it takes about 4 CPU-minutes a corner on the routed cells. The sum of each bench's run times, from its run folders, is:
 
 | Bench | Runs | Longest run, s | Sum of runs, s |
 |---|---|---|---|
-| tb | 4 | 332 | 1123 |
-| testmode | 4 | 388 | 1507 |
-| pedestal | 34 | 7 | 190 |
-| wake | 4 | 7 | 25 |
-| droop | 1 | 34 | 34 |
-| feedthrough | 4 | 20 | 67 |
-| sar | 4 | 11 | 38 |
-| pdn | 1 | 89 | 89 |
-| stress | 2 | 69 | 132 |
+| tb | 4 | 488 | 1808 |
+| testmode | 4 | 391 | 1511 |
+| pedestal | 34 | 8 | 212 |
+| wake | 4 | 12 | 36 |
+| droop | 1 | 42 | 42 |
+| feedthrough | 4 | 15 | 49 |
+| sar | 4 | 8 | 31 |
+| pdn | 1 | 66 | 66 |
+| stress | 2 | 52 | 103 |
 | buffer_dc | 4 | 1 | 4 |
-| model | 1 | 111 | 111 |
-| logic | 1 | 3 | 3 |
-| flow | 1 | 226 | 226 |
-| core_wake | 4 | 11 | 44 |
-| buffer_read | 4 | 1 | 2 |
-| macro_wake | 4 | 109 | 404 |
+| model | 1 | 69 | 69 |
+| logic | 1 | 2 | 2 |
+| flow | 1 | 163 | 163 |
+| zero | 4 | 14 | 49 |
+| zero_mismatch | 30 | 7 | 168 |
+| zero_wake | 4 | 5 | 18 |
+| core_wake | 4 | 16 | 60 |
+| buffer_read | 4 | 1 | 3 |
+| macro_wake | 4 | 94 | 359 |
 
-The planted faults of the macro's benches took 224 s, and the core's and the buffer's LVS faults 3 s each. The wake bench caps its step at 100 ps and the macro's configuration uses KLU, because with the default solver and a 10 ps cap every macro_wake run hit its 30-minute time-out (design notes, Wake bench on the routed cells). Runs on a shared machine move by up to 25% between repeats.
+The planted faults of the macro's benches took 270 s, and the core's and the buffer's LVS faults 3 s each. The wake bench caps its step at 100 ps and the macro's configuration uses KLU, because with the default solver and a 10 ps cap every macro_wake run hit its 30-minute time-out (design notes, Wake bench on the routed cells). Runs on a shared machine move by up to 25% between repeats: an earlier CI run of this design with the tb at 1e-5 took 118.2 CPU-minutes, and one with the tb at 1e-4 and the request-window bench in CI 99.7.
 
 | CI run | Wall time | CPU time, user plus sys |
 |---|---|---|
+| commit a389386, 8 cores | 19 min 28 s | 91.0 min |
 | commit 8739bc2, 8 cores | 18 min 3 s | 76.8 min |
 | commit 18324db, 2 cores (`taskset -c 0,1`) | 43 min 1 s | 81.8 min |
 | commit 5193638, 8 cores | 11 min 42 s | 59.3 min |
 | commit 5193638, 2 cores (`taskset -c 0,1`) | 30 min 17 s | 58.6 min |
-
-A clean clone of commit 18324db, which adds only the tidy-ups and documents described above, the sequencer's netlist in `make logic` and a shared loader in the tests, passed `taskset -c 0,1 bash .ci/run` with an empty HOME and the same verdicts, with 79.8 CPU-minutes of user and 2.0 of system time. There `make check` ran two simulations at a time, and the longest single run, a testmode read set at 580 s, kept well inside its 30-minute time-out.
 
 ## Open items
 
