@@ -61,6 +61,8 @@ With en low the clock stops at the enable NAND, the switches are open, the boost
 | ibias | analog in | buffer bias, about 5 uA sunk by the tester while test_en is high and 0 A otherwise |
 | atest | analog out | test pin, into the tester's 5 pF |
 
+cal's setup and hold times come from the flow's static timing of the path from the cal pin to its register, taken about clk_seq's falling edge with the routed block's parasitics and a 5% derate (setup 0.727 ns and hold -0.071 ns at the slow corner, 0.176 and -0.009 ns at the fast), moved to the clock pin by the delay from clk to clk_seq through the driver's enable NAND and buffer, 153 ps at ff_hot to 294 ps at ss_cold in scratch runs of the core's schematic with the drawn wire's 27 fF on clk_seq. The worst pairing over the corners gives 0.57 ns of setup and 0.29 ns of hold, which the table rounds up. The cal pin is the logic block's own pin on the macro's north edge, so no wire of the macro adds to its path.
+
 Each group's DAC driver carries that group's share of the tracking current, so its on-resistance while it holds the bottom plate at vss must not exceed 5 kohm divided by the group's unit count at any corner. That is a time constant of 40 ps with the group's nominal capacitance, which the SAR's own DAC settling needs anyway. Every testbench returns the bottom plates through a stand-in at exactly this limit (taulis_dac_load in tb/loads.spice), one nfet_01v8 finger of 0.42/0.256 a unit with its gate on vdd, which gives 4.996 kohm at ss, 85 C and 1.62 V and less at every other corner.
 
 | Bottom plates | Units | Largest on-resistance |
