@@ -463,11 +463,12 @@ The same CI run took 19 min 28 s as `time` reports it, with 88.5 CPU-minutes of 
 | buffer_read | 4 | 1 | 3 |
 | macro_wake | 4 | 94 | 359 |
 
-The planted faults of the macro's benches took 270 s, and the core's and the buffer's LVS faults 3 s each. The wake bench caps its step at 100 ps and the macro's configuration uses KLU, because with the default solver and a 10 ps cap every macro_wake run hit its 30-minute time-out (design notes, Wake bench on the routed cells). Runs on a shared machine move by up to 25% between repeats: an earlier CI run of this design with the tb at 1e-5 took 118.2 CPU-minutes, and one with the tb at 1e-4 and the request-window bench in CI 99.7.
+The planted faults of the macro's benches took 270 s, and the core's and the buffer's LVS faults 3 s each. The wake bench caps its step at 100 ps and the macro's configuration uses KLU, because with the default solver and a 10 ps cap every macro_wake run hit its 30-minute time-out (design notes, Wake bench on the routed cells). A clean clone of the same commit also passed `taskset -c 0,1 bash .ci/run` with an empty HOME and the same verdicts, in 42 min 1 s with 77.2 CPU-minutes of user and 1.9 of system time. Runs on a shared machine move by up to 25% between repeats: an earlier CI run of this design with the tb at 1e-5 took 118.2 CPU-minutes, and one with the tb at 1e-4 and the request-window bench in CI 99.7.
 
 | CI run | Wall time | CPU time, user plus sys |
 |---|---|---|
 | commit a389386, 8 cores | 19 min 28 s | 91.0 min |
+| commit a389386, 2 cores (`taskset -c 0,1`) | 42 min 1 s | 79.1 min |
 | commit 8739bc2, 8 cores | 18 min 3 s | 76.8 min |
 | commit 18324db, 2 cores (`taskset -c 0,1`) | 43 min 1 s | 81.8 min |
 | commit 5193638, 8 cores | 11 min 42 s | 59.3 min |
