@@ -44,7 +44,7 @@ $(BUILD)/rtl/taulis_logic.vvp: rtl/taulis_sequencer.sv rtl/taulis_zero.sv rtl/ta
 # drawn blocks, and the macro around them
 CORE_SCRIPTS := layout/taulis_core.py layout/capacitors.py layout/switch.py layout/driver.py layout/devices.py layout/layers.py
 BUFFER_SCRIPTS := layout/taulis_buffer.py layout/driver.py layout/devices.py layout/layers.py
-MACRO_SCRIPTS := layout/taulis.py layout/devices.py layout/layers.py
+MACRO_SCRIPTS := layout/taulis.py layout/taulis_core.py layout/devices.py layout/layers.py
 FLOW_RESULTS := $(BUILD)/flow/results/sky130hd/taulis_logic/base
 LOGIC_GDS := $(FLOW_RESULTS)/6_final.gds
 LOGIC_NETLIST ?= $(BUILD)/flow/taulis_logic.spice

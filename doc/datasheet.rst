@@ -127,7 +127,7 @@ Operating conditions
    * - Top plates in the hold
      - Between vss and vdd, transients included
    * - cal about the clock pin's falling edge
-     - Setup 0.6 ns, hold 0.3 ns
+     - Setup 0.75 ns, hold 0.3 ns
 
 The falling edge of clk is the sampling edge. The switch gates fall through
 their inputs plus 0.45 V about 0.74 ns after the clock pin at tt, 0.57 ns at
@@ -259,8 +259,8 @@ Zero-input sample
 -----------------
 
 A zero-input sample lets the SAR measure its comparator's offset without
-silencing the input. Raise cal at least 0.6 ns before a falling edge of clk and
-hold it 0.3 ns after. In the next period the switches stay open, and a short
+silencing the input. Raise cal at least 0.75 ns before a falling edge of clk and
+hold it 0.3 ns after (static timing of the routed logic block, README, Ports). In the next period the switches stay open, and a short
 device between topp and topn conducts while clk is high and opens with its
 falling edge. The held difference is then zero apart from the short's own
 charge injection, which splits equally between the arrays, and its mismatch.

@@ -907,6 +907,30 @@ SFDR at tt under the simulator's floor
    36 uV, within the default tolerance's own error, and the residual from
    0.13 to 0.23 mV.
 
+First zero-input sample after a swallowed runt
+   The zero_wake bench first required the zero-input samples to start at the
+   fourth edge after en. In the first CI run it stopped at ss_hot, where the
+   runt track was swallowed by the switches and by the logic alike: the first
+   read edge held nothing, three whole tracks followed, and the first
+   zero-input sample came at the fifth edge. The bench now finds the first
+   zero-input sample, requires two whole tracks before it, none before the
+   fourth edge and only zero-input samples after it, and prints its edge.
+
+Bias deck without the cal pin
+   The test-mode bench's bias deck instantiates the macro itself, not through
+   the fixture, and was left with the old port list when cal was added. Its
+   run at ff_hot failed on too few ports for the macro, which stopped the
+   whole bench. The deck now ties cal low.
+
+cal's timing taken from an earlier routing
+   The port table first gave cal 0.6 ns of setup, from the routed block's
+   static timing while cal was still a south-edge pin. Moving it to the north
+   edge lengthened its path, and the same report on the final routing gives
+   0.863 ns of setup at the slow corner against 0.727 ns, so 0.71 ns at the
+   clock pin in the worst pairing. The table now says 0.75 ns. The
+   request-window run, whose first request lies 1 ns before the edge, is
+   unchanged.
+
 Rows before and after the zero-input sample
    The rows that the short and its gate could move, from the CI run of commit
    8739bc2 before them and of commit a389386 after them. The tb ran at

@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from devices import rect, via  # noqa: E402
 from layers import LABEL, MET1, MET2, MET3, MET4, PIN  # noqa: E402
+from taulis_core import SHIELD as CORE_SHIELD  # noqa: E402
 
 # Coordinates are the core's own, with the axis of symmetry at x = 0 and the core's south
 # edge at y = 0, until the finished macro is moved to the origin.
@@ -76,8 +77,7 @@ SOUTH_VSS = (36.1, 38.1)
 
 # The core's vss met3 shield over its held-node wires ends 1 um short of the vss bar, where
 # the inner wires climb beside the P array's held-node wire. A vss patch closes the gap.
-CLIMB_SHIELD = (-26.45, -21.8)
-CORE_SHIELD_TOP = 35.095
+CLIMB_EAST = -21.8
 SOUTH_VDD = (38.7, 40.7)
 BAR_END = 62.5
 
@@ -281,7 +281,8 @@ def draw_south_supplies(top):
     rect(top, MET3, -BAR_END, SOUTH_VDD[0], BAR_END, SOUTH_VDD[1])
 
     # close the gap between the core's shield and the vss bar over the inner wires' climb
-    both(top, MET3, db.DBox(CLIMB_SHIELD[0], CORE_SHIELD_TOP - 0.1, CLIMB_SHIELD[1], SOUTH_VSS[0] + 0.1))
+    west, _, _, shield_top = CORE_SHIELD
+    both(top, MET3, db.DBox(west, shield_top - 0.1, CLIMB_EAST, SOUTH_VSS[0] + 0.1))
 
     # vss from both arrays' buses along the core's top edge
     for x in VSS_TAPS:

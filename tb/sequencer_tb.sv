@@ -214,6 +214,19 @@ module sequencer_tb;
             fail($sformatf("%0d zero-input periods, not %0d", zero_periods - since, wanted));
     endtask
 
+    // Hold cal high for some periods, and expect as many zero-input periods
+    task automatic cal_for(int high_periods, string name);
+        int previous = failures;
+        int since = zero_periods;
+
+        cal = 1'b1;
+        cycles(high_periods);
+        cal = 1'b0;
+        cycles(4);
+        expect_zero_periods(since, high_periods);
+        report_case(name, previous);
+    endtask
+
     // Run cycles until the first zero-input period, and fail unless it comes on edge wanted
     task automatic expect_first_zero(int wanted, int limit);
         int edge_count = 0;
@@ -382,25 +395,9 @@ module sequencer_tb;
         expect_zero_periods(periods, 3);
         report_case("cal high before en rises", previous);
 
-        // cal pulsed for one period
-        previous = failures;
-        periods  = zero_periods;
-        cal      = 1'b1;
-        cycles(1);
-        cal = 1'b0;
-        cycles(4);
-        expect_zero_periods(periods, 1);
-        report_case("cal pulsed for one period", previous);
-
-        // cal held high for six periods
-        previous = failures;
-        periods  = zero_periods;
-        cal      = 1'b1;
-        cycles(6);
-        cal = 1'b0;
-        cycles(4);
-        expect_zero_periods(periods, 6);
-        report_case("cal held high for six periods", previous);
+        // cal pulsed for one period, then held high for six
+        cal_for(1, "cal pulsed for one period");
+        cal_for(6, "cal held high for six periods");
 
         // en falling in a zero-input period clears it at once, and the count starts again
         previous = failures;

@@ -24,7 +24,7 @@ Rexp0 low hold_exp0 50
 Ibias ibias 0 0
 
 * One request every other period from period 4, a cal pulse one period wide whose edges
-* lie the given offset from the clock pin's falling edge at 1.55 ns. The window is 0.6 ns
+* lie the given offset from the clock pin's falling edge at 1.55 ns. The window is 0.75 ns
 * before to 0.3 ns after that edge, so the first and last requests lie outside it, and the
 * first gives the references.
 .param period_s = 5n

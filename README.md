@@ -57,11 +57,11 @@ With en low the clock stops at the enable NAND, the switches are open, the boost
 | en | in | asynchronous enable, low is power-down |
 | test_en, start, side, hold_exp2 to hold_exp0, rst_n | in | sequencer inputs from the tester. start is synchronised and must rise at least 100 ns after en, test_en and ibias are valid. The others are static during a read. side 0 reads topp |
 | busy | out | high while the hold is stretched |
-| cal | in | high: the next period is a zero-input sample (Operation). Registered on the falling edge of clk, with a setup time of 0.6 ns before and a hold time of 0.3 ns after the clock pin's falling edge. Ignored while en or rst_n is low, until the third sampling edge after en rises, and while test_en is high. On the north edge with the tester's pins |
+| cal | in | high: the next period is a zero-input sample (Operation). Registered on the falling edge of clk, with a setup time of 0.75 ns before and a hold time of 0.3 ns after the clock pin's falling edge. Ignored while en or rst_n is low, until the third sampling edge after en rises, and while test_en is high. On the north edge with the tester's pins |
 | ibias | analog in | buffer bias, about 5 uA sunk by the tester while test_en is high and 0 A otherwise |
 | atest | analog out | test pin, into the tester's 5 pF |
 
-cal's setup and hold times come from the flow's static timing of the path from the cal pin to its register, taken about clk_seq's falling edge with the routed block's parasitics and a 5% derate (setup 0.727 ns and hold -0.071 ns at the slow corner, 0.176 and -0.009 ns at the fast), moved to the clock pin by the delay from clk to clk_seq through the driver's enable NAND and buffer, 153 ps at ff_hot to 294 ps at ss_cold in scratch runs of the core's schematic with the drawn wire's 27 fF on clk_seq. The worst pairing over the corners gives 0.57 ns of setup and 0.29 ns of hold, which the table rounds up. The cal pin is the logic block's own pin on the macro's north edge, so no wire of the macro adds to its path.
+cal's setup and hold times come from the flow's static timing of the path from the cal pin to its register, taken about clk_seq's falling edge with the routed block's parasitics and a 5% derate (`report_checks -from cal` with no input delay on the routed block of `make flow` on commit c4911eb, which CI reproduces: setup 0.863 ns and hold -0.281 ns at the slow corner, 0.226 and -0.084 ns at the fast). They are moved to the clock pin by the delay from clk to clk_seq through the driver's enable NAND and buffer, 153 ps at ff_hot to 294 ps at ss_cold in scratch runs of the core's schematic with the drawn wire's 27 fF on clk_seq. The worst pairing of a timing corner with a delay gives 0.71 ns of setup and 0.21 ns of hold, which the table rounds up. The cal pin is the logic block's own pin on the macro's north edge, so no wire of the macro adds to its path.
 
 Each group's DAC driver carries that group's share of the tracking current, so its on-resistance while it holds the bottom plate at vss must not exceed 5 kohm divided by the group's unit count at any corner. That is a time constant of 40 ps with the group's nominal capacitance, which the SAR's own DAC settling needs anyway. Every testbench returns the bottom plates through a stand-in at exactly this limit (taulis_dac_load in tb/loads.spice), one nfet_01v8 finger of 0.42/0.256 a unit with its gate on vdd, which gives 4.996 kohm at ss, 85 C and 1.62 V and less at every other corner.
 
