@@ -115,7 +115,7 @@ Operating conditions
    * - Input
      - 1.2 Vpp differential full scale at 0.45 V common mode (0.15 to 0.75 V a side)
    * - ibias
-     - About 5 uA sunk while test_en is high, 0 A otherwise
+     - About 5 uA sunk while en and test_en are high, 0 A otherwise
    * - Load on atest
      - 5 pF
    * - Bottom-plate driver on-resistance
@@ -166,7 +166,9 @@ Every bench of the macro simulates the core and the test buffer on the
 netlists extracted from their layouts, with wiring capacitance, and the
 logic block in co-simulation. The core-alone and buffer-alone rows run each
 extracted block by itself, and the macro_wake row runs the whole drawn macro,
-with the logic block as its extracted standard cells. The pedestal and
+with the logic block as its extracted standard cells. The co-simulated logic
+block draws no supply current, so the supply power row is that of the core
+and test buffer, without the logic block's own draw. The pedestal and
 zero_mismatch rows draw 30 fixed-seed mismatch samples at tt. The corners are listed below, with high
 resistor and capacitor values at ss and low ones at ff.
 
@@ -288,6 +290,8 @@ Power-down and wake-up
 With en low the clock stops at the enable NAND, the switches are open, the
 boost capacitors stay charged, the sequencer is held in reset and the buffer
 is off, whatever test_en says. The clock may keep running in power-down.
+The power-down current holds with ibias at 0 A. Current sunk from ibias
+flows from vdd through the reference diode, whatever en says.
 
 en is asynchronous, so the first track pulse after it rises can be a runt. The
 third sampling edge after enable is the first one that the specification holds

@@ -5,8 +5,8 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan, and who reported faults only with a failing case.
 A second reading of the plan added the last two cases. Rows 28 to 36 are from
 the review of the plan for the zero-input sample mode and the phase order over
-mismatch. Each row gives the case, its severity, the fix, and the test or run
-that covers it. A row whose part is
+mismatch, and row 37 from a review of the documents. Each row gives the case,
+its severity, the fix, and the test or run that covers it. A row whose part is
 not built names the entry in ``signoff/pending`` that holds it open.
 
 .. list-table::
@@ -406,3 +406,9 @@ point belongs to later work.
      - minor
      - The run is made on the drawn driver with those gates.
      - The same run, on commit d98041f, whose core is the one signed off.
+   * - 37
+     - A tester sinking ibias with en low draws it from vdd through the
+       reference diode, which en does not switch.
+     - minor
+     - ibias is 0 A unless en and test_en are high.
+     - Row pdn_current, whose bench drops ibias with en.

@@ -43,7 +43,7 @@ In test mode the sequencer lets one sample through after start, then holds track
 
 A zero-input sample replaces one track by a short between the held nodes. Raise cal before a falling edge of clk. The logic registers it on that edge, and in the next period track_en stays low, so both switches stay open, while a short device between topp and topn conducts for as long as clk is high and opens with its falling edge. The held difference is then zero apart from the short's charge injection, which splits equally between the two arrays, and its mismatch. The SAR converts it as usual, and the result is the comparator's offset. Its common mode is the mean of the previous sample's two held levels. The input is neither loaded nor disturbed, and the next period samples it again. With cal held high every period is a zero-input sample. The request is ignored while en or rst_n is low and until the third sampling edge after en rises, so that at least one whole track comes first, and while test_en is high, so that a test-mode read is never averaged. A zero-input sample does not contain the sampling switches' own differential pedestal (the pedestal row under Results, under 0.05 LSB), because the switches do not open in that period.
 
-With en low the clock stops at the enable NAND, the switches are open, the boost capacitors stay charged, the sequencer is held in reset and the buffer is off, whatever test_en says.
+With en low the clock stops at the enable NAND, the switches are open, the boost capacitors stay charged, the sequencer is held in reset and the buffer is off, whatever test_en says. The power-down current holds with ibias at 0 A. Current sunk from ibias flows from vdd through the reference diode, whatever en says.
 
 ## Ports
 
@@ -58,7 +58,7 @@ With en low the clock stops at the enable NAND, the switches are open, the boost
 | test_en, start, side, hold_exp2 to hold_exp0, rst_n | in | sequencer inputs from the tester. start is synchronised and must rise at least 100 ns after en, test_en and ibias are valid. The others are static during a read. side 0 reads topp |
 | busy | out | high while the hold is stretched |
 | cal | in | high: the next period is a zero-input sample (Operation). Registered on the falling edge of clk, with a setup time of 0.75 ns before and a hold time of 0.3 ns after the clock pin's falling edge. Ignored while en or rst_n is low, until the third sampling edge after en rises, and while test_en is high. On the north edge with the tester's pins |
-| ibias | analog in | buffer bias, about 5 uA sunk by the tester while test_en is high and 0 A otherwise |
+| ibias | analog in | buffer bias, about 5 uA sunk by the tester while en and test_en are high, 0 A otherwise |
 | atest | analog out | test pin, into the tester's 5 pF |
 
 cal's setup and hold times come from the flow's static timing of the path from the cal pin to its register, taken about clk_seq's falling edge with the routed block's parasitics and a 5% derate (`report_checks -from cal` with no input delay on the routed block of `make flow` on commit c4911eb, which CI reproduces: setup 0.863 ns and hold -0.281 ns at the slow corner, 0.226 and -0.084 ns at the fast). They are moved to the clock pin by the delay from clk to clk_seq through the driver's enable NAND and buffer, 153 ps at ff_hot to 294 ps at ss_cold in scratch runs of the core's schematic with the drawn wire's 27 fF on clk_seq. The worst pairing of a timing corner with a delay gives 0.71 ns of setup and 0.21 ns of hold, which the table rounds up. The cal pin is the logic block's own pin on the macro's north edge, so no wire of the macro adds to its path.
@@ -155,7 +155,7 @@ layout/taulis.py places the drawn core, the drawn buffer and the routed logic bl
 | north | rst_n, test_en, start, side, hold_exp2 to hold_exp0, busy, cal, ibias, atest | met2 |
 | supplies | vss and vdd straps at the west and east ends, and one met4 stripe of each in the logic block | met4, nothing on met5 |
 
-inp and inn are mirror images about the axis, and so are the two held nodes and the bottom-plate groups, which leave on the arrays' own met1 collectors at a 0.4 um pitch. The exact pin shapes are in the LEF (Views). The vdd and vss pins are vertical met4 straps, so that the met5 stripes of the integrator's grid cross them. The east straps run the whole height from the bars north of the core to the north edge. The core takes vss from both arrays' buses along its top edge through ten met2 taps and vdd from the driver's rail through two met1 columns 2.35 um wide in the gaps beside the driver. The met3 bars are 2 um wide north of the core and 1.6 um wide north of the buffer, and the straps 2 um, for a macro that draws 0.23 mA from vdd at 200 MS/s (0.415 mW at tt) and the buffer's pre-charge, which charges the tester's 5 pF in one cycle in test mode.
+inp and inn are mirror images about the axis, and so are the two held nodes and the bottom-plate groups, which leave on the arrays' own met1 collectors at a 0.4 um pitch. The exact pin shapes are in the LEF (Views). The vdd and vss pins are vertical met4 straps, so that the met5 stripes of the integrator's grid cross them. The east straps run the whole height from the bars north of the core to the north edge. The core takes vss from both arrays' buses along its top edge through ten met2 taps and vdd from the driver's rail through two met1 columns 2.35 um wide in the gaps beside the driver. The met3 bars are 2 um wide north of the core and 1.6 um wide north of the buffer, and the straps 2 um, for the 0.23 mA that the core and buffer draw from vdd at 200 MS/s (0.415 mW at tt), to which the logic block adds its own, and for the buffer's pre-charge, which charges the tester's 5 pF in one cycle in test mode.
 
 en, clk_seq, track_en and zero leave the driver on met1 under its south rail, climb the gap between the P switch and the driver on met2, between the met4 columns of the driver's phases, and turn west above the switch to reach the logic block beside the buffer. zero climbs nearest the driver and turns highest, under the core's shield, so that it climbs furthest from the P side's held-node wire. The held-node wires to the buffer rise from each array's spine, run east over the vss bar and enter the buffer's sides. Where the inner wires cross the P wire, the vss bar lies between them, a vss met3 patch closes the gap between the core's shield and the bar, and a vss met4 strip runs along the north side of each held-node wire over the bar. No input wire runs near them, because the inputs leave on the south edge. cal comes straight from the logic block's north edge, so it passes nowhere near the core.
 
@@ -396,7 +396,7 @@ Every figure below is from the sign-off run that `.ci/run` made on a clean clone
 | Third edge after enable, whole drawn macro | at most 4.7 mV | 0.0006 | 0.0001 | 0.0024 | 0.0006 | macro_wake | layout |
 | Test-pin residual, two-point fit | at most 3 mV | 0.23 | 0.18 | 0.20 | 0.71 | testmode | configured |
 | Test-pin DC residual, buffer alone | at most 3 mV | 0.34 | 0.32 | 0.16 | 0.64 | buffer_read | layout |
-| Supply power, test path off | at most 2.2 mW | 0.419 |  |  |  | tb | configured |
+| Supply power of the core and buffer, test path off (logic block not included) | at most 2.2 mW | 0.419 |  |  |  | tb | configured |
 | Power-down current, cal high | at most 1 uA | 0.016 |  |  |  | pdn | configured |
 | Held change after SAR moves (project row) | at most 0.94 mV | 0.44 | 0.21 | 0.42 | 0.29 | sar | configured |
 | Stress margin during SAR moves (project row) | at least 0 mV | 211 | 177 | 143 | 272 | sar | configured |
