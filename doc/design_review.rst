@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan, and who reported faults only with a failing case.
-A second reading of the plan added the last two cases. Rows 28 to 36 are from
+A second reading of the plan added rows 9 and 10. Rows 28 to 36 are from
 the review of the plan for the zero-input sample mode and the phase order over
 mismatch, and row 37 from a review of the documents. Each row gives the case,
 its severity, the fix, and the test or run that covers it. A row whose part is

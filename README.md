@@ -155,7 +155,7 @@ layout/taulis.py places the drawn core, the drawn buffer and the routed logic bl
 | north | rst_n, test_en, start, side, hold_exp2 to hold_exp0, busy, cal, ibias, atest | met2 |
 | supplies | vss and vdd straps at the west and east ends, and one met4 stripe of each in the logic block | met4, nothing on met5 |
 
-inp and inn are mirror images about the axis, and so are the two held nodes and the bottom-plate groups, which leave on the arrays' own met1 collectors at a 0.4 um pitch. The exact pin shapes are in the LEF (Views). The vdd and vss pins are vertical met4 straps, so that the met5 stripes of the integrator's grid cross them. The east straps run the whole height from the bars north of the core to the north edge. The core takes vss from both arrays' buses along its top edge through ten met2 taps and vdd from the driver's rail through two met1 columns 2.35 um wide in the gaps beside the driver. The met3 bars are 2 um wide north of the core and 1.6 um wide north of the buffer, and the straps 2 um, for the 0.23 mA that the core and buffer draw from vdd at 200 MS/s (0.415 mW at tt), to which the logic block adds its own, and for the buffer's pre-charge, which charges the tester's 5 pF in one cycle in test mode.
+inp and inn are mirror images about the axis, and so are the two held nodes and the bottom-plate groups, which leave on the arrays' own met1 collectors at a 0.4 um pitch. The exact pin shapes are in the LEF (Views). The vdd and vss pins are vertical met4 straps, so that the met5 stripes of the integrator's grid cross them. The east straps run the whole height from the bars north of the core to the north edge. The core takes vss from both arrays' buses along its top edge through ten met2 taps and vdd from the driver's rail through two met1 columns 2.35 um wide in the gaps beside the driver. The met3 bars are 2 um wide north of the core and 1.6 um wide north of the buffer, and the straps 2 um, for the 0.23 mA that the core and buffer draw from vdd at 200 MS/s (0.419 mW at tt, the supply power row under Results), to which the logic block adds its own, and for the buffer's pre-charge, which charges the tester's 5 pF in one cycle in test mode.
 
 en, clk_seq, track_en and zero leave the driver on met1 under its south rail, climb the gap between the P switch and the driver on met2, between the met4 columns of the driver's phases, and turn west above the switch to reach the logic block beside the buffer. zero climbs nearest the driver and turns highest, under the core's shield, so that it climbs furthest from the P side's held-node wire. The held-node wires to the buffer rise from each array's spine, run east over the vss bar and enter the buffer's sides. Where the inner wires cross the P wire, the vss bar lies between them, a vss met3 patch closes the gap between the core's shield and the bar, and a vss met4 strip runs along the north side of each held-node wire over the bar. No input wire runs near them, because the inputs leave on the south edge. cal comes straight from the logic block's north edge, so it passes nowhere near the core.
 
