@@ -463,10 +463,12 @@ The same CI run took 19 min 28 s as `time` reports it, with 88.5 CPU-minutes of 
 | buffer_read | 4 | 1 | 3 |
 | macro_wake | 4 | 94 | 359 |
 
-The planted faults of the macro's benches took 270 s, and the core's and the buffer's LVS faults 3 s each. The wake bench caps its step at 100 ps and the macro's configuration uses KLU, because with the default solver and a 10 ps cap every macro_wake run hit its 30-minute time-out (design notes, Wake bench on the routed cells). A clean clone of commit 597e7d0 (the cal timing in the documents, the cal cases of the logic bench folded into one task, and the macro's script taking the core's shield edge from the core's script, with a GDS compared shape by shape and unchanged) passed `CI=true bash .ci/run` with the same verdicts in 19 min 20 s and 85.4 CPU-minutes, where sign-off also found the locked limits unchanged; it was not rerun on two cores. A clean clone of commit a389386 also passed `taskset -c 0,1 bash .ci/run` with an empty HOME and the same verdicts, in 42 min 1 s with 77.2 CPU-minutes of user and 1.9 of system time. Runs on a shared machine move by up to 25% between repeats: an earlier CI run of this design with the tb at 1e-5 took 118.2 CPU-minutes, and one with the tb at 1e-4 and the request-window bench in CI 99.7.
+The planted faults of the macro's benches took 270 s, and the core's and the buffer's LVS faults 3 s each. The wake bench caps its step at 100 ps and the macro's configuration uses KLU, because with the default solver and a 10 ps cap every macro_wake run hit its 30-minute time-out (design notes, Wake bench on the routed cells). A clean clone of commit 597e7d0 (the cal timing in the documents, the cal cases of the logic bench folded into one task, and the macro's script taking the core's shield edge from the core's script, with a GDS compared shape by shape and unchanged) passed `CI=true bash .ci/run` with the same verdicts in 19 min 20 s and 85.4 CPU-minutes, where sign-off also found the locked limits unchanged; it was not rerun on two cores. A clean clone of commit a389386 also passed `taskset -c 0,1 bash .ci/run` with an empty HOME and the same verdicts, in 42 min 1 s with 77.2 CPU-minutes of user and 1.9 of system time. Runs on a shared machine move by up to 25% between repeats: an earlier CI run of this design with the tb at 1e-5 took 118.2 CPU-minutes, and one with the tb at 1e-4 and the request-window bench in CI 99.7. Commits f8d3114 and 156219e change documents only. Clean clones of both passed `CI=true bash .ci/run` with an empty HOME and the same verdicts (table below); the clone of f8d3114 lay where the locked limits could not be read, so sign-off's lock check did not apply, and the clone of 156219e passed it. CI is held under 100 CPU-minutes.
 
 | CI run | Wall time | CPU time, user plus sys |
 |---|---|---|
+| commit 156219e, 2 cores (`CI=true`, `taskset -c 0,1`, clone beside the project) | 28 min 58 s | 54.6 min |
+| commit f8d3114, 8 cores (`CI=true`) | 12 min 41 s | 56.3 min |
 | commit 597e7d0, 8 cores (`CI=true`, clone beside the project) | 19 min 20 s | 85.4 min |
 | commit a389386, 8 cores | 19 min 28 s | 91.0 min |
 | commit a389386, 2 cores (`taskset -c 0,1`) | 42 min 1 s | 79.1 min |
