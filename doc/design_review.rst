@@ -81,7 +81,8 @@ not built names the entry in ``signoff/pending`` that holds it open.
        pull ibias below vss or make a static path.
      - minor
      - The reference diode stays connected and only the output sources are
-       switched off, at their gates. ibias is sunk only while test_en is high.
+       switched off, at their gates. ibias is sunk only while en and test_en
+       are high.
      - Bench testmode runs a case with ibias applied before test_en and removed
        after it.
    * - 9
